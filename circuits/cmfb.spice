@@ -1,40 +1,73 @@
 * ---------------------------------------------------------------------------
 * cmfb.spice  two-pair common-mode feedback, degenerated, diode output
 * ---------------------------------------------------------------------------
-.subckt cmfb VDD VSS OUTP OUTN VCR VBN VBNC VCM
+* The Vcr halves of both pairs drain into VCM, which a fixed PMOS source
+* feeds with three tail units of current. What the Vcr halves leave flows
+* into the diode xnd, so the control current is I_P - 2 I0 + 2gm(Vocm - Vcr):
+* one tail unit at balance, and Is = 2gm(Vocm - Vcr) on top. The output
+* halves drain into a copy of that node, so both halves of each pair see the
+* same drain voltage.
+.subckt cmfb VDD VSS OUTP OUTN VCR VBN VBNC VBPC VCM
 
 * Pair on OUTP against Vcr
-xm1  sense OUTP src1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ weak inversion, low VGS for the tail headroom
-xm2  dummy VCR  src2 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xm1
-xr12 src1 src2 VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ about 280 kohm, linear to 0.38 V at 1 uA a side
-xt1  src1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one bias unit, 1 uA split tail
-xt2  src2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one bias unit
+xm1  dummy OUTP src1 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ weak inversion, low VGS for the tail headroom at Vod = -0.4 V
+xm2  VCM   VCR  src2 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ matches xm1
+xr12 src1 src2 VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ about 280 kohm, linear range I0 R + 2nUT over the swing
+xt1  src1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, 1 uA split tail
+xt2  src2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, its current reaches VCM
 
 * Pair on OUTN against Vcr
-xm3  sense OUTN src3 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xm1
-xm4  dummy VCR  src4 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matches xm1
-xr34 src3 src4 VSS sky130_fd_pr__res_high_po w=0.35 l=300  $ matches xr12
-xt3  src3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one bias unit
-xt4  src4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one bias unit
+xm3  dummy OUTN src3 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ matches xm1
+xm4  VCM   VCR  src4 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ matches xm1
+xr34 src3 src4 VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ matches xr12
+xt3  src3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
+xt4  src4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, its current reaches VCM
 
-* Sensed current to the control diode
-* The diode is cascoded like the OTA bottom devices, so both see the same VDS.
-* The sense node carries It + 2(Vocm - Vcr)/(R + 2/gm), half of Is = 2gm(Vocm - Vcr)
-* on top of the standing current. The Vcr halves return through a dummy diode,
-* so both halves of each pair see the same drain voltage.
-xp1  sense sense VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode for 2 uA, long for matching to xp2
-xp3  dummy dummy VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xp1
-xp2  VCM   sense VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1:1 copy
-xnc  VCM   VBNC  dd  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode at the density of the OTA bottom cascodes
-xnd  dd    VCM   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode output, half of each OTA bottom device
+* Fixed PMOS sources, three tail units each
+* Each replica tail unit sits under a copy of a Vcr pair half, so its drain
+* sees the voltage of the split tails. The PMOS gate line carries no signal,
+* so its devices are long for matching.
+xr1  rsrc  VBN  VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, replica of a split tail
+xr2  rsrc  VBN  VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, replica
+xr3  rsrc  VBN  VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, replica
+xrc1 pgate VCR  rsrc  VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of a Vcr pair half
+xrc2 pgate VCR  rsrc  VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of a Vcr pair half
+xrc3 pgate VCR  rsrc  VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of a Vcr pair half
+xpr1 pr    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode unit, 200 um2 for the matching of I_P
+xpr2 pr    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode unit
+xpr3 pr    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode unit
+xprc pgate VBPC  pr   VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ low-voltage cascode, sets the same drain voltage as xps
+xps1 ps    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ source unit into VCM
+xps2 ps    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ source unit into VCM
+xps3 ps    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ source unit into VCM
+xpsc VCM   VBPC  ps   VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ cascode, matches xprc
+xpd  dummy pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ about 3 uA into the dummy node, accuracy not needed
+
+* Feedforward capacitors
+* The output common mode also reaches VCM through these capacitors, which puts
+* a zero at gm/(2 Cf) on the pole of the diode node and keeps the OTA2 loop,
+* three times faster than the OTA1 loop, stable. The differential signal
+* cancels at VCM.
+xcfp VCM OUTP sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81  $ 0.5 pF, top plate on VCM
+xcfn VCM OUTN sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81  $ matches xcfp
+
+* Control diode and its dummy, cascoded like the OTA bottom devices
+xnc  VCM   VBNC dd  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode unit
+xnd  dd    VCM  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bottom unit, 1 uA at about 0.2 V overdrive
+xncd dummy VBNC ddd VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xnc
+xndd ddd   dummy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches xnd
 
 * Wire loads
-cw_sense sense VSS 3f  $ wire load estimate
-cw_dummy dummy VSS 2f  $ wire load estimate
+cw_dummy dummy VSS 3f  $ wire load estimate
+cw_pgate pgate VSS 3f  $ wire load estimate
+cw_rsrc  rsrc  VSS 2f  $ wire load estimate
+cw_pr    pr    VSS 2f  $ wire load estimate
+cw_ps    ps    VSS 2f  $ wire load estimate
 cw_src1  src1  VSS 2f  $ wire load estimate
 cw_src2  src2  VSS 2f  $ wire load estimate
 cw_src3  src3  VSS 2f  $ wire load estimate
 cw_src4  src4  VSS 2f  $ wire load estimate
 cw_dd    dd    VSS 1f  $ wire load estimate
+cw_ddd   ddd   VSS 1f  $ wire load estimate
 cw_vcm   VCM   VSS 4f  $ wire load estimate, runs to both bottom devices
 .ends cmfb

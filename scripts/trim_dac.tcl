@@ -8,6 +8,11 @@ set unitWidth  4
 set unitLength 20
 set diodeUnits 7
 
+# Return devices are small, so that their gate line follows the reference
+# line at power-up. Their mismatch reaches only the common mode.
+set sourceWidth  1
+set sourceLength 5
+
 proc junctions {width} {
     set area      [format %.4g [expr {0.29*$width}]]
     set perimeter [format %.4g [expr {2*($width + 0.29)}]]
@@ -15,7 +20,7 @@ proc junctions {width} {
 }
 set unit  "sky130_fd_pr__nfet_01v8 w=$unitWidth l=$unitLength [junctions $unitWidth]"
 set steer "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 [junctions 0.42]"
-set source "sky130_fd_pr__pfet_01v8 w=$unitWidth l=$unitLength [junctions $unitWidth]"
+set source "sky130_fd_pr__pfet_01v8 w=$sourceWidth l=$sourceLength [junctions $sourceWidth]"
 set sourceUnits 4
 
 # header
@@ -58,6 +63,7 @@ puts ""
 puts "* Standing current return"
 puts "* Every code sinks 16 units from each trim line. A PMOS copy of 16 units"
 puts "* feeds each line back, so the OTA's common mode does not see the DAC."
+puts "* The PMOS units are small, so that pdiode follows ITRIM at power-up."
 for {set index 0} {$index < $sourceUnits} {incr index} {
     puts "xur$index pdiode ITRIM VSS VSS $unit  \$ trim unit, feeds the PMOS diode"
 }
