@@ -1,6 +1,6 @@
 Argetta OTA1 with CMFB, DC sweep at trim code 10000
 * ---------------------------------------------------------------------------
-* integrator.sp  OTA1 gain, offset and output common mode
+* integrator.sp  OTA1 gain, offset, output common mode, OTA2 common mode
 * ---------------------------------------------------------------------------
 * The offset is the INP-side summing node (the OTA's INN) minus the INN-side
 * one at balance, the sign that the modulator's offset carries.
@@ -34,8 +34,20 @@ eservo  sweep target outp outn 1
 esump   sump  vcr sweep 0 0.5
 esumn   sumn  vcr sweep 0 -0.5
 
+* OTA2 with Ci2 and its load, on its own servo, Vod held at +-0.32 V
+xota2 vdd 0 sumn2 sump2 outp2 outn2 vcr vbn2 vbnc vbpc trim2p trim2n vcm2 vcm2 ota
+xci2p outp2 sump2 sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
+xci2n outn2 sumn2 sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
+xcl2p outp2 0     sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcl2n outn2 0     sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+vtarget2 target2 0 0
+eservo2  sweep2 target2 outp2 outn2 1
+esump2   sump2  vcr sweep2 0 0.5
+esumn2   sumn2  vcr sweep2 0 -0.5
+
 * Start Newton near balance, since the servo loop gain is that of the OTA.
 .nodeset v(outp)={vcr} v(outn)={vcr} v(sweep)=0
+.nodeset v(outp2)={vcr} v(outn2)={vcr} v(sweep2)=0
 
 .control
 set num_threads=1
@@ -47,9 +59,12 @@ let value = v(sweep)
 set balance = "$&value"
 let value = 1000*((v(outp) + v(outn))/2 - v(vcr))
 echo "$&value" > ocm.txt
+let value = 1000*((v(outp2) + v(outn2))/2 - v(vcr))
+echo "$&value" > ocm2.txt
 
-* Vod held at +0.4 V
+* Vod held at +0.4 V, OTA2 at +0.32 V
 alter vtarget dc = -0.4
+alter vtarget2 dc = -0.32
 op
 let value = v(sweep)
 set sweep_plus = "$&value"
@@ -57,9 +72,12 @@ let value = v(outp) - v(outn)
 set vod_plus = "$&value"
 let value = 1000*((v(outp) + v(outn))/2 - v(vcr))
 echo "$&value" >> ocm.txt
+let value = 1000*((v(outp2) + v(outn2))/2 - v(vcr))
+echo "$&value" >> ocm2.txt
 
-* Vod held at -0.4 V
+* Vod held at -0.4 V, OTA2 at -0.32 V
 alter vtarget dc = 0.4
+alter vtarget2 dc = 0.32
 op
 let value = v(sweep)
 set sweep_minus = "$&value"
@@ -67,6 +85,8 @@ let value = v(outp) - v(outn)
 set vod_minus = "$&value"
 let value = 1000*((v(outp) + v(outn))/2 - v(vcr))
 echo "$&value" >> ocm.txt
+let value = 1000*((v(outp2) + v(outn2))/2 - v(vcr))
+echo "$&value" >> ocm2.txt
 
 * figures, gain averaged over the +-0.4 V swing
 let gain_db   = 20*log10(abs(($vod_plus - ($vod_minus))/($sweep_plus - ($sweep_minus))))
