@@ -101,3 +101,57 @@ transconductance about I/0.38 V, so a few percent of current mismatch in the
 PMOS mirrors, the bottom devices and the split tails moves the common mode by
 tens of mV. The row stays open in ``signoff/pending`` until the CMFB and its
 tails are reworked for matching.
+
+11. Output common mode under mismatch, three attempts
+====================================================
+
+The first CMFB sensed the output halves of its pairs through a PMOS diode and
+copy, which must run in weak inversion to leave the pairs their drain
+headroom, so a few percent of current error reached the common mode. Three
+recorded attempts followed, each judged by ``integrator`` at ss_cold with 30
+fixed-seed samples (schematic).
+
+The first attempt moved the sensing to the Vcr halves. A fixed PMOS source of
+three tail units feeds VCM, the Vcr halves take two, and the control diode
+gets the rest, so the PMOS devices carry no signal and can run in strong
+inversion. Bias units grew to W/L = 8/8, OTA2 went to the density of OTA1 and
+the input pair to 96/1.5. The sigma fell from 43 to 9.3 mV (-22.8 to
+15.1 mV), but the nominal error reached -14.1 mV at ff_hot, because the
+replica units drained at the PMOS gate voltage while the split tails drained
+at the pair sources.
+
+The second attempt put each replica unit under a copy of a Vcr pair half and
+gave the PMOS diode and source low-voltage cascodes on VBPC, so every copied
+device sees the drain voltage of its original. The nominal error came within
+2.5 mV at every corner, at balance and at Vod = +-0.4 V, and the sigma was
+8.5 mV (-14.5 to 12.0 mV).
+
+The third attempt narrowed the linear range (res_high_po l = 300 to 150 um,
+sigma 8.5 to 5.9 mV; l = 100 um gave 6.2 mV, as the pairs run out of range at
+Vod = +-0.4 V) and made the control diode and bottom units W/L = 2/8 (5.5 mV).
+The 200-sample run at ss_cold gave a sigma of 5.3 mV, from -14.6 to 11.2 mV.
+A wider PMOS mirror (48/1.5) took the sigma to 5.3 mV over 30 samples but
+pm_dm_deg to 60.4 degrees at ss_cold, so the mirrors stay at 32/1.
+
+12. OTA2 common-mode margin at full current
+===========================================
+
+At a third of OTA1's current, OTA2's CMFB range falls to about 0.19 V against
+its +-0.16 V swing. OTA2 now runs at OTA1's density, which restores the range
+but tripled its common-mode loop gain: pm2_cm_deg fell to 39.9 degrees at
+ff_hot with the crossing at 3.0 MHz, and to 28.2 degrees once the linear
+range was narrowed (``stability``). The pole of the control diode node sits
+near 6 MHz. A load of 1 pF on OTA2 only reached 44 degrees. Two 0.5 pF MIM
+capacitors from the outputs to VCM put a zero on that pole, and the margins
+became 66.8 (OTA1) and 67.4 (OTA2) degrees at ff_hot.
+
+13. Common mode at power-up
+===========================
+
+With the reworked OTA, OTA1's output common mode still rose by 38 mV between
+12 and 21 us after a 2 us supply ramp at ss_cold, because the PMOS return of
+the trim DAC's standing current (W/L = 4/20 units, 720 um2 of gate) was pulled
+down by four 36 nA units and lagged the sinks. The return units are now
+W/L = 1/5, so their gate line follows ITRIM. The excursion fell to 8 mV and
+settled by 13.7 us, and the 200-sample common-mode sigma went from 5.30 to
+5.43 mV, since the return's mismatch reaches the common mode.
