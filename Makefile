@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= modulator
 
-.PHONY: all modulator bench noise netlists test check signoff clean
+.PHONY: all modulator bench noise mismatch netlists test check signoff clean
 
 # ---------------------------------------------------------------------------
 # Modulator at typical
@@ -26,6 +26,10 @@ bench:
 # reads it yet, so signoff run leaves it out
 noise:
 	$(SIGNOFF) sim $(CONFIG) noise --corner ff_hot
+
+# 200 fixed-seed mismatch samples of OTA1 at ss_cold, for the common-mode sigma
+mismatch:
+	$(SIGNOFF) sim $(CONFIG) integrator --corner ss_cold --samples 200 -j 8
 
 # ---------------------------------------------------------------------------
 # Generated netlists
