@@ -28,13 +28,4 @@ xp2  VCM   sense VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xnc  VCM   VBNC  dd  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode at the density of the OTA bottom cascodes
 xnd  dd    VCM   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode output, half of each OTA bottom device
 
-* Wire loads
-cw_sense sense VSS 3f  $ wire load estimate
-cw_dummy dummy VSS 2f  $ wire load estimate
-cw_src1  src1  VSS 2f  $ wire load estimate
-cw_src2  src2  VSS 2f  $ wire load estimate
-cw_src3  src3  VSS 2f  $ wire load estimate
-cw_src4  src4  VSS 2f  $ wire load estimate
-cw_dd    dd    VSS 1f  $ wire load estimate
-cw_vcm   VCM   VSS 4f  $ wire load estimate, runs to both bottom devices
 .ends cmfb

@@ -47,16 +47,4 @@ xmn6b nb   VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 * Common-mode feedback
 xcmfb VDD VSS OUTP OUTN VCR VBN VBNC VCMO cmfb
 
-* Wire loads
-cw_tail  tail  VSS 3f  $ wire load estimate
-cw_trimn TRIMN VSS 5f  $ wire load estimate, mirror gates and trim line
-cw_trimp TRIMP VSS 5f  $ wire load estimate, mirror gates and trim line
-cw_pa    pa    VSS 1f  $ wire load estimate
-cw_pb    pb    VSS 1f  $ wire load estimate
-cw_poa   poa   VSS 1f  $ wire load estimate
-cw_pob   pob   VSS 1f  $ wire load estimate
-cw_na    na    VSS 1f  $ wire load estimate
-cw_nb    nb    VSS 1f  $ wire load estimate
-cw_outp  OUTP  VSS 4f  $ wire load estimate
-cw_outn  OUTN  VSS 4f  $ wire load estimate
 .ends ota

@@ -1,0 +1,389 @@
+# ---------------------------------------------------------------------------
+# ota_layout.tcl  OTA with its CMFB, drawn in Magic
+# ---------------------------------------------------------------------------
+# Device sizes and instance counts are read from the schematics, so a resize
+# is a rebuild. The tables below set the fingers and the placement.
+
+# ---------------------------------------------------------------------------
+# Fingers and rows
+# ---------------------------------------------------------------------------
+# Each device is drawn as this many parallel (or, for a resistor, series)
+# fingers of W/n (L/n). A MOS finger must stay in its device's width bin,
+# which is a single bin from 7 um up.
+set fingers {
+    xmn1        4
+    xmn2        4
+    xmp*        2
+    xcmfb.xr*   10
+}
+
+# Rows from the bottom. Each row runs A B .. B A over its groups, one unit of
+# each group per step, with the centre devices in the middle and a dummy at
+# each end. A group is a list of device patterns.
+set rows {
+    resistors   {{xcmfb.xr12} {xcmfb.xr34}}                   {}
+    sense_pairs {{xcmfb.xm1 xcmfb.xm3} {xcmfb.xm2 xcmfb.xm4}}   {}
+    tails       {{xcmfb.xt1 xcmfb.xt3} {xcmfb.xt2 xcmfb.xt4}}   {xmt*}
+    input_pair  {{xmn1} {xmn2}}                               {}
+    bottom      {{xmn4?} {xmn6?}}                             {xcmfb.xnd}
+    cascodes    {{xmn3?} {xmn5?}}                             {xcmfb.xnc}
+    pcascodes   {{xmp2} {xmp4} {xmp6} {xmp8}}                 {}
+    pmirrors    {{xmp1} {xmp3} {xmp5} {xmp7}}                 {}
+    pdiodes     {{xcmfb.xp1} {xcmfb.xp2}}                     {xcmfb.xp3}
+}
+
+set ports {VDD VSS INP INN OUTP OUTN VCR VBN VBNC VBPC TRIMP TRIMN VCMO VCMI}
+
+# ---------------------------------------------------------------------------
+# Pitches, um
+# ---------------------------------------------------------------------------
+set unit_gap     0.8
+set res_gap      1.2
+set track_pitch  0.8
+set track_width  0.3
+set channel_gap  0.9
+set ring_gap     1.0
+set row_gap      2.5
+set spine_pitch  1.2
+set spine_width  0.4
+set via1_size    0.34
+set via2_size    0.4
+
+# ---------------------------------------------------------------------------
+# Schematic
+# ---------------------------------------------------------------------------
+proc read_subckts {path} {
+    set text [read [set file [open $path]]]
+    close $file
+    regsub -all {\n\+} $text " " text
+    set subckts {}
+    foreach line [split $text \n] {
+        regsub {\$.*} $line "" line
+        set words [string tolower [string trim $line]]
+        if {$words eq "" || [string index $words 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set name [lindex $words 1]
+            dict set subckts $name ports [lrange $words 2 end]
+            dict set subckts $name elements {}
+        } elseif {$head eq ".ends"} {
+            set name ""
+        } elseif {[string match x* $head]} {
+            dict with subckts $name {lappend elements $words}
+        }
+    }
+    return $subckts
+}
+
+# Flat list of {name model nets w l}, subcircuits opened with dotted names
+proc flat_devices {subckts top {prefix ""} {map {}}} {
+    set devices {}
+    foreach words [dict get $subckts $top elements] {
+        set nets {}
+        set values {}
+        foreach word [lrange $words 1 end] {
+            if {[string match *=* $word]} {
+                lassign [split $word =] key value
+                dict set values [string tolower $key] $value
+            } else {
+                lappend nets $word
+            }
+        }
+        set model [lindex $nets end]
+        set nets [lrange $nets 0 end-1]
+        set mapped {}
+        foreach net $nets {
+            lappend mapped [expr {[dict exists $map $net] ? [dict get $map $net] : "$prefix$net"}]
+        }
+        set name $prefix[string tolower [lindex $words 0]]
+        if {[dict exists $subckts $model]} {
+            set inner {}
+            foreach port [dict get $subckts $model ports] net $mapped {dict set inner $port $net}
+            lappend devices {*}[flat_devices $subckts $model $name. $inner]
+        } else {
+            lappend devices [list $name $model $mapped [dict get $values w] [dict get $values l]]
+        }
+    }
+    return $devices
+}
+
+set schematic [dict merge [read_subckts circuits/cmfb.spice] [read_subckts circuits/ota.spice]]
+set devices {}
+foreach device [flat_devices $schematic ota "" [dict create {*}[concat {*}[lmap port [dict get $schematic ota ports] {list $port $port}]]]] {
+    dict set devices [lindex $device 0] [lrange $device 1 end]
+}
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+proc um {value} {format %.3f [expr {round($value * 200.0) / 200.0}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    rect $layer [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
+}
+
+proc kind_of {model} {
+    foreach {pattern kind} {*nfet* nfet *pfet* pfet *res_high_po* res} {
+        if {[string match $pattern $model]} {return $kind}
+    }
+    error "no layout for $model"
+}
+
+proc fingers_of {name} {
+    foreach {pattern count} $::fingers {
+        if {[string match $pattern $name]} {return $count}
+    }
+    return 1
+}
+
+# One generated unit cell per kind and size, with the geometry that routing needs
+set unit_cells {}
+proc unit_cell {kind w l} {
+    set name ${kind}_[string map {. p} "[um $w]_[um $l]"]
+    if {[dict exists $::unit_cells $name]} {return $name}
+    cellname create $name
+    pushstack $name
+    if {$kind eq "res"} {
+        set draw sky130::sky130_fd_pr__res_high_po_0p35
+        set params [list w $w l $l nx 1 m 1 guard 0]
+    } else {
+        set draw sky130::sky130_fd_pr__${kind}_01v8
+        set params [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
+    }
+
+    # The generators read bare numbers in internal units and reset the snap.
+    units internal
+    ${draw}_draw [dict merge [${draw}_defaults] $params]
+    snap internal
+    units microns
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    popstack
+    dict set ::unit_cells $name [dict create x1 $x1 x2 $x2 y1 $y1 y2 $y2 l $l]
+    return $name
+}
+
+# ---------------------------------------------------------------------------
+# Row expansion
+# ---------------------------------------------------------------------------
+proc units_of {patterns} {
+    set units {}
+    foreach pattern $patterns {
+        set names [lsort -dictionary [dict keys $::devices $pattern]]
+        if {$names eq {}} {error "no device matches $pattern"}
+        foreach name $names {
+            set count [fingers_of $name]
+            for {set i 0} {$i < $count} {incr i} {lappend units [list $name $i $count]}
+        }
+    }
+    return $units
+}
+
+proc row_order {groups centre} {
+    set lists [lmap group $groups {units_of $group}]
+    set length [llength [lindex $lists 0]]
+    foreach units $lists {
+        if {[llength $units] != $length} {error "unequal groups $groups"}
+    }
+    set order {}
+    for {set i 0} {$i < $length} {incr i} {
+        set step [lmap units $lists {lindex $units $i}]
+        lappend order {*}[expr {$i % 2 ? [lreverse $step] : $step}]
+    }
+    set middle [expr {[llength $order] / 2}]
+    return [linsert $order $middle {*}[units_of $centre]]
+}
+
+# Terminals of one unit: {net channel x-offset}. Fingers of a resistor are in
+# series, so finger i runs from node i to node i+1 and turns at alternate ends.
+proc unit_terminals {unit bulk} {
+    lassign $unit name finger count like
+    if {$name eq "dummy"} {
+        if {[kind_of [lindex [dict get $::devices $like] 0]] eq "res"} {
+            return [list [list $bulk gate 0] [list $bulk sd 0]]
+        }
+        return [list [list $bulk gate 0] [list $bulk sd -1] [list $bulk sd 1]]
+    }
+    lassign [dict get $::devices $name] model nets
+    if {[kind_of $model] eq "res"} {
+        set node [list [lindex $nets 0]]
+        for {set i 1} {$i < $count} {incr i} {lappend node $name.$i}
+        lappend node [lindex $nets 1]
+        set low [lindex $node $finger]
+        set high [lindex $node [expr {$finger + 1}]]
+        if {$finger % 2} {
+            return [list [list $low gate 0] [list $high sd 0]]
+        }
+        return [list [list $low sd 0] [list $high gate 0]]
+    }
+    lassign $nets drain gate source
+    return [list [list $gate gate 0] [list $source sd -1] [list $drain sd 1]]
+}
+
+# ---------------------------------------------------------------------------
+# Placement
+# ---------------------------------------------------------------------------
+load ota_units
+snap internal
+units microns
+set placed {}
+set terminals {}
+set row_boxes {}
+set y_floor 0.0
+
+foreach {row groups centre} $rows {
+    set order [row_order $groups $centre]
+    set kind [kind_of [lindex [dict get $devices [lindex $order 0 0]] 0]]
+    set bulk [expr {$kind eq "pfet" ? "VDD" : "VSS"}]
+    set gap [expr {$kind eq "res" ? $res_gap : $unit_gap}]
+    set first [lindex $order 0 0]
+    set last [lindex $order end 0]
+    set order [list [list dummy 0 [fingers_of $first] $first] {*}$order [list dummy 0 [fingers_of $last] $last]]
+
+    # unit cells and row extent
+    set cells {}
+    set top -1e9
+    set bottom 1e9
+    foreach unit $order {
+        lassign $unit name finger count like
+        lassign [dict get $devices [expr {$name eq "dummy" ? $like : $name}]] model nets w l
+        set kind [kind_of $model]
+        if {$kind eq "res"} {set l [expr {$l / $count}]} else {set w [expr {$w / $count}]}
+        set cell [unit_cell $kind $w $l]
+        lappend cells $cell
+        set top [expr {max($top, [dict get $unit_cells $cell y2])}]
+        set bottom [expr {min($bottom, [dict get $unit_cells $cell y1])}]
+    }
+
+    # channel nets, the bulk first below the row
+    set gate_nets {}
+    set sd_nets [list $bulk]
+    foreach unit $order {
+        foreach terminal [unit_terminals $unit $bulk] {
+            lassign $terminal net channel
+            set list_name ${channel}_nets
+            if {$net ni [set $list_name]} {lappend $list_name $net}
+        }
+    }
+    set sd_depth [expr {$channel_gap + ([llength $sd_nets] - 1) * $track_pitch}]
+    set gate_depth [expr {$channel_gap + max(0, [llength $gate_nets] - 1) * $track_pitch}]
+    set y_ring_low [expr {$y_floor + $ring_gap}]
+    set y_centre [expr {$y_ring_low + $ring_gap + $sd_depth - $bottom}]
+
+    # units, left to right
+    set x [expr {2 * $ring_gap}]
+    set previous ""
+    foreach unit $order cell $cells {
+        set geometry [dict get $unit_cells $cell]
+        if {$previous ne ""} {set x [expr {$x + $gap - [dict get $geometry x1]}]} else {set x [expr {$x - [dict get $geometry x1]}]}
+        box values [um $x]um [um $y_centre]um [um $x]um [um $y_centre]um
+        getcell $cell child 0 0
+        foreach terminal [unit_terminals $unit $bulk] {
+            lassign $terminal net channel side
+            set offset [expr {$side * ([dict get $geometry l] / 2.0 + 0.145)}]
+            if {$channel eq "gate"} {
+                set from [expr {$y_centre + [dict get $geometry y2] - 0.2}]
+                set track [expr {$y_centre + $top + $channel_gap + [lsearch $gate_nets $net] * $track_pitch}]
+            } else {
+                set from [expr {$y_centre + ($side == 0 ? [dict get $geometry y1] + 0.2 : 0)}]
+                set track [expr {$y_centre + $bottom - $channel_gap - [lsearch $sd_nets $net] * $track_pitch}]
+            }
+            lappend terminals [list $net [expr {$x + $offset}] $from $track]
+        }
+        set x [expr {$x + [dict get $geometry x2]}]
+        set previous $cell
+    }
+    set y_ring_high [expr {$y_centre + $top + $gate_depth + $ring_gap}]
+    set bulk_track [expr {$y_centre + $bottom - $channel_gap}]
+    lappend row_boxes [list $kind $ring_gap $y_ring_low [expr {$x + $ring_gap}] $y_ring_high $bulk_track]
+    set y_floor [expr {$y_ring_high + $row_gap}]
+}
+
+# ---------------------------------------------------------------------------
+# Terminal straps and tracks
+# ---------------------------------------------------------------------------
+set tracks {}
+foreach terminal $terminals {
+    lassign $terminal net x from track
+    rect metal1 [expr {$x - 0.115}] [expr {min($from, $track)}] [expr {$x + 0.115}] [expr {max($from, $track)}]
+    square via1 $x $track $via1_size
+    dict lappend tracks "$net $track" $x
+}
+
+# Nets on more than one track, and every port, get a vertical spine
+set spine_nets $ports
+foreach key [dict keys $tracks] {
+    set net [lindex $key 0]
+    if {$net ni $spine_nets && [llength [dict keys $tracks "$net *"]] > 1} {lappend spine_nets $net}
+}
+set x_spine [expr {[tcl::mathfunc::max {*}[lmap box $row_boxes {lindex $box 3}]] + 3.0}]
+foreach net $spine_nets {
+    dict set spine_x $net $x_spine
+    set x_spine [expr {$x_spine + $spine_pitch}]
+}
+
+foreach {key xs} $tracks {
+    lassign $key net y
+    set xs [lsort -real $xs]
+    set x2 [lindex $xs end]
+    if {[dict exists $spine_x $net]} {
+        set x2 [dict get $spine_x $net]
+        square via2 $x2 $y $via2_size
+        dict lappend spine_y $net $y
+    }
+    rect metal2 [expr {[lindex $xs 0] - $track_width / 2}] [expr {$y - $track_width / 2}] [expr {$x2 + $track_width / 2}] [expr {$y + $track_width / 2}]
+}
+
+foreach net $spine_nets {
+    if {![dict exists $spine_y $net]} {error "port $net has no terminal"}
+    set ys [lsort -real [dict get $spine_y $net]]
+    set x [dict get $spine_x $net]
+    rect metal3 [expr {$x - $spine_width / 2}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + $spine_width / 2}] [expr {[lindex $ys end] + 0.5}]
+}
+
+# ---------------------------------------------------------------------------
+# Guard rings: ptap around NMOS and resistors, ntap in the PMOS wells
+# ---------------------------------------------------------------------------
+# Each ring ties to its bulk track, the lowest, where it crosses the right side.
+foreach box $row_boxes {
+    lassign $box kind x1 y1 x2 y2 bulk_track
+    if {$kind eq "pfet"} {
+        rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+        set tap {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set tap {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    box values [um [expr {($x1 + $x2) / 2}]]um [um [expr {($y1 + $y2) / 2}]]um [um [expr {($x1 + $x2) / 2}]]um [um [expr {($y1 + $y2) / 2}]]um
+    units internal
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $tap {full_metal 1 viagl 80 viagr 80}]
+    units microns
+    square via1 $x2 $bulk_track $via1_size
+}
+
+# ---------------------------------------------------------------------------
+# Port labels on the spines
+# ---------------------------------------------------------------------------
+foreach net $ports {
+    set x [dict get $spine_x $net]
+    set y [lindex [lsort -real [dict get $spine_y $net]] end]
+    box values [um [expr {$x - 0.1}]]um [um [expr {$y - 0.1}]]um [um [expr {$x + 0.1}]]um [um [expr {$y + 0.1}]]um
+    label $net c metal3
+    port make [expr {[lsearch $ports $net] + 1}]
+}
+
+# ---------------------------------------------------------------------------
+# Flat cell and GDS
+# ---------------------------------------------------------------------------
+flatten ota
+load ota
+file mkdir build/layout
+gds write build/layout/ota.gds
+save build/layout/ota.mag
+quit -noprompt
