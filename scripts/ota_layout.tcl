@@ -53,22 +53,19 @@ set via2_size    0.4
 # Schematic
 # ---------------------------------------------------------------------------
 proc read_subckts {path} {
-    set text [read [set file [open $path]]]
+    set file [open $path]
+    set text [read $file]
     close $file
     regsub -all {\n\+} $text " " text
     set subckts {}
     foreach line [split $text \n] {
         regsub {\$.*} $line "" line
-        set words [string tolower [string trim $line]]
-        if {$words eq "" || [string index $words 0] eq "*"} continue
         set words [regexp -all -inline {\S+} $line]
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt"} {
             set name [lindex $words 1]
             dict set subckts $name ports [lrange $words 2 end]
             dict set subckts $name elements {}
-        } elseif {$head eq ".ends"} {
-            set name ""
         } elseif {[string match x* $head]} {
             dict with subckts $name {lappend elements $words}
         }
@@ -110,7 +107,7 @@ proc flat_devices {subckts top {prefix ""} {map {}}} {
 
 set schematic [dict merge [read_subckts circuits/cmfb.spice] [read_subckts circuits/ota.spice]]
 set devices {}
-foreach device [flat_devices $schematic ota "" [dict create {*}[concat {*}[lmap port [dict get $schematic ota ports] {list $port $port}]]]] {
+foreach device [flat_devices $schematic ota] {
     dict set devices [lindex $device 0] [lrange $device 1 end]
 }
 
