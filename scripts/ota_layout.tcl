@@ -32,20 +32,22 @@ set rows {
     pdiodes     {{xcmfb.xp1} {xcmfb.xp2}}                     {xcmfb.xp3}
 }
 
-set ports {VDD VSS INP INN OUTP OUTN VCR VBN VBNC VBPC TRIMP TRIMN VCMO VCMI}
-
 # ---------------------------------------------------------------------------
 # Pitches, um
 # ---------------------------------------------------------------------------
 set unit_gap     0.8
 set res_gap      1.2
+set strap_width  0.23
 set track_pitch  0.8
 set track_width  0.3
 set channel_gap  0.9
 set ring_gap     1.0
+set well_margin  0.6
 set row_gap      2.5
+set spine_gap    3.0
 set spine_pitch  1.2
 set spine_width  0.4
+set spine_end    0.5
 set via1_size    0.34
 set via2_size    0.4
 
@@ -110,6 +112,7 @@ set devices {}
 foreach device [flat_devices $schematic ota] {
     dict set devices [lindex $device 0] [lrange $device 1 end]
 }
+set ports [dict get $schematic ota ports]
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -230,7 +233,6 @@ proc unit_terminals {unit bulk} {
 load ota_units
 snap internal
 units microns
-set placed {}
 set terminals {}
 set row_boxes {}
 set y_floor 0.0
@@ -275,16 +277,15 @@ foreach {row groups centre} $rows {
     set y_centre [expr {$y_ring_low + $ring_gap + $sd_depth - $bottom}]
 
     # units, left to right
-    set x [expr {2 * $ring_gap}]
-    set previous ""
+    set x [expr {2 * $ring_gap - $gap}]
     foreach unit $order cell $cells {
         set geometry [dict get $unit_cells $cell]
-        if {$previous ne ""} {set x [expr {$x + $gap - [dict get $geometry x1]}]} else {set x [expr {$x - [dict get $geometry x1]}]}
+        set x [expr {$x + $gap - [dict get $geometry x1]}]
         box values [um $x]um [um $y_centre]um [um $x]um [um $y_centre]um
         getcell $cell child 0 0
         foreach terminal [unit_terminals $unit $bulk] {
             lassign $terminal net channel side
-            set offset [expr {$side * ([dict get $geometry l] / 2.0 + 0.145)}]
+            set offset [expr {$side * ([dict get $geometry l] / 2.0 + [dict get $sky130::ruleset gate_to_diffcont])}]
             if {$channel eq "gate"} {
                 set from [expr {$y_centre + [dict get $geometry y2] - 0.2}]
                 set track [expr {$y_centre + $top + $channel_gap + [lsearch $gate_nets $net] * $track_pitch}]
@@ -295,7 +296,6 @@ foreach {row groups centre} $rows {
             lappend terminals [list $net [expr {$x + $offset}] $from $track]
         }
         set x [expr {$x + [dict get $geometry x2]}]
-        set previous $cell
     }
     set y_ring_high [expr {$y_centre + $top + $gate_depth + $ring_gap}]
     set bulk_track [expr {$y_centre + $bottom - $channel_gap}]
@@ -306,21 +306,24 @@ foreach {row groups centre} $rows {
 # ---------------------------------------------------------------------------
 # Terminal straps and tracks
 # ---------------------------------------------------------------------------
+# Inside each ring, gates go up and sources and drains go down on metal1
+# straps to metal2 tracks, one track per net. Nets that leave a row, and the
+# ports, run on metal3 spines to the right of all rows.
 set tracks {}
 foreach terminal $terminals {
     lassign $terminal net x from track
-    rect metal1 [expr {$x - 0.115}] [expr {min($from, $track)}] [expr {$x + 0.115}] [expr {max($from, $track)}]
+    rect metal1 [expr {$x - $strap_width / 2}] [expr {min($from, $track)}] [expr {$x + $strap_width / 2}] [expr {max($from, $track)}]
     square via1 $x $track $via1_size
     dict lappend tracks "$net $track" $x
 }
 
-# Nets on more than one track, and every port, get a vertical spine
+# spines
 set spine_nets $ports
 foreach key [dict keys $tracks] {
     set net [lindex $key 0]
     if {$net ni $spine_nets && [llength [dict keys $tracks "$net *"]] > 1} {lappend spine_nets $net}
 }
-set x_spine [expr {[tcl::mathfunc::max {*}[lmap box $row_boxes {lindex $box 3}]] + 3.0}]
+set x_spine [expr {[tcl::mathfunc::max {*}[lmap box $row_boxes {lindex $box 3}]] + $spine_gap}]
 foreach net $spine_nets {
     dict set spine_x $net $x_spine
     set x_spine [expr {$x_spine + $spine_pitch}]
@@ -342,17 +345,18 @@ foreach net $spine_nets {
     if {![dict exists $spine_y $net]} {error "port $net has no terminal"}
     set ys [lsort -real [dict get $spine_y $net]]
     set x [dict get $spine_x $net]
-    rect metal3 [expr {$x - $spine_width / 2}] [expr {[lindex $ys 0] - 0.5}] [expr {$x + $spine_width / 2}] [expr {[lindex $ys end] + 0.5}]
+    rect metal3 [expr {$x - $spine_width / 2}] [expr {[lindex $ys 0] - $spine_end}] [expr {$x + $spine_width / 2}] [expr {[lindex $ys end] + $spine_end}]
 }
 
 # ---------------------------------------------------------------------------
 # Guard rings: ptap around NMOS and resistors, ntap in the PMOS wells
 # ---------------------------------------------------------------------------
-# Each ring ties to its bulk track, the lowest, where it crosses the right side.
+# Each ring ties to its bulk track, the lowest, where that crosses the right
+# side. Vias only on the sides keep the corners clear of the mcon spacing.
 foreach box $row_boxes {
     lassign $box kind x1 y1 x2 y2 bulk_track
     if {$kind eq "pfet"} {
-        rect nwell [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
+        rect nwell [expr {$x1 - $well_margin}] [expr {$y1 - $well_margin}] [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]
         set tap {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
     } else {
         set tap {plus_diff_type psd plus_contact_type psc sub_type psub}
