@@ -13,7 +13,10 @@ input offset.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's
 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, simulated in ngspice as a
-schematic with junction areas and estimated wire loads.
+schematic with junction areas and estimated wire loads. The OTA with its CMFB
+is the exception. It is drawn in Magic by scripts/ota_layout.tcl, which reads
+its sizes from the schematics, and every bench simulates its extracted
+layout.
 
 ## 1. Block diagram
 
@@ -50,9 +53,9 @@ The blocks and their files are listed below.
 ## 2. Results
 
 Every figure below comes from one run of `make check` (its `signoff run
-signoff/argetta.toml`) on this version, simulated as schematics with
-estimated wire loads. Nothing here is from a model or an extracted layout
-yet. The typical column is the tt run; the worst column is the worst of tt,
+signoff/argetta.toml`) made before the OTA was drawn, so every block was
+simulated as a schematic with estimated wire loads. Nothing here is from a
+model or an extracted layout yet. The typical column is the tt run; the worst column is the worst of tt,
 ss_cold, ss_hot and ff_hot, or of the 30 mismatch samples at ss_cold and
 ss_hot where the row asks for them. The table lists every row of the
 specification that has a bench.
@@ -125,7 +128,9 @@ rsync -rl --exclude pending ../shared/lock/ .
 The second command refreshes the project's copy of the locked limits. Then
 `make` runs the modulator at typical and prints its figures, `make bench
 BENCH=stability CORNER=ss_cold` runs one bench at one corner, and `make check`
-runs the tests and `signoff run` on each configuration in `signoff/`.
+runs the tests and `signoff run` on each configuration in `signoff/`. `make
+layout` builds build/layout/ota.gds, which every simulation of the OTA needs,
+and `make plot` redraws doc/ota_layout.png from it.
 `.ci/run` installs the packages and calls `make check`.
 
 ## 4. Bench run times
