@@ -11,26 +11,36 @@
 # fingers of W/n (L/n). A MOS finger must stay in its device's width bin,
 # which is a single bin from 7 um up.
 set fingers {
-    xmn1        4
-    xmn2        4
-    xmp*        2
-    xcmfb.xr*   10
+    xmn?              8
+    xmp[1357]         4
+    xmp[2468]         2
+    xcmfb.xm?         2
+    xcmfb.xrc?        2
+    xcmfb.xr12        10
+    xcmfb.xr34        10
 }
 
-# Rows from the bottom. Each row runs A B .. B A over its groups, one unit of
-# each group per step, with the centre devices in the middle and a dummy at
-# each end. A group is a list of device patterns.
+# Rows from the bottom. A letter stands for the devices its pattern matches,
+# taken one unit at a time in the order of the row's plan, and a dash is a
+# dummy like its left neighbour (its right one at the start of a row).
 set rows {
-    resistors   {{xcmfb.xr12} {xcmfb.xr34}}                   {}
-    sense_pairs {{xcmfb.xm1 xcmfb.xm3} {xcmfb.xm2 xcmfb.xm4}}   {}
-    tails       {{xcmfb.xt1 xcmfb.xt3} {xcmfb.xt2 xcmfb.xt4}}   {xmt*}
-    input_pair  {{xmn1} {xmn2}}                               {}
-    bottom      {{xmn4?} {xmn6?}}                             {xcmfb.xnd}
-    cascodes    {{xmn3?} {xmn5?}}                             {xcmfb.xnc}
-    pcascodes   {{xmp2} {xmp4} {xmp6} {xmp8}}                 {}
-    pmirrors    {{xmp1} {xmp3} {xmp5} {xmp7}}                 {}
-    pdiodes     {{xcmfb.xp1} {xcmfb.xp2}}                     {xcmfb.xp3}
+    resistors   {a xcmfb.xr12  b xcmfb.xr34}                            -abbaabbaabbaabbaabba-
+    sense_pairs {a xcmfb.xm1  b xcmfb.xm2  c xcmfb.xm3  d xcmfb.xm4
+                 e xcmfb.xrc?}                                          -abecdeeeedceba-
+    bias_units  {a xcmfb.xt?  b xcmfb.xr?}                              -abababa-
+    tail        {a xmt?}                                                -aaaaaaaa-
+    input_pair  {a xmn1  b xmn2}                                        -abbaabbaabbaabba-
+    bottom      {a xmbp?  b xmbn?  c xcmfb.xnd  d xcmfb.xndd}           -abbacdabba-
+    cascodes    {a xmcp?  b xmcn?  c xcmfb.xnc  d xcmfb.xncd}           -abbacdabba-
+    pcascodes   {a xmp2  b xmp4  c xmp6  d xmp8}                        -abcddcba-
+    pmirrors    {a xmp1  b xmp3  c xmp5  d xmp7}                        -abcddcbaabcddcba-
+    psources    {a xcmfb.xpr[0-9]  b xcmfb.xps[0-9]  c xcmfb.xprc
+                 d xcmfb.xpsc  e xcmfb.xpd}                             -abb-aab-cde
 }
+
+# MIM capacitors above the rows, left to right, the first one mirrored so
+# that both bottom-plate contacts face outwards
+set capacitors {xcmfb.xcfp xcmfb.xcfn}
 
 # ---------------------------------------------------------------------------
 # Pitches, um
@@ -42,6 +52,7 @@ set track_pitch  0.8
 set track_width  0.3
 set channel_gap  0.9
 set ring_gap     1.0
+set tap_inset    0.5
 set well_margin  0.6
 set row_gap      2.5
 set spine_gap    3.0
@@ -50,6 +61,12 @@ set spine_width  0.4
 set spine_end    0.5
 set via1_size    0.34
 set via2_size    0.4
+set via3_size    0.32
+set cap_gap      2.0
+
+# MIM generator: bottom plate margin, and contact centre from the cell edge
+set mim_bottom_surround  0.2
+set mim_contact_inset    0.26
 
 # ---------------------------------------------------------------------------
 # Schematic
@@ -129,7 +146,7 @@ proc square {layer x y size} {
 }
 
 proc kind_of {model} {
-    foreach {pattern kind} {*nfet* nfet *pfet* pfet *res_high_po* res} {
+    foreach {pattern kind} {*nfet* nfet *pfet* pfet *res_high_po* res *cap_mim* cap} {
         if {[string match $pattern $model]} {return $kind}
     }
     error "no layout for $model"
@@ -152,6 +169,9 @@ proc unit_cell {kind w l} {
     if {$kind eq "res"} {
         set draw sky130::sky130_fd_pr__res_high_po_0p35
         set params [list w $w l $l nx 1 m 1 guard 0]
+    } elseif {$kind eq "cap"} {
+        set draw sky130::sky130_fd_pr__cap_mim_m3_1
+        set params [list w $w l $l nx 1 ny 1]
     } else {
         set draw sky130::sky130_fd_pr__${kind}_01v8
         set params [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0]
@@ -173,32 +193,53 @@ proc unit_cell {kind w l} {
 # ---------------------------------------------------------------------------
 # Row expansion
 # ---------------------------------------------------------------------------
-proc units_of {patterns} {
+set placed {}
+
+proc units_of {pattern} {
+    set names [lsort -dictionary [dict keys $::devices $pattern]]
+    if {$names eq {}} {error "no device matches $pattern"}
     set units {}
-    foreach pattern $patterns {
-        set names [lsort -dictionary [dict keys $::devices $pattern]]
-        if {$names eq {}} {error "no device matches $pattern"}
-        foreach name $names {
-            set count [fingers_of $name]
-            for {set i 0} {$i < $count} {incr i} {lappend units [list $name $i $count]}
-        }
+    foreach name $names {
+        if {[dict exists $::placed $name]} {error "$name is placed twice"}
+        dict set ::placed $name 1
+        set count [fingers_of $name]
+        for {set i 0} {$i < $count} {incr i} {lappend units [list $name $i $count]}
     }
     return $units
 }
 
-proc row_order {groups centre} {
-    set lists [lmap group $groups {units_of $group}]
-    set length [llength [lindex $lists 0]]
-    foreach units $lists {
-        if {[llength $units] != $length} {error "unequal groups $groups"}
-    }
+proc device_of {unit} {
+    lassign $unit name finger count like
+    expr {$name eq "dummy" ? $like : $name}
+}
+
+proc row_order {letters plan} {
+    foreach {letter pattern} $letters {dict set queues $letter [units_of $pattern]}
     set order {}
-    for {set i 0} {$i < $length} {incr i} {
-        set step [lmap units $lists {lindex $units $i}]
-        lappend order {*}[expr {$i % 2 ? [lreverse $step] : $step}]
+    foreach letter [split $plan ""] {
+        if {$letter eq "-"} {
+            lappend order dummy
+            continue
+        }
+        set queue [dict get $queues $letter]
+        if {$queue eq {}} {error "plan $plan holds too many $letter"}
+        lappend order [lindex $queue 0]
+        dict set queues $letter [lrange $queue 1 end]
     }
-    set middle [expr {[llength $order] / 2}]
-    return [linsert $order $middle {*}[units_of $centre]]
+    dict for {letter queue} $queues {
+        if {$queue ne {}} {error "plan $plan leaves out [llength $queue] units of $letter"}
+    }
+
+    set like [lindex $order [lsearch -not -exact $order dummy] 0]
+    for {set i 0} {$i < [llength $order]} {incr i} {
+        set unit [lindex $order $i]
+        if {$unit eq "dummy"} {
+            lset order $i [list dummy 0 [fingers_of $like] $like]
+        } else {
+            set like [lindex $unit 0]
+        }
+    }
+    return $order
 }
 
 # Terminals of one unit: {net channel x-offset}. Fingers of a resistor are in
@@ -237,23 +278,20 @@ set terminals {}
 set row_boxes {}
 set y_floor 0.0
 
-foreach {row groups centre} $rows {
-    set order [row_order $groups $centre]
-    set kind [kind_of [lindex [dict get $devices [lindex $order 0 0]] 0]]
+foreach {row letters plan} $rows {
+    set order [row_order $letters $plan]
+    set kind [kind_of [lindex [dict get $devices [device_of [lindex $order 0]]] 0]]
     set bulk [expr {$kind eq "pfet" ? "VDD" : "VSS"}]
     set gap [expr {$kind eq "res" ? $res_gap : $unit_gap}]
-    set first [lindex $order 0 0]
-    set last [lindex $order end 0]
-    set order [list [list dummy 0 [fingers_of $first] $first] {*}$order [list dummy 0 [fingers_of $last] $last]]
 
     # unit cells and row extent
     set cells {}
     set top -1e9
     set bottom 1e9
     foreach unit $order {
-        lassign $unit name finger count like
-        lassign [dict get $devices [expr {$name eq "dummy" ? $like : $name}]] model nets w l
-        set kind [kind_of $model]
+        lassign [dict get $devices [device_of $unit]] model nets w l
+        if {[kind_of $model] ne $kind} {error "row $row mixes $kind with $model"}
+        set count [lindex $unit 2]
         if {$kind eq "res"} {set l [expr {$l / $count}]} else {set w [expr {$w / $count}]}
         set cell [unit_cell $kind $w $l]
         lappend cells $cell
@@ -299,8 +337,53 @@ foreach {row groups centre} $rows {
     }
     set y_ring_high [expr {$y_centre + $top + $gate_depth + $ring_gap}]
     set bulk_track [expr {$y_centre + $bottom - $channel_gap}]
-    lappend row_boxes [list $kind $ring_gap $y_ring_low [expr {$x + $ring_gap}] $y_ring_high $bulk_track]
+    set tap_line [expr {$y_centre + $bottom - $tap_inset}]
+    lappend row_boxes [list $kind $ring_gap $y_ring_low [expr {$x + $ring_gap}] $y_ring_high $bulk_track $tap_line]
     set y_floor [expr {$y_ring_high + $row_gap}]
+}
+
+# ---------------------------------------------------------------------------
+# Capacitors
+# ---------------------------------------------------------------------------
+# Top plates rise on metal4 to one line above the capacitors and the
+# bottom-plate contacts drop to lines below, the first capacitor's lowest so
+# that no two cross. Every line runs right to its net's spine.
+set plate_wires {}
+set x [expr {2 * $ring_gap}]
+set count [llength $capacitors]
+foreach name $capacitors {
+    lassign [dict get $devices $name] model nets w l
+    if {[kind_of $model] ne "cap"} {error "$name is no capacitor"}
+    units_of $name
+    set cell [unit_cell cap $w $l]
+    foreach key {x1 x2 y1 y2} {set $key [dict get $unit_cells $cell $key]}
+    set y_line [expr {$y_floor + ([llength $plate_wires] / 2) * $track_pitch}]
+    set y_cap [expr {$y_floor + ($count - 1) * $track_pitch + $channel_gap - $y1}]
+    set y_top [expr {$y_cap + $y2 + $channel_gap}]
+
+    # plate positions in the cell, from the kit generator's drawing
+    set plate [expr {$x1 + $mim_bottom_surround + $w / 2.0}]
+    set contact [expr {$x2 - $mim_contact_inset}]
+    if {[llength $plate_wires] == 0} {
+        set origin [expr {$x + $x2}]
+        box values [um $origin]um [um $y_cap]um [um $origin]um [um $y_cap]um
+        getcell $cell h child 0 0
+        set plate [expr {$origin - $plate}]
+        set contact [expr {$origin - $contact}]
+    } else {
+        set origin [expr {$x - $x1}]
+        box values [um $origin]um [um $y_cap]um [um $origin]um [um $y_cap]um
+        getcell $cell child 0 0
+        set plate [expr {$origin + $plate}]
+        set contact [expr {$origin + $contact}]
+    }
+    lassign $nets top_net bottom_net
+    lappend plate_wires [list $top_net $plate $y_cap $y_top] [list $bottom_net $contact $y_cap $y_line]
+    set x [expr {$x + $x2 - $x1 + $cap_gap}]
+}
+
+foreach name [dict keys $devices] {
+    if {![dict exists $placed $name]} {error "$name is in no row"}
 }
 
 # ---------------------------------------------------------------------------
@@ -329,6 +412,16 @@ foreach net $spine_nets {
     set x_spine [expr {$x_spine + $spine_pitch}]
 }
 
+foreach wire $plate_wires {
+    lassign $wire net x y_from y_line
+    if {![dict exists $spine_x $net]} {error "capacitor net $net has no spine"}
+    set x_end [dict get $spine_x $net]
+    rect metal4 [expr {$x - $spine_width / 2}] [expr {min($y_from, $y_line) - $spine_width / 2}] [expr {$x + $spine_width / 2}] [expr {max($y_from, $y_line) + $spine_width / 2}]
+    rect metal4 [expr {$x - $spine_width / 2}] [expr {$y_line - $spine_width / 2}] [expr {$x_end + $spine_width / 2 + $spine_end}] [expr {$y_line + $spine_width / 2}]
+    square via3 $x_end $y_line $via3_size
+    dict lappend spine_y $net $y_line
+}
+
 foreach {key xs} $tracks {
     lassign $key net y
     set xs [lsort -real $xs]
@@ -353,9 +446,15 @@ foreach net $spine_nets {
 # ---------------------------------------------------------------------------
 # Each ring ties to its bulk track, the lowest, where that crosses the right
 # side. Vias only on the sides keep the corners clear of the mcon spacing.
+# A well row also gets a tap line across it just under the devices, because
+# the middle of a 20 um PMOS is out of the ring's 15 um latch-up reach.
 foreach box $row_boxes {
-    lassign $box kind x1 y1 x2 y2 bulk_track
+    lassign $box kind x1 y1 x2 y2 bulk_track tap_line
     if {$kind eq "pfet"} {
+        box values [um [expr {($x1 + $x2) / 2}]]um [um $tap_line]um [um [expr {($x1 + $x2) / 2}]]um [um $tap_line]um
+        units internal
+        sky130::draw_contact [expr {$x2 - $x1}] 0 0 [dict get $sky130::ruleset metal_surround] [dict get $sky130::ruleset contact_size] nsd nsc li horz
+        units microns
         rect nwell [expr {$x1 - $well_margin}] [expr {$y1 - $well_margin}] [expr {$x2 + $well_margin}] [expr {$y2 + $well_margin}]
         set tap {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
     } else {
@@ -373,7 +472,7 @@ foreach box $row_boxes {
 # ---------------------------------------------------------------------------
 foreach net $ports {
     set x [dict get $spine_x $net]
-    set y [lindex [lsort -real [dict get $spine_y $net]] end]
+    set y [expr {[lindex [lsort -real [dict get $spine_y $net]] end] + $spine_end / 2 + 0.05}]
     box values [um [expr {$x - 0.1}]]um [um [expr {$y - 0.1}]]um [um [expr {$x + 0.1}]]um [um [expr {$y + 0.1}]]um
     label $net c metal3
     port make [expr {[lsearch $ports $net] + 1}]
