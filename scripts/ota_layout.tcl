@@ -23,6 +23,8 @@ set fingers {
 # Rows from the bottom. A letter stands for the devices its pattern matches,
 # taken one unit at a time in the order of the row's plan, and a dash is a
 # dummy like its left neighbour (its right one at the start of a row).
+# xpr and xps have three units each, so a dummy between them puts both
+# centroids on the middle of their row.
 set rows {
     resistors   {a xcmfb.xr12  b xcmfb.xr34}                            -abbaabbaabbaabbaabba-
     sense_pairs {a xcmfb.xm1  b xcmfb.xm2  c xcmfb.xm3  d xcmfb.xm4
@@ -63,6 +65,7 @@ set via1_size    0.34
 set via2_size    0.4
 set via3_size    0.32
 set cap_gap      2.0
+set plate_pitch  2.0
 
 # MIM generator: bottom plate margin, and contact centre from the cell edge
 set mim_bottom_surround  0.2
@@ -357,26 +360,17 @@ foreach name $capacitors {
     units_of $name
     set cell [unit_cell cap $w $l]
     foreach key {x1 x2 y1 y2} {set $key [dict get $unit_cells $cell $key]}
-    set y_line [expr {$y_floor + ([llength $plate_wires] / 2) * $track_pitch}]
-    set y_cap [expr {$y_floor + ($count - 1) * $track_pitch + $channel_gap - $y1}]
+    set y_line [expr {$y_floor + ([llength $plate_wires] / 2) * $plate_pitch}]
+    set y_cap [expr {$y_floor + ($count - 1) * $plate_pitch + $channel_gap - $y1}]
     set y_top [expr {$y_cap + $y2 + $channel_gap}]
 
-    # plate positions in the cell, from the kit generator's drawing
-    set plate [expr {$x1 + $mim_bottom_surround + $w / 2.0}]
-    set contact [expr {$x2 - $mim_contact_inset}]
-    if {[llength $plate_wires] == 0} {
-        set origin [expr {$x + $x2}]
-        box values [um $origin]um [um $y_cap]um [um $origin]um [um $y_cap]um
-        getcell $cell h child 0 0
-        set plate [expr {$origin - $plate}]
-        set contact [expr {$origin - $contact}]
-    } else {
-        set origin [expr {$x - $x1}]
-        box values [um $origin]um [um $y_cap]um [um $origin]um [um $y_cap]um
-        getcell $cell child 0 0
-        set plate [expr {$origin + $plate}]
-        set contact [expr {$origin + $contact}]
-    }
+    # plate positions from the kit generator's drawing, mirrored for the first
+    set side [expr {$plate_wires eq {} ? -1 : 1}]
+    set origin [expr {$side < 0 ? $x + $x2 : $x - $x1}]
+    box values [um $origin]um [um $y_cap]um [um $origin]um [um $y_cap]um
+    getcell $cell {*}[expr {$side < 0 ? "h" : ""}] child 0 0
+    set plate [expr {$origin + $side * ($x1 + $mim_bottom_surround + $w / 2.0)}]
+    set contact [expr {$origin + $side * ($x2 - $mim_contact_inset)}]
     lassign $nets top_net bottom_net
     lappend plate_wires [list $top_net $plate $y_cap $y_top] [list $bottom_net $contact $y_cap $y_line]
     set x [expr {$x + $x2 - $x1 + $cap_gap}]
