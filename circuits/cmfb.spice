@@ -56,18 +56,4 @@ xnc  VCM   VBNC dd  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xnd  dd    VCM  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ bottom unit, 1 uA at about 0.2 V overdrive
 xncd dummy VBNC ddd VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches xnc
 xndd ddd   dummy VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches xnd
-
-* Wire loads
-cw_dummy dummy VSS 3f  $ wire load estimate
-cw_pgate pgate VSS 3f  $ wire load estimate
-cw_rsrc  rsrc  VSS 2f  $ wire load estimate
-cw_pr    pr    VSS 2f  $ wire load estimate
-cw_ps    ps    VSS 2f  $ wire load estimate
-cw_src1  src1  VSS 2f  $ wire load estimate
-cw_src2  src2  VSS 2f  $ wire load estimate
-cw_src3  src3  VSS 2f  $ wire load estimate
-cw_src4  src4  VSS 2f  $ wire load estimate
-cw_dd    dd    VSS 1f  $ wire load estimate
-cw_ddd   ddd   VSS 1f  $ wire load estimate
-cw_vcm   VCM   VSS 4f  $ wire load estimate, runs to both bottom devices
 .ends cmfb

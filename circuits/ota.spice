@@ -54,17 +54,4 @@ xmbnd nb VCMI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 
 * Common-mode feedback
 xcmfb VDD VSS OUTP OUTN VCR VBN VBNC VBPC VCMO cmfb
-
-* Wire loads
-cw_tail  tail  VSS 3f  $ wire load estimate
-cw_trimn TRIMN VSS 5f  $ wire load estimate, mirror gates and trim line
-cw_trimp TRIMP VSS 5f  $ wire load estimate, mirror gates and trim line
-cw_pa    pa    VSS 1f  $ wire load estimate
-cw_pb    pb    VSS 1f  $ wire load estimate
-cw_poa   poa   VSS 1f  $ wire load estimate
-cw_pob   pob   VSS 1f  $ wire load estimate
-cw_na    na    VSS 1f  $ wire load estimate
-cw_nb    nb    VSS 1f  $ wire load estimate
-cw_outp  OUTP  VSS 4f  $ wire load estimate
-cw_outn  OUTN  VSS 4f  $ wire load estimate
 .ends ota
