@@ -7,6 +7,7 @@ Argetta modulator, +0.3 V DC input, 200-cycle mean and supply power
 * quarter period after each rising CLK edge, inside phase 1, where the
 * comparator's latch has decided and holds.
 .include ../circuits/integrator.spice
+.include ../circuits/loop_filter.spice
 .include ../circuits/modulator.spice
 
 .param period = 3.90625u

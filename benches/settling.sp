@@ -7,6 +7,7 @@ Argetta first integrator settling, real phase-2 step with the real switches
 * output moves by Cs1/Ci1 x 1.2 V = 0.3 V. RESET is released on the rising
 * CLK edge at 3 T and the step is the phase 2 from 3.5 T to 4 T.
 .include ../circuits/integrator.spice
+.include ../circuits/loop_filter.spice
 
 .param period = 3.90625u
 .param ramp   = 2u
@@ -40,27 +41,20 @@ eq    q  0 vdd 0 0
 eqb   qb 0 vdd 0 1
 
 * ---------------------------------------------------------------------------
-* First integrator with its switches, bias and trim at 10000
+* Bias, trim at 10000, clocks and both integrators
 * ---------------------------------------------------------------------------
 xbias  vdd 0 ibias vbn2 vbnc vbpc itrim bias
 xtrim  vdd 0 vdd 0 0 0 0 itrim trimp trimn trim_dac
 xclock vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pc clockgen
-xinput vdd 0 inp inn vcr 0 p1d p1db sp1 sn1 input_switch
-xdac1  vdd 0 q qb p2d sp1 sn1 vrefp vrefn refdac wn=7 wp=8
-xint1  vdd 0 sp1 sn1 xp1 xn1 sum1p sum1n sum1p sum1n o1p o1n vcr p1 p1b p2 p2b reset resetb
-+      ibias vbnc vbpc trimp trimn cm1 cm1 integrator cs=1 ci=4 cl=0.5 wright=2 wsumn=7 wsump=8 wreset=8
+xloop  vdd 0 inp inn vcr vrefp vrefn 0 q qb
++      p1 p1b p1d p1db p2 p2b p2d p2db reset resetb
++      ibias vbn2 vbnc vbpc trimp trimn
++      sum1p sum1n sum1p sum1n cm1 cm1 o1p o1n
++      sum2p sum2n sum2p sum2n cm2 cm2 o2p o2n loop_filter
 
 * ---------------------------------------------------------------------------
-* Next stage as the load
+* Comparator as the second integrator's load
 * ---------------------------------------------------------------------------
-xs2p  o1p sp2 p1d p1db vdd 0 switch wn=0.6 wp=0.6
-xs2n  o1n sn2 p1d p1db vdd 0 switch wn=0.6 wp=0.6
-xs2cp vcr sp2 p2d p2db vdd 0 switch wn=0.6 wp=0.6
-xs2cn vcr sn2 p2d p2db vdd 0 switch wn=0.6 wp=0.6
-xint2 vdd 0 sp2 sn2 xp2 xn2 sum2p sum2n sum2p sum2n o2p o2n vcr p1 p1b p2 p2b reset resetb
-+     vbn2 vbnc vbpc trim2p trim2n cm2 cm2 integrator cs=0.25 ci=0.5 cl=0.25 wright=0.8 wsumn=0.8 wsump=0.8 wreset=1
-xcd2p xp2 vcr sky130_fd_pr__cap_mim_m3_1 w=7.906 l=7.906
-xcd2n xn2 vcr sky130_fd_pr__cap_mim_m3_1 w=7.906 l=7.906
 xcomp vdd 0 o2p o2n pc dout doutb comparator
 
 .control

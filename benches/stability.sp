@@ -8,6 +8,7 @@ Argetta integrator loop gains in both phases, Middlebrook probes
 * the sweep starts at 100 Hz. Probes sit between each summing node and the
 * OTA gate it feeds. Only the probed integrator of a copy is driven.
 .include ../circuits/integrator.spice
+.include ../circuits/loop_filter.spice
 
 .subckt chain VDD VCR VREFP VREFN INP INN PHASE1 PHASE1B PHASE2 PHASE2B CLOCK Q QB
 + sum1p sum1n gate1p gate1n sum2p sum2n gate2p gate2n cm1o cm1i cm2o cm2i
@@ -17,26 +18,14 @@ ibias VDD ibias 5u
 xbias VDD 0 ibias vbn2 vbnc vbpc itrim bias
 xtrim VDD 0 VDD 0 0 0 0 itrim trimp trimn trim_dac
 
-* first integrator with its input switches and DAC
-xinput VDD 0 INP INN VCR 0 PHASE1 PHASE1B sp1 sn1 input_switch
-xdac1  VDD 0 Q QB PHASE2 sp1 sn1 VREFP VREFN refdac wn=7 wp=8
-xint1  VDD 0 sp1 sn1 xp1 xn1 sum1p sum1n gate1p gate1n o1p o1n VCR PHASE1 PHASE1B PHASE2 PHASE2B 0 VDD
-+      ibias vbnc vbpc trimp trimn cm1o cm1i integrator cs=1 ci=4 cl=0.5 wright=2 wsumn=7 wsump=8 wreset=8
+* both integrators, delayed phases equal to the plain ones
+xloop VDD 0 INP INN VCR VREFP VREFN 0 Q QB
++     PHASE1 PHASE1B PHASE1 PHASE1B PHASE2 PHASE2B PHASE2 PHASE2B 0 VDD
++     ibias vbn2 vbnc vbpc trimp trimn
++     sum1p sum1n gate1p gate1n cm1o cm1i o1p o1n
++     sum2p sum2n gate2p gate2n cm2o cm2i o2p o2n loop_filter
 lpath1p o1p sum1p 1g
 lpath1n o1n sum1n 1g
-
-* second integrator with Cs2, Cd2 and its DAC
-xs2p  o1p sp2 PHASE1 PHASE1B VDD 0 switch wn=0.6 wp=0.6
-xs2n  o1n sn2 PHASE1 PHASE1B VDD 0 switch wn=0.6 wp=0.6
-xs2cp VCR sp2 PHASE2 PHASE2B VDD 0 switch wn=0.6 wp=0.6
-xs2cn VCR sn2 PHASE2 PHASE2B VDD 0 switch wn=0.6 wp=0.6
-xd2cp VCR dp2 PHASE1 PHASE1B VDD 0 switch wn=0.6 wp=0.6
-xd2cn VCR dn2 PHASE1 PHASE1B VDD 0 switch wn=0.6 wp=0.6
-xdac2 VDD 0 Q QB PHASE2 dp2 dn2 VREFP VREFN refdac wn=0.42 wp=0.42
-xcd2p xp2 dp2 sky130_fd_pr__cap_mim_m3_1 w=7.906 l=7.906
-xcd2n xn2 dn2 sky130_fd_pr__cap_mim_m3_1 w=7.906 l=7.906
-xint2 VDD 0 sp2 sn2 xp2 xn2 sum2p sum2n gate2p gate2n o2p o2n VCR PHASE1 PHASE1B PHASE2 PHASE2B 0 VDD
-+     vbn2 vbnc vbpc trim2p trim2n cm2o cm2i integrator cs=0.25 ci=0.5 cl=0.25 wright=0.8 wsumn=0.8 wsump=0.8 wreset=1
 lpath2p o2p sum2p 1g
 lpath2n o2n sum2n 1g
 

@@ -8,6 +8,7 @@ Argetta modulator with the input shorted, trim codes 00000 and 11111
 * cycles; after release at 130 T, cycles 150 to 249 are counted. DOUT is
 * sampled a quarter period after each rising CLK edge.
 .include ../circuits/integrator.spice
+.include ../circuits/loop_filter.spice
 .include ../circuits/modulator.spice
 
 .param period = 3.90625u
