@@ -17,22 +17,24 @@ Argetta modulator, +0.3 V DC input, 200-cycle mean and supply power
 * ---------------------------------------------------------------------------
 * Supplies and bench references
 * ---------------------------------------------------------------------------
+* References, Vcr and inputs ramp with VDD. Applied ahead of the supply, a
+* reference drives the unpowered VDD net through the switches' junctions.
 vdd    vdd    0 pwl(0 0 {ramp} {vdd})
-vbench bench  0 {vdd}
+vbench bench  0 pwl(0 0 {ramp} {vdd})
 ibias  bench  ibias 5u
-vcrs   vcrs   0 {vcr}
+vcrs   vcrs   0 pwl(0 0 {ramp} {vcr})
 rcr    vcrs   vcr   1k
-vrefps vrefps 0 {vcr+0.3}
+vrefps vrefps 0 pwl(0 0 {ramp} {vcr+0.3})
 rrefp  vrefps vrefp 100
-vrefns vrefns 0 {vcr-0.3}
+vrefns vrefns 0 pwl(0 0 {ramp} {vcr-0.3})
 rrefn  vrefns vrefn 100
 
 * ---------------------------------------------------------------------------
 * Input, +0.3 V differential through 5 kohm a side
 * ---------------------------------------------------------------------------
-vinps inps 0 {vcr+0.15}
+vinps inps 0 pwl(0 0 {ramp} {vcr+0.15})
 rinp  inps inp 5k
-vinns inns 0 {vcr-0.15}
+vinns inns 0 pwl(0 0 {ramp} {vcr-0.15})
 rinn  inns inn 5k
 
 * ---------------------------------------------------------------------------
@@ -57,6 +59,7 @@ cdout dout 0 10f
 
 .control
 set num_threads=1
+save v(vrefps) v(vrefp) v(vrefns) v(vrefn) v(vcrs) v(vcr) v(inps) v(inp) v(inns) v(inn)
 save v(dout) i(vdd) v(vdd)
 tran 2n 890.625u 0 10n
 
@@ -66,6 +69,22 @@ let last  = 228*3.90625e-6
 meas tran supply_current avg i(vdd) from=$&first to=$&last
 let supply_uw = 1e6*vecmax(v(vdd))*(-supply_current + 5e-6)
 print supply_uw
+
+* largest current into a reference or input pin, from 0 to 1 us after the ramp
+let window     = time le 11e-6
+let into_vrefp = window*(v(vrefps) - v(vrefp))/100
+let into_vrefn = window*(v(vrefns) - v(vrefn))/100
+let into_vcr   = window*(v(vcrs) - v(vcr))/1000
+let into_inp   = window*(v(inps) - v(inp))/5000
+let into_inn   = window*(v(inns) - v(inn))/5000
+let pin_current_ua = 0
+foreach pin into_vrefp into_vrefn into_vcr into_inp into_inn
+  let largest = 1e6*vecmax($pin)
+  if largest > pin_current_ua
+    let pin_current_ua = largest
+  end
+end
+print pin_current_ua
 
 * DOUT as a share of VDD for the post-processing
 let dout_share = v(dout)/vecmax(v(vdd))

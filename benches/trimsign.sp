@@ -18,22 +18,24 @@ Argetta modulator with the input shorted, trim codes 00000 and 11111
 * ---------------------------------------------------------------------------
 * Supplies and bench references
 * ---------------------------------------------------------------------------
+* References, Vcr and inputs ramp with VDD. Applied ahead of the supply, a
+* reference drives the unpowered VDD net through the switches' junctions.
 vdd    vdd    0 pwl(0 0 {ramp} {vdd})
-vbench bench  0 {vdd}
+vbench bench  0 pwl(0 0 {ramp} {vdd})
 ibias  bench  ibias 5u
-vcrs   vcrs   0 {vcr}
+vcrs   vcrs   0 pwl(0 0 {ramp} {vcr})
 rcr    vcrs   vcr   1k
-vrefps vrefps 0 {vcr+0.3}
+vrefps vrefps 0 pwl(0 0 {ramp} {vcr+0.3})
 rrefp  vrefps vrefp 100
-vrefns vrefns 0 {vcr-0.3}
+vrefns vrefns 0 pwl(0 0 {ramp} {vcr-0.3})
 rrefn  vrefns vrefn 100
 
 * ---------------------------------------------------------------------------
 * Input, 0.1 V differential through 5 kohm a side, which SHORT must keep out
 * ---------------------------------------------------------------------------
-vinps inps 0 {vcr+0.05}
+vinps inps 0 pwl(0 0 {ramp} {vcr+0.05})
 rinp  inps inp 5k
-vinns inns 0 {vcr-0.05}
+vinns inns 0 pwl(0 0 {ramp} {vcr-0.05})
 rinn  inns inn 5k
 
 * ---------------------------------------------------------------------------
