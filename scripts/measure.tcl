@@ -7,6 +7,7 @@ namespace eval measure {
   margin  NAME FILE [FILE ...]                  FILE rows: f re im (one AC vector)
   loop    NAME TVFILE TIFILE [...]              Middlebrook pairs, rows: f re im
   settle  NAME FILE T0 TEND TOL                 FILE rows: t v (one transient vector)
+  powerup NAME FILE LEVEL BAND PERIOD           FILE rows: t vdd t error (two transient vectors)
   bitmean NAME FILE TFIRST PERIOD COUNT VTH     FILE rows: t dout (one transient vector)
   worst   NAME V1 [V2 ...]                      values, or @FILE for the values in FILE
   trim    FILE                                  FILE rows: code offset_mv (5-bit codes)
@@ -15,6 +16,9 @@ in $SIGNOFF_DIR when it is set.}
 
     variable smallest_step 1e-6
     variable settle_guard  0.02
+    variable powerup_guard 0.1
+    variable powerup_lead  0.05
+    variable supply_slack  1e-3
     variable bit_guard     0.01
     variable coarse_phase  90
     variable trim_codes    {00000 01111 10000 10001 11111}
@@ -368,6 +372,110 @@ proc measure::settle {name path start end tolerance} {
 }
 
 # ---------------------------------------------------------------------------
+# Power-up
+# ---------------------------------------------------------------------------
+
+# powerup NAME FILE LEVEL BAND PERIOD: FILE holds wrdata of the supply and an
+# error vector, rows "t vdd t error", with clock edges at multiples of PERIOD/2
+proc measure::powerup {name path level band period} {
+    variable supply_slack
+    variable powerup_guard
+    variable powerup_lead
+    figure_name $name
+    set level  [number $level "LEVEL"]
+    set band   [number $band "BAND"]
+    set period [number $period "PERIOD"]
+    if {$level <= 0} {
+        error "powerup: LEVEL $level must be positive"
+    }
+    if {$band <= 0} {
+        error "powerup: BAND $band must be positive"
+    }
+    if {$period <= 0} {
+        error "powerup: PERIOD $period must be positive"
+    }
+
+    set supply_rows {}
+    set error_rows  {}
+    foreach row [read_rows $path 4] {
+        lassign $row time supply other error
+        if {$other != $time} {
+            error "$path: the two time scales differ at [format %.6g $time] s"
+        }
+        lappend supply_rows [list $time $supply]
+        lappend error_rows  [list $time $error]
+    }
+    check_scale $path $supply_rows 0
+
+    # Supply reaching LEVEL. A ramp that ends exactly at LEVEL counts as
+    # reaching it, because the slow corners ramp to 1.62 V and no further.
+    set reached ""
+    set index 0
+    foreach row $supply_rows {
+        lassign $row time supply
+        if {$supply >= $level - $supply_slack} {
+            if {$index == 0} {
+                error "$path: supply already at [format %.4g $supply] V at the first point"
+            }
+            lassign [lindex $supply_rows $index-1] time_low supply_low
+            set reached $time
+            if {$supply > $level && $supply_low < $level} {
+                set reached [expr {$time_low + ($time - $time_low) * ($level - $supply_low) / ($supply - $supply_low)}]
+            }
+            break
+        }
+        incr index
+    }
+    if {$reached eq ""} {
+        error "$path: supply never reaches $level V"
+    }
+
+    # The switches kick the common mode at every clock edge, so it is read
+    # just before each edge, where the phase has settled.
+    set half [expr {$period / 2.0}]
+    set end  [lindex $error_rows end 0]
+    set samples {}
+    for {set edge [expr {int(floor($reached / $half)) + 1}]} {$edge * $half <= $end} {incr edge} {
+        set time [expr {$edge * $half - $powerup_lead * $period}]
+        if {$time >= $reached} {
+            lappend samples [list $time [interpolate $error_rows $time]]
+        }
+    }
+    if {[llength $samples] < 2} {
+        error "$path: [llength $samples] clock edges after the supply reaches $level V, at least 2 needed"
+    }
+
+    # last sample outside the band
+    set outside ""
+    set index 0
+    foreach sample $samples {
+        if {abs([lindex $sample 1]) > $band} {
+            set outside $index
+        }
+        incr index
+    }
+    if {$outside eq [llength $samples] - 1} {
+        error "$path: error of [format %.4g [lindex $samples end 1]] V at the last clock edge, outside +-$band V, never settles"
+    }
+
+    # band entry after that sample
+    if {$outside eq ""} {
+        set settled $reached
+    } else {
+        lassign [lindex $samples $outside]   time_low  error_low
+        lassign [lindex $samples $outside+1] time_high error_high
+        set edge [expr {$error_low > 0 ? $band : -$band}]
+        set settled [expr {$time_low + ($time_high - $time_low) * ($error_low - $edge) / ($error_low - $error_high)}]
+    }
+
+    set guard_time [expr {$end - $powerup_guard * ($end - $reached)}]
+    if {$settled > $guard_time} {
+        error "$path: outside the band until [format %.6g $settled] s, within the last [format %g [expr {100 * $powerup_guard}]] % of the run, not settled"
+    }
+    return [list $name [expr {($settled - $reached) * 1e6}]]
+}
+
+# ---------------------------------------------------------------------------
 # Bit mean
 # ---------------------------------------------------------------------------
 
@@ -532,6 +640,7 @@ proc measure::run_command {arguments} {
         margin  { set valid [expr {$count >= 2}]; set files {1 end} }
         loop    { set valid [expr {$count >= 3}]; set files {1 end} }
         settle  { set valid [expr {$count == 5}]; set files {1 1} }
+        powerup { set valid [expr {$count == 5}]; set files {1 1} }
         bitmean { set valid [expr {$count == 6}]; set files {1 1} }
         worst   {
             set valid [expr {$count >= 1}]

@@ -430,6 +430,120 @@ test settle-2.9 {AC layout fails} -body {
 } -returnCodes error -match glob -result {*2 columns expected, 3 found*}
 
 # ---------------------------------------------------------------------------
+# Power-up
+# ---------------------------------------------------------------------------
+
+set clock_period 3.90625e-6
+
+# Supply ramp to FINAL over 2 us and an error that decays from ERROR with
+# time constant TAU, starting as the supply reaches 1.62 V; 50 ns points
+# to 100 us.
+proc powerup_rows {final error tau {extra {}}} {
+    set ramp 2e-6
+    set reached [expr {$ramp * 1.62 / $final}]
+    set rows {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index * 50e-9}]
+        set supply [expr {$time < $ramp ? $final * $time / $ramp : $final}]
+        set value 0.0
+        if {$time >= $reached} {
+            set value [expr {$error * exp(-($time - $reached) / $tau)}]
+        }
+        if {$extra ne ""} {
+            set value [expr {$value + [{*}$extra $time]}]
+        }
+        lappend rows [list $time $supply $time $value]
+    }
+    return $rows
+}
+
+# Excursion of 50 mV peak, 5 us wide, at 40 us.
+proc excursion {time} {
+    return [expr {0.05 * exp(-0.5 * (($time - 40e-6) / 5e-6) ** 2)}]
+}
+
+# Kick of -40 mV for 100 ns after every clock edge.
+proc kick {time} {
+    set since [expr {fmod($time, $::clock_period / 2)}]
+    return [expr {$since > 0 && $since <= 100e-9 ? -0.04 : 0.0}]
+}
+
+set powerup_tau   10e-6
+set powerup_exact [expr {$powerup_tau * log(8) * 1e6}]
+
+test powerup-1.1 {high common mode settles in tau ln 8 after 1.62 V} -body {
+    set path [write_rows powerup_high.txt [powerup_rows 1.8 0.2 $powerup_tau]]
+    lassign [measure::powerup powerup_us $path 1.62 0.025 $clock_period] name time
+    list $name [near_relative $time $powerup_exact 0.01]
+} -result {powerup_us ok}
+
+test powerup-1.2 {low common mode settles in the same time} -body {
+    set path [write_rows powerup_low.txt [powerup_rows 1.8 -0.2 $powerup_tau]]
+    lassign [measure::powerup powerup_us $path 1.62 0.025 $clock_period] name time
+    near_relative $time $powerup_exact 0.01
+} -result ok
+
+test powerup-1.3 {ramp that ends at 1.62 V counts from its end} -body {
+    set path [write_rows powerup_slow.txt [powerup_rows 1.62 0.2 $powerup_tau]]
+    lassign [measure::powerup powerup_us $path 1.62 0.025 $clock_period] name time
+    near_relative $time $powerup_exact 0.01
+} -result ok
+
+test powerup-1.4 {late excursion out of the band counts} -body {
+    set path [write_rows powerup_late.txt [powerup_rows 1.8 0.2 $powerup_tau excursion]]
+    lassign [measure::powerup powerup_us $path 1.62 0.025 $clock_period] name time
+    near_relative $time [expr {40 + 5 * sqrt(2 * log(2)) - 1.8}] 0.01
+} -result ok
+
+test powerup-1.5 {kicks right after the clock edges are not read} -body {
+    set path [write_rows powerup_kicks.txt [powerup_rows 1.8 0.2 $powerup_tau kick]]
+    lassign [measure::powerup powerup_us $path 1.62 0.025 $clock_period] name time
+    near_relative $time $powerup_exact 0.01
+} -result ok
+
+test powerup-1.6 {common mode inside the band from the start gives zero} -body {
+    set path [write_rows powerup_flat.txt [powerup_rows 1.8 0.01 $powerup_tau]]
+    lindex [measure::powerup powerup_us $path 1.62 0.025 $clock_period] 1
+} -result 0.0
+
+test powerup-2.1 {common mode outside the band at the end fails} -body {
+    set path [write_rows powerup_stuck.txt [powerup_rows 1.8 0.2 1]]
+    measure::powerup powerup_us $path 1.62 0.025 $clock_period
+} -returnCodes error -match glob -result {*never settles*}
+
+test powerup-2.2 {entry in the last tenth of the run fails} -body {
+    set path [write_rows powerup_slow_entry.txt [powerup_rows 1.8 0.2 45e-6]]
+    measure::powerup powerup_us $path 1.62 0.025 $clock_period
+} -returnCodes error -match glob -result {*not settled*}
+
+test powerup-2.3 {supply below the level fails} -body {
+    set path [write_rows powerup_low_supply.txt [powerup_rows 1.5 0.2 $powerup_tau]]
+    measure::powerup powerup_us $path 1.62 0.025 $clock_period
+} -returnCodes error -match glob -result {*never reaches*}
+
+test powerup-2.4 {two time scales that differ fail} -body {
+    set rows [lmap row [powerup_rows 1.8 0.2 $powerup_tau] {
+        lset row 2 [expr {[lindex $row 2] + 1e-9}]
+    }]
+    measure::powerup powerup_us [write_rows powerup_scales.txt $rows] 1.62 0.025 $clock_period
+} -returnCodes error -match glob -result {*time scales differ*}
+
+test powerup-2.5 {one vector only fails} -body {
+    set path [write_rows settle_rise.txt [step_rows 0.75 0.3 $tau $settle_start]]
+    measure::powerup powerup_us $path 1.62 0.025 $clock_period
+} -returnCodes error -match glob -result {*4 columns expected, 2 found*}
+
+test powerup-2.6 {non-positive band fails} -body {
+    set path [write_rows powerup_high.txt [powerup_rows 1.8 0.2 $powerup_tau]]
+    measure::powerup powerup_us $path 1.62 0 $clock_period
+} -returnCodes error -match glob -result {*BAND*}
+
+test powerup-2.7 {period longer than the run fails} -body {
+    set path [write_rows powerup_high.txt [powerup_rows 1.8 0.2 $powerup_tau]]
+    measure::powerup powerup_us $path 1.62 0.025 2e-4
+} -returnCodes error -match glob -result {*at least 2 needed*}
+
+# ---------------------------------------------------------------------------
 # Bit mean
 # ---------------------------------------------------------------------------
 
@@ -628,6 +742,15 @@ test command-1.2 {settle prints microseconds} -body {
     list $status [near_relative $settle $settle_exact 0.01]
 } -result {0 ok}
 
+test command-1.9 {powerup prints microseconds} -body {
+    write_rows powerup_high.txt [powerup_rows 1.8 0.2 $powerup_tau]
+    lassign [front_end [list powerup powerup_us powerup_high.txt 1.62 0.025 $clock_period] $work] status output
+    if {![regexp "^powerup_us = ($number)\n\$" $output -> time]} {
+        return "unexpected output \"$output\""
+    }
+    list $status [near_relative $time $powerup_exact 0.01]
+} -result {0 ok}
+
 test command-1.3 {bitmean with an absolute path} -body {
     front_end [list bitmean mean $dout $middle $period 8 0.9] $work
 } -result [list 0 "mean = 0.5\n" ""]
@@ -681,6 +804,15 @@ test command-2.3 {settle on an empty file fails} -body {
 test command-2.4 {settle not settled fails} -body {
     write_rows settle_slow.txt [step_rows 0.75 0.3 1e-6 $settle_start]
     front_end_fails [list settle settle_us settle_slow.txt $settle_start $settle_end 0.001] $work "not settled"
+} -result ok
+
+test command-2.14 {powerup on a missing file fails} -body {
+    front_end_fails [list powerup powerup_us powerup_absent.txt 1.62 0.025 $clock_period] $work "no such file"
+} -result ok
+
+test command-2.15 {powerup never settled fails} -body {
+    write_rows powerup_stuck.txt [powerup_rows 1.8 0.2 1]
+    front_end_fails [list powerup powerup_us powerup_stuck.txt 1.62 0.025 $clock_period] $work "never settles"
 } -result ok
 
 test command-2.5 {bitmean on a garbled file fails} -body {
