@@ -89,11 +89,137 @@ covers it. Runs are named by their bench in ``signoff/argetta.toml``.
      - RESET held through power-up and released on a rising clock edge.
      - ``modulator``. The agreement row comes with the model.
 
-2. Second review
-================
+2. Review after the first transistor run
+=========================================
 
-Two more cases were raised later by reading the plan. They are kept below
-with what was run for each.
+The first whole modulator was measured as a schematic at typical, at the four
+corners, at three crossings and under mismatch, and the revised plan was then
+read by a reviewer outside the design. Cases marked measured come from those
+runs, the others from hand calculation. The table below keeps each case and
+the row or run of this project that covers it. Parts that come with the
+model or the calibration logic are marked as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - serious
+     - Measured: under mismatch the output common mode ranged from -72 to
+       +106 mV at ss_cold, a sigma of 43 mV. The CMFB's PMOS sense diode and
+       its copy gave 57 % of the variance and the OTA mirrors 22 %.
+     - Smaller current-ratio errors along the common-mode chain, and a CMFB
+       linear range no wider than the swing needs.
+     - ``integrator`` (row mismatch_ocm_mv, 60 samples at ss_cold and
+       ss_hot), with the CMFB rework for mismatch. The row stands in
+       ``signoff/pending`` until it holds.
+   * - 11
+     - serious
+     - A rework that reached 5 mV nominal with an 8 mV sigma would sit
+       2.5 sigma from the 25 mV limit, so about one fixed set of 60 samples
+       in three would fail.
+     - A sigma of 5.5 mV or less with a nominal error under 5 mV, budgeted
+       device by device and confirmed on 200 samples outside CI.
+     - ``integrator`` (row mismatch_ocm_mv), with the CMFB rework for
+       mismatch. The 200-sample run outside CI is not built yet.
+   * - 12
+     - serious
+     - At ss_cold with Vod = -0.4 V, the CMFB half on the 0.7 V output has
+       0.02 V of tail headroom, and a pair device gated by the 1.1 V output
+       drains into a 0.45 V sense node at the edge of triode. Strong
+       inversion for matching does not fit.
+     - Both points added to the headroom table. CMFB matching comes from
+       gate area at an overdrive of 0.1 V or less.
+     - ``integrator`` (row mismatch_ocm_mv, worst of balance and
+       Vod = +-0.4 V), with the CMFB rework for mismatch.
+   * - 13
+     - serious
+     - Bottom devices and a control diode grown to L = 8 for flicker would
+       put a pole at 3 to 5 MHz inside a common-mode loop that crosses near
+       3 MHz in the hold phase, leaving pm_cm_deg at about 28 to 42 degrees.
+     - Bottom devices at a larger Vdsat and moderate L, the sense pair
+       widened at fixed L with its current scaled, and the hold-phase
+       margin checked at ff_hot before layout.
+     - ``stability`` (rows pm_cm_deg and pm2_cm_deg, both phases, every
+       corner). The extracted OTA is not built yet (ota-extracted in
+       ``signoff/pending``).
+   * - 14
+     - serious
+     - Measured: OTA1 flicker in 4 to 500 Hz was 20.2 uV at ff_hot against
+       14 uV. The PMOS mirrors gave 42 %, the bottom sources 37.5 % and the
+       input pair 20 %, which leaves the modulator below 80 dB.
+     - Long mirrors, bottom devices at a larger overdrive, a larger input
+       pair, and a row of the project's own on the flicker estimate.
+     - ``noise``, with the flicker row of the project's own on that bench,
+       which comes with the OTA rework. sndr_db comes with the model and is
+       not built yet.
+   * - 15
+     - serious
+     - Measured: after a 2 us supply ramp at ss_cold the trim DAC's
+       standing-current return came up about 10 us after its sinks, and
+       OTA1's output common mode rose by 140 mV until about 30 us. The
+       settling bench took its step inside that excursion.
+     - The trim DAC's start-up mended, a power-up time stated in the
+       datasheet, and the settling step taken after it.
+     - ``powerup`` (row powerup_us), and ``settling``, whose RESET release
+       and step now follow 50 us, with the trim DAC start-up mend. Before
+       the mend the bench gave 20.7 us at tt and 22.0 us at ss_cold
+       (schematic, ``signoff sim`` of ``powerup`` at each corner).
+   * - 16
+     - serious
+     - The trim step of 1.49 mV at ss_cold grows to 1.78 to 1.88 mV at
+       ss_hot, and with unit mismatch the worst of 30 samples is near
+       2.1 mV. The calibration residual bound becomes 1.35 to 1.45 mV
+       against 1.5 mV.
+     - The unit current re-set for a reach of 20.5 to 22 mV at ss_cold, and
+       a worst per-bit step of 2.2 mV or less over the 30 ss_hot samples,
+       printed by the calibration bench.
+     - ``trim`` (row trim_range_mv), with the trim unit re-set. The per-bit
+       step check and cal_offset_mv come with the calibration bench and are
+       not built yet.
+   * - 17
+     - serious
+     - OTA2 is the same cell at a third of the current, so its CMFB is
+       linear over only about 0.19 V against a swing of 0.16 V a side, and
+       no row looked at its common mode.
+     - OTA2's CMFB range restored, and its output common mode checked at
+       Vod = +-0.32 V.
+     - Row ota2_ocm_mv of the project's own, on the integrator bench of
+       OTA2, with the CMFB rework.
+   * - 18
+     - moderate
+     - Measured: a bench that applied VREFP before the supply ramp drove
+       2.3 mA into the unpowered VDD net through the switches' junctions.
+     - References, Vcr and inputs ramp with VDD in every bench, and the
+       datasheet states the power-up order.
+     - ``modulator`` (row pin_current_ua of the project's own), with the
+       same ramps in ``trimsign``, ``settling`` and ``powerup``. The
+       datasheet is not built yet.
+   * - 19
+     - moderate
+     - Twelve whole-loop runs at the measured 965 to 1139 s, with the other
+       benches, take about 34 minutes on 8 cores.
+     - A whole-loop deck of about 450 s.
+     - The run time of ``modulator`` and ``trimsign``, with the shorter
+       whole-loop deck, and the run-time table of the README.
+   * - 20
+     - moderate
+     - A calibration started from its own reset can run before the bias has
+       settled at a corner with a longer power-up time.
+     - The logic starts on an input, or counts the power-up time itself.
+     - Not built yet. The logic bench comes with the calibration logic, and
+       the power-up time it waits for is the figure of ``powerup``.
+
+3. Later readings of the plan
+=============================
+
+Two more cases were raised by reading the plan. They are kept below with what
+was run for each.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +229,7 @@ with what was run for each.
      - Failing case
      - Fix
      - Covered by
-   * - 10
+   * - 21
      - The modulator's offset is the INP-side summing node minus the
        INN-side one, which is minus the balance voltage of a plain OTA
        sweep. Trim wired by the sweep's sign would pass every row and make
@@ -114,7 +240,7 @@ with what was run for each.
        rises.
      - ``integrator``, ``trim`` (offset sign), ``trimsign`` (rows
        trim_sign_low and trim_sign_high).
-   * - 11
+   * - 22
      - The gain, settling and margin rows are judged on the schematic with
        estimated wire loads only, so parasitics of the drawn OTA could take
        a margin below its limit unseen.
