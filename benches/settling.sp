@@ -5,7 +5,8 @@ Argetta first integrator settling, real phase-2 step with the real switches
 * A full-scale input (+0.6 V) sampled in phase 1 meets the opposite reference
 * in phase 2, so each left plate of Cs1 steps by 0.6 V and the differential
 * output moves by Cs1/Ci1 x 1.2 V = 0.3 V. RESET is released on the rising
-* CLK edge at 3 T and the step is the phase 2 from 3.5 T to 4 T.
+* CLK edge at 13 T, after the power-up time, and the step is the phase 2
+* from 13.5 T to 14 T.
 .include ../circuits/integrator.spice
 .include ../circuits/loop_filter.spice
 
@@ -16,17 +17,17 @@ Argetta first integrator settling, real phase-2 step with the real switches
 * Supplies and references
 * ---------------------------------------------------------------------------
 vdd    vdd    0 pwl(0 0 {ramp} {vdd})
-vbench bench  0 {vdd}
+vbench bench  0 pwl(0 0 {ramp} {vdd})
 ibias  bench  ibias 5u
-vcrs   vcrs   0 {vcr}
+vcrs   vcrs   0 pwl(0 0 {ramp} {vcr})
 rcr    vcrs   vcr   1k
-vrefps vrefps 0 {vcr+0.3}
+vrefps vrefps 0 pwl(0 0 {ramp} {vcr+0.3})
 rrefp  vrefps vrefp 100
-vrefns vrefns 0 {vcr-0.3}
+vrefns vrefns 0 pwl(0 0 {ramp} {vcr-0.3})
 rrefn  vrefns vrefn 100
-vinps  inps   0 {vcr+0.3}
+vinps  inps   0 pwl(0 0 {ramp} {vcr+0.3})
 rinp   inps   inp 5k
-vinns  inns   0 {vcr-0.3}
+vinns  inns   0 pwl(0 0 {ramp} {vcr-0.3})
 rinn   inns   inn 5k
 
 * ---------------------------------------------------------------------------
@@ -34,7 +35,7 @@ rinn   inns   inn 5k
 * ---------------------------------------------------------------------------
 vclks clks 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 rclk  clks clk 1k
-vrsts rsts 0 pwl(0 {vdd} {3*period} {vdd} {3*period+5n} 0)
+vrsts rsts 0 pwl(0 {vdd} {13*period} {vdd} {13*period+5n} 0)
 rrst  rsts reset 1k
 xrstb reset resetb vdd 0 inv wn=1 wp=2
 eq    q  0 vdd 0 0
@@ -57,10 +58,19 @@ xloop  vdd 0 inp inn vcr vrefp vrefn 0 q qb
 * ---------------------------------------------------------------------------
 xcomp vdd 0 o2p o2n pc dout doutb comparator
 
+* ---------------------------------------------------------------------------
+* Time-step hold over the step
+* ---------------------------------------------------------------------------
+* The run before the step is taken at a coarse time step. This source sets a
+* breakpoint every 2 ns from 10 ns before the step, which resolves the 0.1 %
+* band as a 1 ns step over the whole run did, in a quarter of the time.
+vhold hold 0 pulse(0 1 {13.5*period-10n} 2n 2n 2n 8n)
+rhold hold 0 1k
+
 .control
 set num_threads=1
 save v(o1p) v(o1n)
-tran 0.5n 16u 0 1n
+tran 0.5n 54.8u 0 100n
 let output = v(o1p) - v(o1n)
 wrdata settle.txt output
 .endc
