@@ -42,6 +42,7 @@ The blocks and their files are listed below.
 | Input switches | circuits/input_switch.spice | Input sampling with the SHORT path to Vcr |
 | Reference DAC | circuits/refdac.spice | One-bit reference switches |
 | Integrator | circuits/integrator.spice | Capacitors, bottom-plate switches, reset switches and one OTA |
+| Loop filter | circuits/loop_filter.spice | Both integrators with the input switches, Cs2 and Cd2 switches and both reference DACs |
 | Comparator | circuits/comparator.spice | StrongARM latch with NAND SR latch |
 | Clock generator | circuits/clockgen.spice | Non-overlapping and delayed phases with complementary drives |
 | Gates | circuits/gates.spice | Inverter, NAND and NOR used by the logic of the blocks |
@@ -99,6 +100,20 @@ listed below from the same run.
 | comparator_decide_ns | at most 100 ns | 1.6 ns | 2.5 ns, ss_cold | comparator |
 | comparator_sign | 1 | 1 | 1 | comparator |
 
+Two rows of the project's own were added after that run and have no figure
+from a whole run yet. They are listed below.
+
+| Row | Limit | Bench | Figure |
+|---|---|---|---|
+| powerup_us | at most 50 us | powerup | Time from VDD reaching 1.62 V until OTA1's output common mode stays within 25 mV of Vcr, RESET high |
+| pin_current_ua | at most 100 uA | modulator | Largest current into VREFP, VREFN, VCR, INP or INN from the start of the supply ramp to 1 us after it |
+
+The benches changed after that run in three ways. The stability and settling
+decks instantiate the two-integrator chain of the top level
+(circuits/loop_filter.spice) with its wire loads, every bench with a supply
+ramp ramps the references, Vcr and the inputs with VDD, and the settling step
+follows the power-up time.
+
 `make noise` runs the OTA1 `.noise` deck at ff_hot, the corner of the noise
 budget. In the same `make check` it gave 47 nV/sqrt(Hz) of input-referred
 white density at 1 MHz and 20.2 uV rms in 4 to 500 Hz. These are estimates of
@@ -115,18 +130,19 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list in `signoff/pending`, which holds every row, block and fault not
 built or not met yet, with its reason.
 
-Set-up, from the project's root:
+On a machine with these tools and the kit, the set-up is two commands, run
+from the project's root:
 
 ```
-apt-get install -y tcl make
-rsync -rl --exclude pending ../shared/lock/ .
+make
+make check
 ```
 
-The second command refreshes the project's copy of the locked limits. Then
-`make` runs the modulator at typical and prints its figures, `make bench
-BENCH=stability CORNER=ss_cold` runs one bench at one corner, and `make check`
-runs the tests and `signoff run` on each configuration in `signoff/`.
-`.ci/run` installs the packages and calls `make check`.
+`make` runs the modulator at typical and prints its figures, and `make
+check` runs the tests and `signoff run` on each configuration in `signoff/`.
+`make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner.
+`.ci/run` installs Tcl and make, checks that the simulator, the kit and
+`signoff` are present, and calls `make check`.
 
 ## 4. Bench run times
 
@@ -140,17 +156,19 @@ move by 10 to 20 % from one run to the next with the load on the machine.
 | modulator | 4 | 965 s | 600 s, exceeded |
 | trimsign | 4 | 1117 s | none set |
 | integrator | 4 and 60 samples | 1 s | 10 s |
-| settling | 4 | 110 s | 30 s, exceeded |
+| settling | 4 | not yet measured in a whole run | 30 s |
 | stability | 4 | 75 s | 30 s, exceeded |
 | switches | 4 | 1 s | 10 s |
 | trim | 4 | 1 s | 20 s |
 | clockgen | 4 | 8 s | none set |
 | comparator | 4 | 8 s | none set |
+| powerup | 4 | not yet measured in a whole run | none set |
 
 The modulator run is slower than planned because its time step is held to
-10 ns for the 200-cycle mean. The settling deck steps at 1 ns to resolve a
-0.3 mV band, and the stability deck carries four copies of the two-integrator
-chain through four AC sweeps.
+10 ns for the 200-cycle mean. The settling deck runs 14 clock periods so
+that its step follows the power-up time. It steps coarsely up to the step and
+at 2 ns or less over it, which resolves the 0.3 mV band. The stability deck
+carries four copies of the two-integrator chain through four AC sweeps.
 
 ## 5. Documents
 
