@@ -79,7 +79,7 @@ specification that has a bench.
 
 The rows of the model, the calibration logic and its flow (cal_offset_mv,
 sndr_db, model_agreement, logic and flow rows) have no bench yet and stand in
-`signoff/pending`, as does mismatch_ocm_mv.
+`signoff/pending`, as do mismatch_ocm_mv and pin_current_ua.
 
 The bit pattern of a transistor run is sensitive to the last digits of the
 solution. Moving the output load capacitors into the integrator subcircuit
@@ -107,6 +107,10 @@ from a whole run yet. They are listed below.
 |---|---|---|---|
 | powerup_us | at most 50 us | powerup | Time from VDD reaching 1.62 V until OTA1's output common mode stays within 25 mV of Vcr, RESET high |
 | pin_current_ua | at most 100 uA | modulator | Largest current into VREFP, VREFN, VCR, INP or INN from the start of the supply ramp to 1 us after it |
+
+One run of `make bench BENCH=modulator CORNER=ff_hot` on this version
+(schematic) gave 103.2 uA for pin_current_ua, so the row stands in
+`signoff/pending` with its cause.
 
 The benches changed after that run in three ways. The stability and settling
 decks instantiate the two-integrator chain of the top level
