@@ -198,8 +198,10 @@ model or the calibration logic are marked as not built yet.
      - References, Vcr and inputs ramp with VDD in every bench, and the
        datasheet states the power-up order.
      - ``modulator`` (row pin_current_ua of the project's own), with the
-       same ramps in ``trimsign``, ``settling`` and ``powerup``. The
-       datasheet is not built yet.
+       same ramps in ``trimsign``, ``settling`` and ``powerup``. The row
+       gave 56.7 uA at tt and 103.2 uA at ff_hot (schematic, ``signoff
+       sim`` of ``modulator`` at each corner) and stands in
+       ``signoff/pending``. The datasheet is not built yet.
    * - 19
      - moderate
      - Twelve whole-loop runs at the measured 965 to 1139 s, with the other
