@@ -5,8 +5,10 @@ Argetta first integrator settling, real phase-2 step with the real switches
 * A full-scale input (+0.6 V) sampled in phase 1 meets the opposite reference
 * in phase 2, so each left plate of Cs1 steps by 0.6 V and the differential
 * output moves by Cs1/Ci1 x 1.2 V = 0.3 V. RESET is released on the rising
-* CLK edge at 3 T and the step is the phase 2 from 3.5 T to 4 T.
+* CLK edge at 13 T, after the power-up time, and the step is the phase 2
+* from 13.5 T to 14 T.
 .include ../circuits/integrator.spice
+.include ../circuits/loop_filter.spice
 
 .param period = 3.90625u
 .param ramp   = 2u
@@ -15,17 +17,17 @@ Argetta first integrator settling, real phase-2 step with the real switches
 * Supplies and references
 * ---------------------------------------------------------------------------
 vdd    vdd    0 pwl(0 0 {ramp} {vdd})
-vbench bench  0 {vdd}
+vbench bench  0 pwl(0 0 {ramp} {vdd})
 ibias  bench  ibias 5u
-vcrs   vcrs   0 {vcr}
+vcrs   vcrs   0 pwl(0 0 {ramp} {vcr})
 rcr    vcrs   vcr   1k
-vrefps vrefps 0 {vcr+0.3}
+vrefps vrefps 0 pwl(0 0 {ramp} {vcr+0.3})
 rrefp  vrefps vrefp 100
-vrefns vrefns 0 {vcr-0.3}
+vrefns vrefns 0 pwl(0 0 {ramp} {vcr-0.3})
 rrefn  vrefns vrefn 100
-vinps  inps   0 {vcr+0.3}
+vinps  inps   0 pwl(0 0 {ramp} {vcr+0.3})
 rinp   inps   inp 5k
-vinns  inns   0 {vcr-0.3}
+vinns  inns   0 pwl(0 0 {ramp} {vcr-0.3})
 rinn   inns   inn 5k
 
 * ---------------------------------------------------------------------------
@@ -33,40 +35,42 @@ rinn   inns   inn 5k
 * ---------------------------------------------------------------------------
 vclks clks 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 rclk  clks clk 1k
-vrsts rsts 0 pwl(0 {vdd} {3*period} {vdd} {3*period+5n} 0)
+vrsts rsts 0 pwl(0 {vdd} {13*period} {vdd} {13*period+5n} 0)
 rrst  rsts reset 1k
 xrstb reset resetb vdd 0 inv wn=1 wp=2
 eq    q  0 vdd 0 0
 eqb   qb 0 vdd 0 1
 
 * ---------------------------------------------------------------------------
-* First integrator with its switches, bias and trim at 10000
+* Bias, trim at 10000, clocks and both integrators
 * ---------------------------------------------------------------------------
 xbias  vdd 0 ibias vbn2 vbnc vbpc itrim bias
 xtrim  vdd 0 vdd 0 0 0 0 itrim trimp trimn trim_dac
 xclock vdd 0 clk p1 p1b p1d p1db p2 p2b p2d p2db pc clockgen
-xinput vdd 0 inp inn vcr 0 p1d p1db sp1 sn1 input_switch
-xdac1  vdd 0 q qb p2d sp1 sn1 vrefp vrefn refdac wn=7 wp=8
-xint1  vdd 0 sp1 sn1 xp1 xn1 sum1p sum1n sum1p sum1n o1p o1n vcr p1 p1b p2 p2b reset resetb
-+      ibias vbnc vbpc trimp trimn cm1 cm1 integrator cs=1 ci=4 cl=0.5 wright=2 wsumn=7 wsump=8 wreset=8
+xloop  vdd 0 inp inn vcr vrefp vrefn 0 q qb
++      p1 p1b p1d p1db p2 p2b p2d p2db reset resetb
++      ibias vbn2 vbnc vbpc trimp trimn
++      sum1p sum1n sum1p sum1n cm1 cm1 o1p o1n
++      sum2p sum2n sum2p sum2n cm2 cm2 o2p o2n loop_filter
 
 * ---------------------------------------------------------------------------
-* Next stage as the load
+* Comparator as the second integrator's load
 * ---------------------------------------------------------------------------
-xs2p  o1p sp2 p1d p1db vdd 0 switch wn=0.6 wp=0.6
-xs2n  o1n sn2 p1d p1db vdd 0 switch wn=0.6 wp=0.6
-xs2cp vcr sp2 p2d p2db vdd 0 switch wn=0.6 wp=0.6
-xs2cn vcr sn2 p2d p2db vdd 0 switch wn=0.6 wp=0.6
-xint2 vdd 0 sp2 sn2 xp2 xn2 sum2p sum2n sum2p sum2n o2p o2n vcr p1 p1b p2 p2b reset resetb
-+     vbn2 vbnc vbpc trim2p trim2n cm2 cm2 integrator cs=0.25 ci=0.5 cl=0.25 wright=0.8 wsumn=0.8 wsump=0.8 wreset=1
-xcd2p xp2 vcr sky130_fd_pr__cap_mim_m3_1 w=7.906 l=7.906
-xcd2n xn2 vcr sky130_fd_pr__cap_mim_m3_1 w=7.906 l=7.906
 xcomp vdd 0 o2p o2n pc dout doutb comparator
+
+* ---------------------------------------------------------------------------
+* Time-step hold over the step
+* ---------------------------------------------------------------------------
+* The run before the step is taken at a coarse time step. This source sets a
+* breakpoint every 2 ns from 10 ns before the step, which resolves the 0.1 %
+* band as a 1 ns step over the whole run did, in a quarter of the time.
+vhold hold 0 pulse(0 1 {13.5*period-10n} 2n 2n 2n 8n)
+rhold hold 0 1k
 
 .control
 set num_threads=1
 save v(o1p) v(o1n)
-tran 0.5n 16u 0 1n
+tran 0.5n 54.8u 0 100n
 let output = v(o1p) - v(o1n)
 wrdata settle.txt output
 .endc
