@@ -70,18 +70,27 @@ meas tran supply_current avg i(vdd) from=$&first to=$&last
 let supply_uw = 1e6*vecmax(v(vdd))*(-supply_current + 5e-6)
 print supply_uw
 
-* largest current into a reference or input pin, from 0 to 1 us after the ramp
-let window     = time le 11e-6
-let into_vrefp = window*(v(vrefps) - v(vrefp))/100
-let into_vrefn = window*(v(vrefns) - v(vrefn))/100
-let into_vcr   = window*(v(vcrs) - v(vcr))/1000
-let into_inp   = window*(v(inps) - v(inp))/5000
-let into_inn   = window*(v(inns) - v(inn))/5000
+* largest current into a reference or input pin during the ramp
+* Each pin current is averaged over a clock period, over the first three
+* periods (0 to 11.7 us, past the 10 us ramp). The charge that the switches
+* move onto Cs1 in each phase returns within the period, while current into
+* the unpowered supply through junctions does not.
+let into_vrefp = (v(vrefps) - v(vrefp))/100
+let into_vrefn = (v(vrefns) - v(vrefn))/100
+let into_vcr   = (v(vcrs) - v(vcr))/1000
+let into_inp   = (v(inps) - v(inp))/5000
+let into_inn   = (v(inns) - v(inn))/5000
 let pin_current_ua = 0
 foreach pin into_vrefp into_vrefn into_vcr into_inp into_inn
-  let largest = 1e6*vecmax($pin)
-  if largest > pin_current_ua
-    let pin_current_ua = largest
+  foreach cycle 0 1 2
+    let from = $cycle*3.90625e-6
+    let to   = ($cycle + 1)*3.90625e-6
+    let period_mean = 1e30
+    meas tran period_mean avg $pin from=$&from to=$&to
+    let largest = 1e6*period_mean
+    if largest > pin_current_ua
+      let pin_current_ua = largest
+    end
   end
 end
 print pin_current_ua

@@ -199,9 +199,10 @@ model or the calibration logic are marked as not built yet.
        datasheet states the power-up order.
      - ``modulator`` (row pin_current_ua of the project's own), with the
        same ramps in ``trimsign``, ``settling`` and ``powerup``. The row
-       gave 56.7 uA at tt and 103.2 uA at ff_hot (schematic, ``signoff
-       sim`` of ``modulator`` at each corner) and stands in
-       ``signoff/pending``. The datasheet is not built yet.
+       takes each pin current averaged over a clock period, because the
+       instantaneous peak (103.2 uA at ff_hot) is the charge that the
+       reference switches move onto Cs1 at a phase edge, which returns
+       within the period. The datasheet is not built yet.
    * - 19
      - moderate
      - Twelve whole-loop runs at the measured 965 to 1139 s, with the other

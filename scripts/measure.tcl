@@ -458,9 +458,10 @@ proc measure::powerup {name path level band period} {
         error "$path: error of [format %.4g [lindex $samples end 1]] V at the last clock edge, outside +-$band V, never settles"
     }
 
-    # band entry after that sample
+    # Band entry after that sample. With every reading inside, the common mode
+    # is known to be settled only from the first reading on.
     if {$outside eq ""} {
-        set settled $reached
+        set settled [lindex $samples 0 0]
     } else {
         lassign [lindex $samples $outside]   time_low  error_low
         lassign [lindex $samples $outside+1] time_high error_high

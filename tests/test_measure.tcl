@@ -501,10 +501,11 @@ test powerup-1.5 {kicks right after the clock edges are not read} -body {
     near_relative $time $powerup_exact 0.01
 } -result ok
 
-test powerup-1.6 {common mode inside the band from the start gives zero} -body {
+test powerup-1.6 {common mode inside the band from the start counts to the first reading} -body {
     set path [write_rows powerup_flat.txt [powerup_rows 1.8 0.01 $powerup_tau]]
-    lindex [measure::powerup powerup_us $path 1.62 0.025 $clock_period] 1
-} -result 0.0
+    lassign [measure::powerup powerup_us $path 1.62 0.025 $clock_period] name time
+    near_relative $time [expr {(0.95 * $clock_period - 1.8e-6) * 1e6}] 0.001
+} -result ok
 
 test powerup-2.1 {common mode outside the band at the end fails} -body {
     set path [write_rows powerup_stuck.txt [powerup_rows 1.8 0.2 1]]
