@@ -15,11 +15,11 @@ rcr   vcrs vcr 1k
 ibias vdd vbn  5u
 ibnc  vdd vbnc 0.5u
 ibpc  vbpc 0   1u
-xb0a  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=8    l=8   ad=2.32  as=2.32  pd=16.58 ps=16.58
-xb0b  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=8    l=8   ad=2.32  as=2.32  pd=16.58 ps=16.58
-xb0c  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=8    l=8   ad=2.32  as=2.32  pd=16.58 ps=16.58
-xb0d  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=8    l=8   ad=2.32  as=2.32  pd=16.58 ps=16.58
-xb0e  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=8    l=8   ad=2.32  as=2.32  pd=16.58 ps=16.58
+xb0a  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=10   l=10  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xb0b  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=10   l=10  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xb0c  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=10   l=10  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xb0d  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=10   l=10  ad=2.9   as=2.9   pd=20.58 ps=20.58
+xb0e  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=10   l=10  ad=2.9   as=2.9   pd=20.58 ps=20.58
 xb3   vbnc vbnc s3   0   sky130_fd_pr__nfet_01v8 w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
 xb4   s3   vbnc 0    0   sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
 xb6   vbpc vbpc s5   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58

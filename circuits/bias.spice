@@ -7,23 +7,23 @@
 
 * Master diode
 * Repeated unit devices keep every ratio free of narrow-width error. The unit
-* is W/L = 8/8, because the CMFB tails and replicas that copy it set the
-* output common mode, and 64 um2 keeps each near 1 % at 1 uA.
-xm0a IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, five of them carry 5 uA
-xm0b IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
-xm0c IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
-xm0d IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
-xm0e IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
+* is W/L = 10/10, because the CMFB tails and replicas that copy it set the
+* output common mode, and 100 um2 keeps each near 0.7 % at 1 uA.
+xm0a IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, five of them carry 5 uA
+xm0b IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
+xm0c IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
+xm0d IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
+xm0e IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
 
 * PMOS reference leg
-xm1  pref  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, 1 uA
+xm1  pref  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, 1 uA
 xp1  pref  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode for the sourced copies
 
 * OTA2 gate line at the density of OTA1
 * OTA2 runs at the current of OTA1, because its CMFB's linear range scales
 * with the tail unit current and must cover its swing.
 xp2  VBN2  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA
-xm2  VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit at 1 uA
+xm2  VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit at 1 uA
 
 * NMOS cascode gate, VGS of a cascode plus a drain margin
 xp3  VBNC  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 uA
@@ -31,7 +31,7 @@ xm3  VBNC  VBNC  s3  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xm4  s3    VBNC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ triode, sets the 0.2 V margin
 
 * PMOS cascode gate
-xm5  VBPC  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, 1 uA
+xm5  VBPC  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, 1 uA
 xp5  s5    VBPC  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ triode, sets the 0.2 V margin
 xp6  VBPC  VBPC  s5  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ density of the OTA1 cascodes
 

@@ -13,23 +13,23 @@
 xm1  dummy OUTP src1 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ weak inversion, low VGS for the tail headroom at Vod = -0.4 V
 xm2  VCM   VCR  src2 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ matches xm1
 xr12 src1 src2 VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ about 280 kohm, linear range I0 R + 2nUT over the swing
-xt1  src1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, 1 uA split tail
-xt2  src2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, its current reaches VCM
+xt1  src1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, 1 uA split tail
+xt2  src2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, its current reaches VCM
 
 * Pair on OUTN against Vcr
 xm3  dummy OUTN src3 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ matches xm1
 xm4  VCM   VCR  src4 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ matches xm1
 xr34 src3 src4 VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ matches xr12
-xt3  src3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
-xt4  src4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, its current reaches VCM
+xt3  src3 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
+xt4  src4 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, its current reaches VCM
 
 * Fixed PMOS sources, three tail units each
 * Each replica tail unit sits under a copy of a Vcr pair half, so its drain
 * sees the voltage of the split tails. The PMOS gate line carries no signal,
 * so its devices are long for matching.
-xr1  rsrc  VBN  VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, replica of a split tail
-xr2  rsrc  VBN  VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, replica
-xr3  rsrc  VBN  VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, replica
+xr1  rsrc  VBN  VSS   VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, replica of a split tail
+xr2  rsrc  VBN  VSS   VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, replica
+xr3  rsrc  VBN  VSS   VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, replica
 xrc1 pgate VCR  rsrc  VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of a Vcr pair half
 xrc2 pgate VCR  rsrc  VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of a Vcr pair half
 xrc3 pgate VCR  rsrc  VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of a Vcr pair half

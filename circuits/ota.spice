@@ -11,14 +11,14 @@
 * Input pair and tail
 xmn1 TRIMN INP tail VSS sky130_fd_pr__nfet_01v8 w=96 l=1.5 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ 144 um2 for the flicker budget, weak inversion for gm/Id
 xmn2 TRIMP INN tail VSS sky130_fd_pr__nfet_01v8 w=96 l=1.5 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ matches xmn1
-xmt1 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit, 8 units for 8 uA in OTA1
-xmt2 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
-xmt3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
-xmt4 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
-xmt5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
-xmt6 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
-xmt7 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
-xmt8 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ bias unit
+xmt1 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, 8 units for 8 uA in OTA1
+xmt2 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
+xmt3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
+xmt4 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
+xmt5 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
+xmt6 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
+xmt7 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
+xmt8 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit
 
 * Low-voltage cascode mirror, INP side to OUTP
 xmp1 pa    TRIMN VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 32 um2 for matching and flicker, short L for the mirror pole
