@@ -148,10 +148,24 @@ became 66.8 (OTA1) and 67.4 (OTA2) degrees at ff_hot.
 13. Common mode at power-up
 ===========================
 
-With the reworked OTA, OTA1's output common mode still rose by 38 mV between
-12 and 21 us after a 2 us supply ramp at ss_cold, because the PMOS return of
-the trim DAC's standing current (W/L = 4/20 units, 720 um2 of gate) was pulled
-down by four 36 nA units and lagged the sinks. The return units are now
-W/L = 1/5, so their gate line follows ITRIM. The excursion fell to 8 mV and
-settled by 13.7 us, and the 200-sample common-mode sigma went from 5.30 to
-5.43 mV, since the return's mismatch reaches the common mode.
+After a 2 us supply ramp the trim DAC's PMOS return of the standing current
+(W/L = 4/20 units, 720 um2 of gate) was pulled down by four 36 nA units and
+came up about 10 us after the sinks, so OTA1's output common mode rose by up
+to 139 mV and the ``powerup`` bench gave 22.0 us at ss_cold on the earlier
+circuits. The return units are now W/L = 1/5, so their gate line follows
+ITRIM, and ``powerup`` gave 3.4 us at ss_cold on the reworked OTA. The
+200-sample common-mode sigma went from 5.30 to 5.43 mV (schematic), since
+the return's mismatch reaches the common mode.
+
+14. Common-mode sigma of the extracted OTA
+==========================================
+
+The 200-sample run at ss_cold (``make mismatch``) gave a sigma of 5.43 mV on
+the schematic and 5.56 mV on the first extracted layout, above the 5.5 mV
+aimed at. Bias units of W/L = 10/10 in place of 8/8 brought the schematic to
+5.14 mV, but two extracted 200-sample sets (seeds from 1 and from 1000) gave
+5.98 mV each, and the 8/8 layout gave 6.07 mV on the second set. The
+extracted netlist splits the mirrors, pairs and input devices into fingers,
+and its sigma sits about 0.5 mV above the schematic's for a reason not yet
+found. The 60-sample row holds with its largest sample near 11 mV, about
+half the limit.
