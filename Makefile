@@ -8,7 +8,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= modulator
 
-.PHONY: all modulator bench noise netlists test check signoff clean
+CROSSINGS        := signoff/crossings/crossings.toml
+CROSSING_BENCHES := integrator settling stability switches trim clockgen comparator
+CROSSING_CORNERS := ff_low_hot ss_cold_low_rc ff_hot_high_rc
+CROSSING_RUNS    := $(addprefix crossings-,$(CROSSING_BENCHES))
+CROSSING_VALUES  := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).csv))
+
+.PHONY: all modulator bench noise crossings $(CROSSING_RUNS) netlists test check signoff clean
 
 # ---------------------------------------------------------------------------
 # Modulator at typical
@@ -28,6 +34,36 @@ noise:
 	$(SIGNOFF) sim $(CONFIG) noise --corner ff_hot
 
 # ---------------------------------------------------------------------------
+# Short benches at crossings of the supply, temperature and passives
+# ---------------------------------------------------------------------------
+# Runs of one bench share a build folder, so its corners run in turn, while
+# other benches may run alongside with make -j. A run that fails, or misses a
+# row, is listed after the table and fails the target.
+crossings: $(CROSSING_RUNS)
+	@echo "== figures at the crossings (* not met)"
+	@status=0; \
+	$(TCLSH) scripts/crossings.tcl $(CROSSING_VALUES) || status=1; \
+	if ls build/crossings/*.failed >/dev/null 2>&1; then \
+		echo "== runs that failed or missed a row"; \
+		cat build/crossings/*.failed; \
+		status=1; \
+	fi; \
+	exit $$status
+
+$(CROSSING_RUNS): crossings-%:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		run=build/crossings/$*.$$corner; \
+		rm -f $$run.csv $$run.log $$run.failed; \
+		echo "== $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner"; \
+		if ! $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner > $$run.log 2>&1; then \
+			echo "$* $$corner, see $$run.log" > $$run.failed; \
+		fi; \
+		cat $$run.log; \
+		cp build/signoff/crossings.sim.$*/spec/values.csv $$run.csv || exit 1; \
+	done
+
+# ---------------------------------------------------------------------------
 # Generated netlists
 # ---------------------------------------------------------------------------
 netlists: circuits/trim_dac.spice
@@ -40,6 +76,7 @@ circuits/trim_dac.spice: scripts/trim_dac.tcl
 # ---------------------------------------------------------------------------
 test:
 	$(TCLSH) tests/test_measure.tcl
+	$(TCLSH) tests/test_crossings.tcl
 	$(TCLSH) tests/test_netlists.tcl
 
 signoff:
