@@ -37,8 +37,9 @@ noise:
 # Short benches at crossings of the supply, temperature and passives
 # ---------------------------------------------------------------------------
 # Runs of one bench share a build folder, so its corners run in turn, while
-# other benches may run alongside with make -j. A run that fails, or misses a
-# row, is listed after the table and fails the target.
+# other benches may run alongside with make -j. Mismatch stays at the corners
+# that the specification names for it. A run that fails, or misses a row, is
+# listed after the table and fails the target.
 crossings: $(CROSSING_RUNS)
 	@echo "== figures at the crossings (* not met)"
 	@status=0; \
@@ -55,8 +56,8 @@ $(CROSSING_RUNS): crossings-%:
 	@for corner in $(CROSSING_CORNERS); do \
 		run=build/crossings/$*.$$corner; \
 		rm -f $$run.csv $$run.log $$run.failed; \
-		echo "== $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner"; \
-		if ! $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner > $$run.log 2>&1; then \
+		echo "== $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner --samples 0"; \
+		if ! $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner --samples 0 -j 1 > $$run.log 2>&1; then \
 			echo "$* $$corner, see $$run.log" > $$run.failed; \
 		fi; \
 		cat $$run.log; \

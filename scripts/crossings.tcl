@@ -5,8 +5,8 @@
 namespace eval crossings {
     variable usage {usage: tclsh scripts/crossings.tcl FILE [FILE ...]
 Each FILE is the spec/values.csv of one signoff sim run, copied to BENCH.CORNER.csv, with the output of
-that run beside it in BENCH.CORNER.log. Benches and corners are listed in the order of the files. A row
-that was not met is marked *. A figure that a run did not give is shown as - and makes the exit status 1.}
+that run beside it in BENCH.CORNER.log. Benches and corners are listed in the order of the files, and
+figures are rounded to four digits. A row that was not met is marked *. A figure that a run did not give is shown as - and makes the exit status 1.}
 
     variable columns {row where value unit}
 }
@@ -121,7 +121,7 @@ proc crossings::table {paths} {
                 error "$log: no verdict for row $name"
             }
             set mark [expr {[dict get $verdicts $name] eq "met" ? "" : "*"}]
-            dict set cells $name [list $unit $value$mark]
+            dict set cells $name [list $unit [format %.4g $value]$mark]
         }
         dict set runs $bench $corner $cells
         if {$bench ni $benches} {

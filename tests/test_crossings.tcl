@@ -78,13 +78,13 @@ settling  settle_us      us    0.35  0.49
 trim      trim_range_mv  mV    24.6  22.4
 } 0}
 
-test table-1.2 {values are kept as printed, a row without unit stays aligned} -body {
+test table-1.2 {values are rounded to four digits, a row without unit stays aligned} -body {
     table_text [list \
-        [write_values comparator fast {{comparator_decide_ns 1.6e+00 ns} {comparator_sign 1 ""}}] \
-        [write_values comparator slow {{comparator_decide_ns -2.5 ns} {comparator_sign 0 "" missed}}]]
-} -result {bench       row                   unit  fast     slow
-comparator  comparator_decide_ns  ns    1.6e+00  -2.5
-comparator  comparator_sign             1        0*
+        [write_values comparator fast {{comparator_decide_ns 1.575123e+00 ns} {comparator_sign 1.0 ""}}] \
+        [write_values comparator slow {{comparator_decide_ns -132.4944418 ns} {comparator_sign 0 "" missed}}]]
+} -result {bench       row                   unit  fast   slow
+comparator  comparator_decide_ns  ns    1.575  -132.5
+comparator  comparator_sign             1      0*
 }
 
 test table-1.3 {column order of the csv is read from its header} -body {
