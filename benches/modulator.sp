@@ -57,7 +57,9 @@ cdout dout 0 10f
 .control
 set num_threads=1
 save v(dout) i(vdd) v(vdd)
-tran 2n 890.625u 0 10n
+* 50 ns steps with trtol 10 hold the mean within a bit at tt, ss_cold and ff_hot; trtol 20 upsets ff_hot
+option trtol=10
+tran 2n 890.625u 0 50n
 
 * average supply power over the 200 counted cycles, master current included
 let first = 28*3.90625e-6
