@@ -10,7 +10,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= modulator
 
-.PHONY: all modulator bench noise mismatch netlists layout plot test check signoff clean
+CROSSINGS        := signoff/crossings/crossings.toml
+CROSSING_BENCHES := integrator settling stability switches trim clockgen comparator
+CROSSING_CORNERS := ff_low_hot ss_cold_low_rc ff_hot_high_rc
+CROSSING_RUNS    := $(addprefix crossings-,$(CROSSING_BENCHES))
+CROSSING_VALUES  := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).csv))
+
+.PHONY: all modulator bench noise mismatch crossings $(CROSSING_RUNS) netlists layout plot test check signoff clean
 
 # ---------------------------------------------------------------------------
 # Modulator at typical
@@ -24,14 +30,44 @@ modulator: layout
 bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# OTA1 noise estimate at the corner the noise budget is written for; no row
-# reads it yet, so signoff run leaves it out
+# OTA1 noise estimate at the corner the noise budget is written for
 noise: layout
 	$(SIGNOFF) sim $(CONFIG) noise --corner ff_hot
 
 # 200 fixed-seed mismatch samples of OTA1 at ss_cold, for the common-mode sigma
 mismatch: layout
 	$(SIGNOFF) sim $(CONFIG) integrator --corner ss_cold --samples 200 -j 8
+
+# ---------------------------------------------------------------------------
+# Short benches at crossings of the supply, temperature and passives
+# ---------------------------------------------------------------------------
+# Runs of one bench share a build folder, so its corners run in turn, while
+# other benches may run alongside with make -j. Mismatch stays at the corners
+# that the specification names for it. A run that fails, or misses a row, is
+# listed after the table and fails the target.
+crossings: $(CROSSING_RUNS)
+	@echo "== figures at the crossings (* not met)"
+	@status=0; \
+	$(TCLSH) scripts/crossings.tcl $(CROSSING_VALUES) || status=1; \
+	if ls build/crossings/*.failed >/dev/null 2>&1; then \
+		echo "== runs that failed or missed a row"; \
+		cat build/crossings/*.failed; \
+		status=1; \
+	fi; \
+	exit $$status
+
+$(CROSSING_RUNS): crossings-%: layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		run=build/crossings/$*.$$corner; \
+		rm -f $$run.csv $$run.log $$run.failed; \
+		echo "== $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner --samples 0"; \
+		if ! $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner --samples 0 -j 1 > $$run.log 2>&1; then \
+			echo "$* $$corner, see $$run.log" > $$run.failed; \
+		fi; \
+		cat $$run.log; \
+		cp build/signoff/crossings.sim.$*/spec/values.csv $$run.csv || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # Generated netlists
@@ -63,6 +99,7 @@ doc/ota_layout.png: build/layout/ota.gds scripts/layout_plot.py
 # ---------------------------------------------------------------------------
 test:
 	$(TCLSH) tests/test_measure.tcl
+	$(TCLSH) tests/test_crossings.tcl
 	$(TCLSH) tests/test_netlists.tcl
 
 signoff: layout
@@ -71,7 +108,7 @@ signoff: layout
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-check: test noise signoff
+check: test signoff
 
 clean:
 	rm -rf build
