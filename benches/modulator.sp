@@ -57,8 +57,7 @@ cdout dout 0 10f
 .control
 set num_threads=1
 save v(dout) i(vdd) v(vdd)
-* 50 ns steps with trtol 10 hold the mean within a bit at tt, ss_cold and ff_hot; trtol 20 upsets ff_hot
-option trtol=10
+* 50 ns steps cut the run by a quarter with the same figures; a trtol of 14 or more upsets the mean at ff_hot
 tran 2n 890.625u 0 50n
 
 * average supply power over the 200 counted cycles, master current included

@@ -59,8 +59,7 @@ cdout dout 0 10f
 .control
 set num_threads=1
 save v(dout) v(vdd)
-* 50 ns steps with trtol 10, as in the modulator deck, where trtol 20 upsets the mean at ff_hot
-option trtol=10
+* 50 ns steps as in the modulator deck, where a trtol of 14 or more upsets the mean at ff_hot
 tran 2n 976.5625u 0 50n
 
 * DOUT as a share of VDD for the post-processing
