@@ -128,6 +128,22 @@ BENCH=stability CORNER=ss_cold` runs one bench at one corner, and `make check`
 runs the tests and `signoff run` on each configuration in `signoff/`.
 `.ci/run` installs the packages and calls `make check`.
 
+`make crossings` runs the integrator, settling, stability, switches, trim,
+clockgen and comparator benches at three corners that lie inside the
+specification's ranges but away from its four corners, and prints the figure
+of every row at each of them. The corners are defined in
+`signoff/crossings/crossings.toml`, which includes the sign-off configuration.
+It sits in a folder below `signoff/`, so `make check` does not run it. The
+target fails when a run fails or a row is missed. The corners are listed
+below. The first keeps the low passives of ff_hot, so that only the supply
+differs from that corner.
+
+| Corner | Transistors | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ff_low_hot | ff | 1.62 V | 70 C | low |
+| ss_cold_low_rc | ss | 1.62 V | 0 C | low |
+| ff_hot_high_rc | ff | 1.98 V | 70 C | high |
+
 ## 4. Bench run times
 
 The table below gives the time of each single-threaded run at tt in the same
@@ -147,10 +163,28 @@ move by 10 to 20 % from one run to the next with the load on the machine.
 | clockgen | 4 | 8 s | none set |
 | comparator | 4 | 8 s | none set |
 
-The modulator run is slower than planned because its time step is held to
-10 ns for the 200-cycle mean. The settling deck steps at 1 ns to resolve a
-0.3 mV band, and the stability deck carries four copies of the two-integrator
-chain through four AC sweeps.
+The settling deck steps at 1 ns to resolve a 0.3 mV band, and the stability
+deck carries four copies of the two-integrator chain through four AC sweeps.
+
+The modulator and trim-sign times in the table are from the former 10 ns step
+limit. Both decks now step at up to 50 ns, with ngspice's default trtol and
+the reltol of 1e-4 that every bench takes. The table below compares single
+`signoff sim` runs of the modulator deck on the schematic, with three runs of
+this project and other work sharing the machine, so the times carry the spread
+noted above. At tt the two runs ran side by side.
+
+| Corner | 10 ns step | 50 ns step | Mean, 10 ns and 50 ns | Supply power, 10 ns and 50 ns |
+|---|---|---|---|---|
+| tt | 776 s | 582 s | 0.50 and 0.49 | 72.03 and 72.04 uW |
+| ss_cold | 724 s | 561 s | 0.50 and 0.50 | 63.53 and 63.53 uW |
+| ff_hot | 709 s | 535 s | 0.49 and 0.49 | 81.96 and 81.96 uW |
+
+The trim-sign deck took 634 s at tt against 836 s and gave 0.06 and -0.04
+both ways. Most of the remaining time goes into the steps that the truncation
+error sets after each clock edge. A looser truncation error upsets the bit
+pattern, since a trtol of 14 gave a mean of 0.52 at ff_hot and a deck-local
+reltol of 1e-3 gave 0.47 at tt, so the modulator still exceeds the 600 s of
+the plan when eight runs share the machine.
 
 ## 5. Documents
 
