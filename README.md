@@ -183,8 +183,9 @@ The trim-sign deck took 634 s at tt against 836 s and gave 0.06 and -0.04
 both ways. Most of the remaining time goes into the steps that the truncation
 error sets after each clock edge. A looser truncation error upsets the bit
 pattern, since a trtol of 14 gave a mean of 0.52 at ff_hot and a deck-local
-reltol of 1e-3 gave 0.47 at tt, so the modulator still exceeds the 600 s of
-the plan when eight runs share the machine.
+reltol of 1e-3 gave 0.47 at tt. Scaled from the 965 s above, the modulator
+can be expected to take about 720 s when eight runs share the machine, still
+over the 600 s of the plan.
 
 ## 5. Documents
 
