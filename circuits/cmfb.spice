@@ -12,7 +12,7 @@
 * Pair on OUTP against Vcr
 xm1  dummy OUTP src1 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ weak inversion, low VGS for the tail headroom at Vod = -0.4 V
 xm2  VCM   VCR  src2 VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ matches xm1
-xr12 src1 src2 VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ about 280 kohm, linear range I0 R + 2nUT over the swing
+xr12 src1 src2 VSS sky130_fd_pr__res_high_po w=0.35 l=150  $ about 140 kohm, linear range I0 R + 2nUT just over the 0.2 V swing a side
 xt1  src1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, 1 uA split tail
 xt2  src2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, its current reaches VCM
 

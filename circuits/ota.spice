@@ -22,7 +22,7 @@ xmt8 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 p
 
 * Low-voltage cascode mirror, INP side to OUTP
 xmp1 pa    TRIMN VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 32 um2 for matching and flicker, short L for the mirror pole
-xmp2 TRIMN VBPC  pa  VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ cascode, same density as xmp1
+xmp2 TRIMN VBPC  pa  VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ cascode, short L for little capacitance on the mirror node
 xmp3 poa   TRIMN VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ B = 1
 xmp4 OUTP  VBPC  poa VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ output cascode
 
