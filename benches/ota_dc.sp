@@ -21,7 +21,7 @@ xb0c  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=10   l=10  ad=2.9   as=2.9   
 xb0d  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=10   l=10  ad=2.9   as=2.9   pd=20.58 ps=20.58
 xb0e  vbn  vbn  0    0   sky130_fd_pr__nfet_01v8 w=10   l=10  ad=2.9   as=2.9   pd=20.58 ps=20.58
 xb3   vbnc vbnc s3   0   sky130_fd_pr__nfet_01v8 w=2    l=1   ad=0.58  as=0.58  pd=4.58  ps=4.58
-xb4   s3   vbnc 0    0   sky130_fd_pr__nfet_01v8 w=0.42 l=4   ad=0.122 as=0.122 pd=1.42  ps=1.42
+xb4   s3   vbnc 0    0   sky130_fd_pr__nfet_01v8 w=0.42 l=6   ad=0.122 as=0.122 pd=1.42  ps=1.42
 xb6   vbpc vbpc s5   vdd sky130_fd_pr__pfet_01v8 w=4    l=0.5 ad=1.16  as=1.16  pd=8.58  ps=8.58
 xb5   s5   vbpc vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4   ad=0.244 as=0.244 pd=2.26  ps=2.26
 

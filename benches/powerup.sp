@@ -2,7 +2,7 @@ Argetta power-up, OTA1 output common mode after the supply ramp
 * ---------------------------------------------------------------------------
 * powerup.sp  start-up time of the modulator with RESET held
 * ---------------------------------------------------------------------------
-* The common mode is read against the Vcr pin just before each clock edge,
+* Each common mode is read against the Vcr pin just before each clock edge,
 * and the time is counted from VDD reaching 1.62 V. Nothing fast is
 * measured, so the time step is coarse.
 .include ../circuits/integrator.spice
@@ -55,12 +55,19 @@ cdout dout 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(vcr) v(xmod.o1p) v(xmod.o1n)
+save v(vdd) v(vcr) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n) v(xmod.itrim)
 tran 10n 100u 0 100n
 
 * VDD and the common-mode error against Vcr for the post-processing
 let supply = v(vdd)
 let cm_error = (v(xmod.o1p) + v(xmod.o1n))/2 - v(vcr)
 wrdata powerup.txt supply cm_error
+
+* OTA2's common mode, and the trim reference against its level at the end
+let cm2_error = (v(xmod.o2p) + v(xmod.o2n))/2 - v(vcr)
+wrdata powerup2.txt supply cm2_error
+let itrim_final = v(xmod.itrim)[length(v(xmod.itrim)) - 1]
+let itrim_error = v(xmod.itrim) - itrim_final
+wrdata powerup3.txt supply itrim_error
 .endc
 .end

@@ -17,18 +17,27 @@ xm0e IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.5
 
 * PMOS reference leg
 xm1  pref  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, 1 uA
-xp1  pref  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode for the sourced copies
+* Every sourced current is a number of PMOS units of 0.25 uA, 64 um2 each,
+* because the trim reach follows ITRIM's ratio to this diode.
+xp1a pref  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit, four carry 1 uA
+xp1b pref  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit
+xp1c pref  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit
+xp1d pref  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode unit
 
 * OTA2 gate line at the density of OTA1
 * OTA2 runs at the current of OTA1, because its CMFB's linear range scales
 * with the tail unit current and must cover its swing.
-xp2  VBN2  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA
+xp2a VBN2  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit, four give 1 uA
+xp2b VBN2  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit
+xp2c VBN2  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit
+xp2d VBN2  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit
 xm2  VBN2 VBN2 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit at 1 uA
 
 * NMOS cascode gate, VGS of a cascode plus a drain margin
-xp3  VBNC  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 uA
+xp3a VBNC  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit, two give 0.5 uA
+xp3b VBNC  pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit
 xm3  VBNC  VBNC  s3  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ density of the OTA1 cascodes
-xm4  s3    VBNC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ triode, sets the 0.2 V margin
+xm4  s3    VBNC  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ triode, sets the 0.27 V margin over the bottom units' Vdsat
 
 * PMOS cascode gate
 xm5  VBPC  IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ bias unit, 1 uA
@@ -36,7 +45,8 @@ xp5  s5    VBPC  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd
 xp6  VBPC  VBPC  s5  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ density of the OTA1 cascodes
 
 * Trim DAC reference current
-xp7  ITRIM pref  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.25 uA, seven trim units of 36 nA for 25 mV of reach
+xp7a ITRIM pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit, two give 0.5 uA, seven trim units of 71 nA for 21 mV of reach at ss_cold
+xp7b ITRIM pref  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ PMOS unit
 
 * Wire loads
 cw_pref  pref  VSS 3f   $ wire load estimate

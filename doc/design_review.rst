@@ -116,8 +116,10 @@ model or the calibration logic are marked as not built yet.
      - Smaller current-ratio errors along the common-mode chain, and a CMFB
        linear range no wider than the swing needs.
      - ``integrator`` (row mismatch_ocm_mv, 60 samples at ss_cold and
-       ss_hot), with the CMFB rework for mismatch. The row stands in
-       ``signoff/pending`` until it holds.
+       ss_hot). The CMFB now takes its control current from the Vcr halves
+       and a fixed PMOS source in strong inversion, with cascoded copies
+       (``doc/failures.rst`` 11). The row holds on the extracted OTA, from
+       -12.7 to 12.2 mV.
    * - 11
      - serious
      - A rework that reached 5 mV nominal with an 8 mV sigma would sit
@@ -125,8 +127,10 @@ model or the calibration logic are marked as not built yet.
        in three would fail.
      - A sigma of 5.5 mV or less with a nominal error under 5 mV, budgeted
        device by device and confirmed on 200 samples outside CI.
-     - ``integrator`` (row mismatch_ocm_mv), with the CMFB rework for
-       mismatch. The 200-sample run outside CI is not built yet.
+     - ``make mismatch`` (200 samples at ss_cold). The schematic gave a
+       sigma of 5.14 mV and the extracted OTA 5.98 mV on two seed sets,
+       above the 5.5 mV aimed at (``doc/failures.rst`` 14). The nominal
+       error is within 2.5 mV at every corner.
    * - 12
      - serious
      - At ss_cold with Vod = -0.4 V, the CMFB half on the 0.7 V output has
@@ -136,7 +140,9 @@ model or the calibration logic are marked as not built yet.
      - Both points added to the headroom table. CMFB matching comes from
        gate area at an overdrive of 0.1 V or less.
      - ``integrator`` (row mismatch_ocm_mv, worst of balance and
-       Vod = +-0.4 V), with the CMFB rework for mismatch.
+       Vod = +-0.4 V). The pairs' Vcr halves drain into VCM near 0.75 V and
+       the output halves into a dummy node at the same voltage, so the
+       0.45 V sense node of the first design is gone.
    * - 13
      - serious
      - Bottom devices and a control diode grown to L = 8 for flicker would
@@ -146,8 +152,10 @@ model or the calibration logic are marked as not built yet.
        widened at fixed L with its current scaled, and the hold-phase
        margin checked at ff_hot before layout.
      - ``stability`` (rows pm_cm_deg and pm2_cm_deg, both phases, every
-       corner). The extracted OTA is not built yet (ota-extracted in
-       ``signoff/pending``).
+       corner, extracted OTA). OTA2 at OTA1's density brought the VCM pole
+       into its common-mode loop, so two 0.5 pF capacitors from the outputs
+       to VCM add a zero on it (``doc/failures.rst`` 12). Worst 66.4 and
+       67.8 degrees at ff_hot.
    * - 14
      - serious
      - Measured: OTA1 flicker in 4 to 500 Hz was 20.2 uV at ff_hot against
@@ -155,9 +163,9 @@ model or the calibration logic are marked as not built yet.
        input pair 20 %, which leaves the modulator below 80 dB.
      - Long mirrors, bottom devices at a larger overdrive, a larger input
        pair, and a row of the project's own on the flicker estimate.
-     - ``noise``, with the flicker row of the project's own on that bench,
-       which comes with the OTA rework. sndr_db comes with the model and is
-       not built yet.
+     - ``noise`` (row ota1_flicker_uv of the project's own, at most 14 uV,
+       an estimate from .noise): 10.7 uV at ff_hot on the extracted OTA.
+       sndr_db comes with the model and is not built yet.
    * - 15
      - serious
      - Measured: after a 2 us supply ramp at ss_cold the trim DAC's
@@ -166,10 +174,11 @@ model or the calibration logic are marked as not built yet.
        settling bench took its step inside that excursion.
      - The trim DAC's start-up mended, a power-up time stated in the
        datasheet, and the settling step taken after it.
-     - ``powerup`` (row powerup_us), and ``settling``, whose RESET release
-       and step now follow 50 us, with the trim DAC start-up mend. Before
-       the mend the bench gave 20.7 us at tt and 22.0 us at ss_cold
-       (schematic, ``signoff sim`` of ``powerup`` at each corner).
+     - ``powerup`` (row powerup_us of the project's own, at most 10 us),
+       and ``settling``, whose RESET release and step follow 50 us. The
+       trim DAC's return units shrank to W/L = 1/5 (``doc/failures.rst``
+       13). Before the mend the bench gave 20.7 us at tt and 22.0 us at
+       ss_cold, after it 3.4 us at ss_cold.
    * - 16
      - serious
      - The trim step of 1.49 mV at ss_cold grows to 1.78 to 1.88 mV at
@@ -179,9 +188,11 @@ model or the calibration logic are marked as not built yet.
      - The unit current re-set for a reach of 20.5 to 22 mV at ss_cold, and
        a worst per-bit step of 2.2 mV or less over the 30 ss_hot samples,
        printed by the calibration bench.
-     - ``trim`` (row trim_range_mv), with the trim unit re-set. The per-bit
-       step check and cal_offset_mv come with the calibration bench and are
-       not built yet.
+     - ``trim`` (row trim_range_mv). With the reworked input pair and bias
+       units the reach at ss_cold is 21.1 mV, inside 20.5 to 22 mV, so the
+       unit current was left as it was. The per-bit step check and
+       cal_offset_mv come with the calibration bench and are not built
+       yet.
    * - 17
      - serious
      - OTA2 is the same cell at a third of the current, so its CMFB is
@@ -189,8 +200,9 @@ model or the calibration logic are marked as not built yet.
        no row looked at its common mode.
      - OTA2's CMFB range restored, and its output common mode checked at
        Vod = +-0.32 V.
-     - Row ota2_ocm_mv of the project's own, on the integrator bench of
-       OTA2, with the CMFB rework.
+     - Row ota2_ocm_mv of the project's own on ``integrator``, within
+       -2.2 mV at every corner. OTA2 now runs at OTA1's density, so its
+       CMFB has OTA1's linear range.
    * - 18
      - moderate
      - Measured: a bench that applied VREFP before the supply ramp drove

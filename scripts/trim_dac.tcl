@@ -34,7 +34,7 @@ puts ".subckt trim_dac VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ITRIM TRIMP TRIMN"
 # reference diode
 puts ""
 puts "* Reference diode, $diodeUnits units"
-puts "* Units run in weak inversion at about 36 nA. 80 um2 of gate keeps them"
+puts "* Units run in weak inversion at about 71 nA. 80 um2 of gate keeps them"
 puts "* matched to about 1 % even so."
 for {set index 0} {$index < $diodeUnits} {incr index} {
     puts "xd$index ITRIM ITRIM VSS VSS $unit  \$ trim unit"
@@ -48,7 +48,7 @@ foreach bit {4 3 2 1 0} {
     for {set index 0} {$index < $weight} {incr index} {
         puts "xu${bit}_$index w$bit ITRIM VSS VSS $unit  \$ trim unit"
     }
-    puts "xsp$bit TRIMP TRIM$bit  w$bit VSS $steer  \$ steering, carries at most 0.7 uA"
+    puts "xsp$bit TRIMP TRIM$bit  w$bit VSS $steer  \$ steering, carries at most 1.2 uA"
     puts "xsn$bit TRIMN trimb$bit w$bit VSS $steer  \$ steering"
     puts "xi$bit TRIM$bit trimb$bit VDD VSS inv"
 }
