@@ -262,4 +262,97 @@ was run for each.
      - A configuration of kind analog for the drawn OTA with its CMFB, in
        which the integrator, settling and stability benches run on the
        extracted netlist at every corner with the same limits.
-     - Not built yet; listed in ``signoff/pending`` as ota-extracted.
+     - The OTA with its CMFB is drawn (scripts/ota_layout.tcl), and
+       ``signoff/argetta.toml`` gives it its layout, so every bench that
+       holds OTA1 or OTA2 runs the extracted netlist at every corner.
+       ``signoff/ota.toml`` (kind analog) brings DRC, LVS and extraction with
+       a gain row on the OTA alone (``ota_dc``).
+
+4. Review of the revised CMFB and bias
+=====================================
+
+The CMFB output arrangement (Vcr halves into VCM with a fixed PMOS source and
+its replica, feedforward capacitors), OTA2 at OTA1's density and the new bias
+units change the architecture, so the revision was read once more by a
+reviewer outside the design, with the specification, the plan and the
+circuits. The reviewer worked the cases by hand and with four single
+operating-point and AC runs of the project's decks on the extracted OTA. The
+table below keeps each case found and what was done with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 23
+     - moderate
+     - The common-mode row is taken at Vod = +-0.4 V, while the ideal loop
+       swings 0.47 V at -3 dBFS and 0.53 V near full scale. At ss_cold the
+       nominal error is -4.4 mV at +-0.5 V, -11.0 mV at +-0.6 V and
+       -31.9 mV at +-0.7 V (overload), and its mismatch sensitivity grows
+       with the swing.
+     - Not fixed here. Cutting OTA1's swing (Ci1 of 5 pF with a1 = b1 =
+       0.2) changes the loop coefficients, which the model must confirm
+       against the real swings, so it is left for the model work.
+     - The model's swing check, not built yet. ``integrator`` keeps the
+       plan's +-0.4 V point.
+   * - 24
+     - moderate
+     - Every trim unit copied ITRIM from a W/L = 1/2 PMOS against the 4/2
+       reference diode, a threshold sigma of 4.6 mV and about 4.7 % on the
+       reach, so some dies would cover less than 20 mV at ss_cold.
+     - The reference diode and every copy are now PMOS units of
+       W/L = 4/16 at 0.25 uA, with ITRIM two units (``doc/failures.rst``
+       15).
+     - ``trim`` (row mismatch_trim_range_mv of the project's own, 30
+       samples at ss_cold and ss_hot, at least 20 mV).
+   * - 25
+     - minor
+     - The stability deck holds the summing nodes for the common-mode
+       margin. With them floating, as in the hold phase, the reviewer
+       measured 63.0 degrees for OTA1 and 65.3 degrees for OTA2 at ff_hot,
+       against 66.4 and 67.8 held.
+     - None needed, since both stay above 55 degrees. The floating loop has
+       a negative low-frequency gain (``doc/failures.rst`` 8), which the
+       margin script rejects.
+     - ``stability`` (rows pm_cm_deg and pm2_cm_deg, held nodes).
+   * - 26
+     - minor
+     - The extracted common-mode sigma of 6.0 mV is above the 5.5 mV aimed
+       at, which the larger swings of case 23 would use up.
+     - Recorded (``doc/failures.rst`` 14).
+     - ``make mismatch``.
+   * - 27
+     - minor
+     - The power-up bench read only OTA1, while OTA2's bias line and the
+       trim reference charge more slowly.
+     - ``powerup`` also prints OTA2's time, which has a row of the
+       project's own, and the time for ITRIM to come within 0.5 mV of its
+       level.
+     - ``powerup`` (rows powerup_us and ota2_powerup_us, figure
+       itrim_powerup_us).
+   * - 28
+     - minor
+     - The bottom units and the control diode sat at VDS 0.187 V against a
+       VDSAT of 0.194 V at ff_hot, because the cascode gate margin was
+       about 0.19 V.
+     - The triode device of the cascode bias is now L = 6, for a margin of
+       about 0.27 V. The OTA gain at ff_hot rose from 70.0 to 72.0 dB.
+     - ``integrator`` (row ota_gain_db).
+   * - 29
+     - minor
+     - The reset phase is not in the stability deck. The reviewer measured
+       66.9 degrees (DM1) and 66.4 degrees (DM2) with RESET high at
+       ss_cold.
+     - None needed.
+     - Not covered by a row.
+
+The reviewer also found these closed: headroom of the replica cascodes,
+PMOS cascodes and split tails at ss_cold and ff_hot, start-up of the PMOS
+gate line and the dummy node (neither is inside a loop), the differential
+cancellation of the feedforward capacitors, and power against the 120 uW
+stretch row.

@@ -169,3 +169,13 @@ extracted netlist splits the mirrors, pairs and input devices into fingers,
 and its sigma sits about 0.5 mV above the schematic's for a reason not yet
 found. The 60-sample row holds with its largest sample near 11 mV, about
 half the limit.
+
+15. Trim reference ratio
+========================
+
+With the bias copies redrawn as PMOS units of 0.25 uA each, one unit for
+ITRIM halved the reach to 10.4 mV at ss_cold (``trim``), although the former
+W/L = 1/2 device was meant to carry the same 0.25 uA against the 4/2 diode.
+The narrow device had carried about twice its nominal share. ITRIM is now
+two units, which gave 21.0 mV at ss_cold, and the units grew to W/L = 4/16,
+so that the 30 mismatch samples at ss_cold reach at least 20.4 mV.
