@@ -132,8 +132,9 @@ row that judges noise comes with the model.
 
 ## 3. Tools and set-up
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make,
-and the sign-off command `signoff`, which judges every row of the
+The project needs ngspice, Magic, Netgen, KLayout, the sky130A kit under
+`$PDK_ROOT`, Tcl 8.6, make, and the sign-off command `signoff`, which judges
+every row of the
 specification from the project's benches. Only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list in `signoff/pending`, which holds every row, block and fault not
@@ -151,9 +152,25 @@ make check
 check` runs the tests and `signoff run` on each configuration in `signoff/`.
 `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner.
 `make layout` builds build/layout/ota.gds, which every simulation of the OTA
-needs, and `make plot` redraws doc/ota_layout.png from it. `.ci/run`
-installs Tcl and make, checks that the simulator, the kit and `signoff` are
-present, and calls `make check`.
+needs, and `make plot` redraws doc/ota_layout.png from it. `make mismatch`
+runs 200 fixed-seed mismatch samples of OTA1 at ss_cold, and `make noise` the
+OTA1 noise deck at ff_hot. `.ci/run` installs Tcl and make, checks that the
+simulator, the layout tools, the kit and `signoff` are present, and calls
+`make check`.
+
+The OTA with its CMFB is drawn by scripts/ota_layout.tcl from the kit's
+device generators in Magic. It reads every size and unit count from
+circuits/ota.spice and circuits/cmfb.spice and places each matched group by a
+written row plan: a common-centroid input pair with dummies, interdigitated
+PMOS mirrors, bottom units interleaved with the CMFB control diode, the split
+tails and replica units in one common-centroid row, the PMOS source units
+interleaved in their own well, and the two feedforward capacitors side by
+side, each group inside its guard ring. `signoff/ota.toml` (kind analog)
+checks it for DRC and LVS and extracts it, capacitance only, and
+`signoff/argetta.toml` gives every bench the extracted netlist. The layout
+is shown below (doc/ota_layout.png, made by `make plot`).
+
+![OTA layout](doc/ota_layout.png)
 
 `make crossings` runs the integrator, settling, stability, switches, trim,
 clockgen and comparator benches at three corners that lie inside the
