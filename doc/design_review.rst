@@ -127,10 +127,10 @@ model or the calibration logic are marked as not built yet.
        in three would fail.
      - A sigma of 5.5 mV or less with a nominal error under 5 mV, budgeted
        device by device and confirmed on 200 samples outside CI.
-     - ``make mismatch`` (200 samples at ss_cold). The schematic gave a
-       sigma of 5.14 mV and the extracted OTA 5.98 mV on two seed sets,
-       above the 5.5 mV aimed at (``doc/failures.rst`` 14). The nominal
-       error is within 2.5 mV at every corner.
+     - ``make mismatch`` (200 samples at ss_cold). The extracted OTA gave
+       a sigma of 5.70 mV and the schematic 5.73 mV, above the 5.5 mV aimed
+       at (``doc/failures.rst`` 14). The nominal error is within 2.7 mV at
+       every corner.
    * - 12
      - serious
      - At ss_cold with Vod = -0.4 V, the CMFB half on the 0.7 V output has
@@ -322,8 +322,9 @@ table below keeps each case found and what was done with it.
      - ``stability`` (rows pm_cm_deg and pm2_cm_deg, held nodes).
    * - 26
      - minor
-     - The extracted common-mode sigma of 6.0 mV is above the 5.5 mV aimed
-       at, which the larger swings of case 23 would use up.
+     - The extracted common-mode sigma of 6.0 mV (5.7 mV on the final
+       circuit) is above the 5.5 mV aimed at, which the larger swings of
+       case 23 would use up.
      - Recorded (``doc/failures.rst`` 14).
      - ``make mismatch``.
    * - 27

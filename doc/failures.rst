@@ -157,18 +157,19 @@ ITRIM, and ``powerup`` gave 3.4 us at ss_cold on the reworked OTA. The
 200-sample common-mode sigma went from 5.30 to 5.43 mV (schematic), since
 the return's mismatch reaches the common mode.
 
-14. Common-mode sigma of the extracted OTA
-==========================================
+14. Common-mode sigma above the aim
+===================================
 
 The 200-sample run at ss_cold (``make mismatch``) gave a sigma of 5.43 mV on
 the schematic and 5.56 mV on the first extracted layout, above the 5.5 mV
-aimed at. Bias units of W/L = 10/10 in place of 8/8 brought the schematic to
-5.14 mV, but two extracted 200-sample sets (seeds from 1 and from 1000) gave
-5.98 mV each, and the 8/8 layout gave 6.07 mV on the second set. The
-extracted netlist splits the mirrors, pairs and input devices into fingers,
-and its sigma sits about 0.5 mV above the schematic's for a reason not yet
-found. The 60-sample row holds with its largest sample near 11 mV, about
-half the limit.
+aimed at. Bias units of W/L = 10/10 in place of 8/8 gave 5.14 mV on the
+schematic but 5.98 mV on two extracted sets of 200 (seeds from 1 and from
+1000), and the 8/8 layout gave 6.07 mV on the second set. A sigma estimated
+from 200 samples has a standard error of 5 %, and every device added to the
+netlist reassigns the random draws that follow it, so these figures scatter
+by about 10 % between versions. The final circuit gave 5.70 mV extracted and
+5.73 mV on the schematic. The aim is not met, and the 60-sample row holds
+with its largest sample near half the limit.
 
 15. Trim reference ratio
 ========================
