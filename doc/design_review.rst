@@ -342,7 +342,7 @@ table below keeps each case found and what was done with it.
        VDSAT of 0.194 V at ff_hot, because the cascode gate margin was
        about 0.19 V.
      - The triode device of the cascode bias is now L = 6, for a margin of
-       about 0.27 V. The OTA gain at ff_hot rose from 70.0 to 72.0 dB.
+       about 0.27 V. The OTA gain at ff_hot rose from 70.0 to 71.9 dB.
      - ``integrator`` (row ota_gain_db).
    * - 29
      - minor

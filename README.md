@@ -55,80 +55,121 @@ The blocks and their files are listed below.
 
 ## 2. Results
 
-Every figure below comes from one run of `make check` (its `signoff run
-signoff/argetta.toml`) made before the OTA was drawn, so every block was
-simulated as a schematic with estimated wire loads. Nothing here is from a
-model or an extracted layout yet. The typical column is the tt run; the worst column is the worst of tt,
+Every figure below comes from one run of `.ci/run` (its `make check`) on a
+clean clone of this version, with an empty HOME. The benches that hold OTA1
+or OTA2 (modulator, trimsign, integrator, settling, stability, trim, noise
+and powerup) simulate the extracted layout of the OTA with its CMFB, with
+capacitance only, and every other block as a schematic with junction areas
+and estimated wire loads. The switches, clockgen and comparator benches hold
+no OTA and their figures are schematic ones. Nothing here comes from a model.
+The typical column is the tt run, and the worst column the worst of tt,
 ss_cold, ss_hot and ff_hot, or of the 30 mismatch samples at ss_cold and
 ss_hot where the row asks for them. The table lists every row of the
 specification that has a bench.
 
 | Row | Limit | Typical | Worst | Bench |
 |---|---|---|---|---|
-| mean_typical | 0.47 to 0.53 | 0.50 | | modulator |
-| mean | 0.47 to 0.53 | 0.50 | 0.49, ff_hot | modulator |
-| power_uw | at most 240 uW | 72.0 uW | | modulator |
-| power_stretch_uw (stretch) | at most 120 uW | 72.0 uW | | modulator |
-| ota_gain_db | at least 60 dB | 75.9 dB | 74.4 dB, ff_hot | integrator |
-| settle_us | at most 1.5 us | 0.35 us | 0.49 us, ss_cold | settling |
-| pm_dm_deg | at least 55 deg | 78.6 deg | 71.3 deg, ss_cold | stability |
-| pm_cm_deg | at least 55 deg | 89.0 deg | 88.6 deg, ff_hot | stability |
-| pm2_dm_deg | at least 55 deg | 72.7 deg | 72.7 deg, ss_cold | stability |
-| pm2_cm_deg | at least 55 deg | 79.5 deg | 76.8 deg, ff_hot | stability |
-| switch_rc_ns | at most 195.3 ns | 9.2 ns | 132.5 ns, ss_cold | switches |
-| trim_range_mv | at least 20 mV | 24.6 mV | 22.4 mV, ss_cold | trim |
-| mismatch_gain_db | at least 60 dB | | 74.4 dB | integrator |
-| mismatch_ocm_mv | -25 to 25 mV | | 106 mV, unmet | integrator |
-| mismatch_offset_mv | -20 to 20 mV | | -8.7 mV | integrator |
-| offset_sigma_mv (stretch) | at most 6.67 mV | | 3.4 mV | integrator |
+| mean_typical | 0.47 to 0.53 | 0.49 | | modulator |
+| mean | 0.47 to 0.53 | 0.49 | 0.49, tt (0.49 to 0.50) | modulator |
+| power_uw | at most 240 uW | 113.1 uW | | modulator |
+| power_stretch_uw (stretch) | at most 120 uW | 113.1 uW | | modulator |
+| ota_gain_db | at least 60 dB | 75.5 dB | 71.9, ff_hot | integrator |
+| settle_us | at most 1.5 us | 0.35 us | 0.59, ss_cold | settling |
+| pm_dm_deg | at least 55 deg | 70.1 deg | 67.9, ss_cold | stability |
+| pm_cm_deg | at least 55 deg | 74.8 deg | 67.6, ff_hot | stability |
+| pm2_dm_deg | at least 55 deg | 73.8 deg | 73.8, tt | stability |
+| pm2_cm_deg | at least 55 deg | 76.5 deg | 69.4, ff_hot | stability |
+| switch_rc_ns | at most 195.3 ns | 9.2 ns | 132.5, ss_cold | switches |
+| trim_range_mv | at least 20 mV | 23.3 mV | 21.0, ss_cold | trim |
+| mismatch_gain_db | at least 60 dB | | 75.8, ss_hot sample 5 | integrator |
+| mismatch_ocm_mv | -25 to 25 mV | | 9.4, ss_cold sample 12 | integrator |
+| mismatch_offset_mv | -20 to 20 mV | | 3.5, ss_hot sample 22 | integrator |
+| offset_sigma_mv (stretch) | at most 6.67 mV | | 1.63, ss_hot | integrator |
 
 The rows of the model, the calibration logic and its flow (cal_offset_mv,
 sndr_db, model_agreement, logic and flow rows) have no bench yet and stand in
-`signoff/pending`, as do mismatch_ocm_mv and pin_current_ua.
-
-The bit pattern of a transistor run is sensitive to the last digits of the
-solution. Moving the output load capacitors into the integrator subcircuit
-changed no device, yet the typical 200-cycle mean went from 0.49 to 0.50
-between two runs, one bit of the 200 (other figures moved in the fifth
-digit or not at all).
+`signoff/pending`.
 
 The project adds rows of its own for checks that the specification implies,
 listed below from the same run.
 
 | Row | Limit | Typical | Worst | Bench |
 |---|---|---|---|---|
-| sum_error_mv | -10 to 10 mV | 1.7 mV | 5.0 mV, ss_cold | stability |
-| trim_sign_low | at least 0.02 | 0.06 | 0.04, ss_hot | trimsign |
-| trim_sign_high | at most -0.02 | -0.04 | -0.02, ss_cold | trimsign |
-| clock_gap_min_ns | 10 to 60 ns | 17.0 ns | 14.1 ns, ff_hot | clockgen |
-| clock_lead_ns | at least 5 ns | 12.7 ns | 9.9 ns, ff_hot | clockgen |
-| comparator_decide_ns | at most 100 ns | 1.6 ns | 2.5 ns, ss_cold | comparator |
-| comparator_sign | 1 | 1 | 1 | comparator |
+| sum_error_mv | -10 to 10 mV | -0.6 mV | -1.0, ff_hot | stability |
+| ota2_ocm_mv | -25 to 25 mV | -1.8 mV | -2.0, ff_hot | integrator |
+| ota1_flicker_uv | at most 14 uV | | 10.8, ff_hot | noise |
+| powerup_us | at most 10 us | 1.9 us | 3.4, ss_cold | powerup |
+| ota2_powerup_us | at most 10 us | 7.7 us | 7.8, ff_hot | powerup |
+| pin_current_ua | at most 100 uA | 0.45 uA | 0.45, tt | modulator |
+| mismatch_trim_range_mv | at least 20 mV | | 20.4, ss_cold sample 1 | trim |
+| trim_sign_low | at least 0.02 | 0.06 | 0.04, ss_cold | trimsign |
+| trim_sign_high | at most -0.02 | -0.04 | -0.04, tt | trimsign |
+| clock_gap_min_ns | 10 to 60 ns | 17.0 ns | 14.1, ff_hot | clockgen |
+| clock_lead_ns | at least 5 ns | 12.7 ns | 9.9, ff_hot | clockgen |
+| comparator_decide_ns | at most 100 ns | 1.6 ns | 2.5, ss_cold | comparator |
+| comparator_sign | 1 | 1 | 1, tt | comparator |
 
-Two rows of the project's own were added after that run and have no figure
-from a whole run yet. They are listed below.
+The rows are defined as follows. ota2_ocm_mv is OTA2's output common mode
+against Vcr at balance and at Vod = +-0.32 V. ota1_flicker_uv is OTA1's
+input-referred flicker noise in 4 to 500 Hz at ff_hot, an estimate from
+`.noise` of the OTA in its DC operating point, because ngspice has no
+periodic noise analysis. powerup_us and ota2_powerup_us count from VDD
+reaching 1.62 V on a 2 us ramp, with RESET high, until each OTA's output
+common mode stays within 25 mV of Vcr, read just before each clock edge, so
+their resolution is half a period. The same bench prints the time for the
+trim reference ITRIM to come within 0.5 mV of its level, which has no row.
+RESET may be released 10 us after VDD reaches 1.62 V, with the references,
+Vcr and the inputs ramped together with VDD. pin_current_ua is the largest
+current into VREFP, VREFN, VCR, INP or INN averaged over one clock period,
+over the first three periods from the start of the supply ramp, since the
+charge that the switches move onto Cs1 in each phase returns within the
+period. trim_sign_low and trim_sign_high are 100-cycle means with the input
+shorted, so their quantum is 0.02 and their margin one quantum.
 
-| Row | Limit | Bench | Figure |
+The further figures below were made by the make targets and runs named in
+each line, on this version.
+
+| Figure | Value | Run | From |
 |---|---|---|---|
-| powerup_us | at most 50 us | powerup | Time from VDD reaching 1.62 V until OTA1's output common mode stays within 25 mV of Vcr, RESET high |
-| pin_current_ua | at most 100 uA | modulator | Largest current into VREFP, VREFN, VCR, INP or INN from the start of the supply ramp to 1 us after it |
+| Output common-mode sigma, 200 samples at ss_cold | 5.70 mV, from -14.3 to 11.4 mV | the command of `make mismatch` | extracted |
+| The same, schematic | 5.73 mV, from -15.6 to 11.2 mV | the same with `--schematic` | schematic |
+| Trim reference settling within 0.5 mV, ITRIM | 18.5 to 19.1 us | powerup bench in the `make check` above, four corners | extracted |
+| OTA layout area | 41,907 um2, DRC clean, LVS match | `signoff run signoff/ota.toml` in the `make check` above | layout |
 
-One run of `make bench BENCH=modulator CORNER=ff_hot` on this version
-(schematic) gave 103.2 uA for pin_current_ua, so the row stands in
-`signoff/pending` with its cause.
+The split of the OTA1 flicker estimate by device group is listed below. It
+comes from the noise deck at ff_hot on the schematic (`signoff sim
+signoff/argetta.toml noise --corner ff_hot --schematic`), rerun with the
+per-device summary of `.noise` added to its copy of the deck, because the
+extracted netlist renames the devices. The schematic total was 10.8 uV.
 
-The benches changed after that run in three ways. The stability and settling
-decks instantiate the two-integrator chain of the top level
-(circuits/loop_filter.spice) with its wire loads, every bench with a supply
-ramp ramps the references, Vcr and the inputs with VDD, and the settling step
-follows the power-up time.
+| Device group | Share of the flicker power |
+|---|---|
+| PMOS mirrors xmp1, xmp3, xmp5, xmp7 | 51.2 % |
+| Input pair xmn1, xmn2 | 37.0 % |
+| Bottom current sources and their cascodes | 10.1 % |
+| Trim DAC | 1.6 % |
+| CMFB, tail and bias | under 0.1 % |
 
-`make noise` runs the OTA1 `.noise` deck at ff_hot, the corner of the noise
-budget. In the same `make check` it gave 47 nV/sqrt(Hz) of input-referred
-white density at 1 MHz and 20.2 uV rms in 4 to 500 Hz. These are estimates of
-the OTA in its DC operating point, since ngspice has no periodic noise
-analysis, and the flicker figure is above the 14 uV of the noise budget. The
-row that judges noise comes with the model.
+`make crossings` ran the short benches at the three crossings of section 3
+on this version, with the extracted OTA and no mismatch samples. Every row
+held, as listed below.
+
+| Bench | Row | Unit | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc |
+|---|---|---|---|---|---|
+| integrator | ota_gain_db | dB | 71.2 | 78.57 | 71.93 |
+| integrator | ota2_ocm_mv | mV | -1.973 | -1.686 | -2.009 |
+| settling | settle_us | us | 0.3433 | 0.4776 | 0.4298 |
+| stability | pm_dm_deg | deg | 69.41 | 65.58 | 70.88 |
+| stability | pm_cm_deg | deg | 67.26 | 69.56 | 78.42 |
+| stability | pm2_dm_deg | deg | 74.09 | 73.38 | 74.56 |
+| stability | pm2_cm_deg | deg | 69.17 | 71.52 | 79.65 |
+| stability | sum_error_mv | mV | -0.8912 | -0.3686 | -0.9949 |
+| switches | switch_rc_ns | ns | 7.62 | 132.5 | 2.986 |
+| trim | trim_range_mv | mV | 25.77 | 21 | 26.82 |
+| clockgen | clock_gap_min_ns | ns | 19.56 | 23.16 | 14.09 |
+| clockgen | clock_lead_ns | ns | 15.23 | 18.39 | 9.926 |
+| comparator | comparator_decide_ns | ns | 1.575 | 2.51 | 1.396 |
+| comparator | comparator_sign |  | 1 | 1 | 1 |
 
 ## 3. Tools and set-up
 
@@ -191,46 +232,37 @@ differs from that corner.
 ## 4. Bench run times
 
 The table below gives the time of each single-threaded run at tt in the same
-`make check`, where eight runs shared eight cores, against the CPU budget of
-the plan. The whole `make check` took 22 minutes and 147 CPU minutes. Times
-move by 10 to 20 % from one run to the next with the load on the machine.
+`make check` (the file times of its run folder), where up to eight runs
+shared eight cores, against the CPU budget of the plan. The whole
+`make check` took 23.6 minutes and 156 CPU minutes. Times move by 10 to 20 %
+from one run to the next with the load on the machine.
 
 | Bench | Runs in one signoff run | Time at tt | Budget |
 |---|---|---|---|
-| modulator | 4 | 965 s | 600 s, exceeded |
-| trimsign | 4 | 1117 s | none set |
-| integrator | 4 and 60 samples | 1 s | 10 s |
-| settling | 4 | not yet measured in a whole run | 30 s |
-| stability | 4 | 75 s | 30 s, exceeded |
+| modulator | 4 | 960 s | 600 s, exceeded |
+| trimsign | 4 | 1063 s | none set |
+| integrator | 4 and 60 samples | 2 s | 10 s |
+| settling | 4 | 79 s | 30 s, exceeded |
+| stability | 4 | 54 s | 30 s, exceeded |
 | switches | 4 | 1 s | 10 s |
-| trim | 4 | 1 s | 20 s |
-| clockgen | 4 | 8 s | none set |
-| comparator | 4 | 8 s | none set |
-| powerup | 4 | not yet measured in a whole run | none set |
+| trim | 4 and 60 samples | 1 s | 20 s |
+| clockgen | 4 | 7 s | none set |
+| comparator | 4 | 6 s | none set |
+| powerup | 4 | 104 s | none set |
+| noise | 1, ff_hot | 1 s | none set |
 
-The settling deck steps at 1 ns to resolve a 0.3 mV band, and the stability
-deck carries four copies of the two-integrator chain through four AC sweeps.
-
-The modulator and trim-sign times in the table are from the former 10 ns step
-limit. Both decks now step at up to 50 ns, with ngspice's default trtol and
-the reltol of 1e-4 that every bench takes. The table below compares single
-`signoff sim` runs of the modulator deck on the schematic, with three runs of
-this project and other work sharing the machine, so the times carry the spread
-noted above. At tt the two runs ran side by side.
-
-| Corner | 10 ns step | 50 ns step | Mean, 10 ns and 50 ns | Supply power, 10 ns and 50 ns |
-|---|---|---|---|---|
-| tt | 776 s | 582 s | 0.50 and 0.49 | 72.03 and 72.04 uW |
-| ss_cold | 724 s | 561 s | 0.50 and 0.50 | 63.53 and 63.53 uW |
-| ff_hot | 709 s | 535 s | 0.49 and 0.49 | 81.96 and 81.96 uW |
-
-The trim-sign deck took 634 s at tt against 836 s and gave 0.06 and -0.04
-both ways. Most of the remaining time goes into the steps that the truncation
-error sets after each clock edge. A looser truncation error upsets the bit
-pattern, since a trtol of 14 gave a mean of 0.52 at ff_hot and a deck-local
-reltol of 1e-3 gave 0.47 at tt. Scaled from the 965 s above, the modulator
-can be expected to take about 720 s when eight runs share the machine, still
-over the 600 s of the plan.
+The whole-loop decks (modulator and trimsign) now step at up to 50 ns, where
+they stepped at up to 10 ns. On the earlier, smaller circuit that cut a
+modulator run at tt from 776 s to 582 s with the same 200-cycle mean and
+supply power within 0.01 %, and a trim-sign run from 836 s to 634 s with the
+same means (single `signoff sim` runs on the schematic, with other work on the
+machine). Looser truncation error upsets the bit pattern (a trtol of 14 gave a
+mean of 0.52 at ff_hot, a deck-local reltol of 1e-3 gave 0.47 at tt). The
+reworked circuit has more devices, an extracted OTA in both integrators and
+OTA2 at full current, so the modulator deck took 960 s at tt in this run,
+about what the smaller circuit took with the 10 ns step, and stays well above
+the 450 s aimed at and the 600 s of the plan. Most of its time goes into the
+steps that the truncation error sets after each clock edge.
 
 ## 5. Documents
 
