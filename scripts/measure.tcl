@@ -359,15 +359,9 @@ proc measure::settle {name path start end tolerance} {
     # band exit between that point and the next
     lassign [lindex $points $outside]   time_low  value_low
     lassign [lindex $points $outside+1] time_high value_high
-    set deviation_low  [expr {$value_low - $value_end}]
-    set deviation_high [expr {$value_high - $value_end}]
-    set edge [expr {$deviation_low > 0 ? $band : -$band}]
-    set settled [expr {$time_low + ($time_high - $time_low) * ($deviation_low - $edge) / ($deviation_low - $deviation_high)}]
-
-    set guard_time [expr {$end - $settle_guard * ($end - $start)}]
-    if {$settled > $guard_time} {
-        error "$path: outside the band until [format %.6g $settled] s, within the last [format %g [expr {100 * $settle_guard}]] % of the window, not settled"
-    }
+    set settled [band_entry [list $time_low [expr {$value_low - $value_end}]] \
+                            [list $time_high [expr {$value_high - $value_end}]] $band]
+    check_guard $path $settled $start $end $settle_guard window
     return [list $name [expr {($settled - $start) * 1e6}]]
 }
 
@@ -463,17 +457,28 @@ proc measure::powerup {name path level band period} {
     if {$outside eq ""} {
         set settled [lindex $samples 0 0]
     } else {
-        lassign [lindex $samples $outside]   time_low  error_low
-        lassign [lindex $samples $outside+1] time_high error_high
-        set edge [expr {$error_low > 0 ? $band : -$band}]
-        set settled [expr {$time_low + ($time_high - $time_low) * ($error_low - $edge) / ($error_low - $error_high)}]
+        set settled [band_entry [lindex $samples $outside] [lindex $samples $outside+1] $band]
     }
-
-    set guard_time [expr {$end - $powerup_guard * ($end - $reached)}]
-    if {$settled > $guard_time} {
-        error "$path: outside the band until [format %.6g $settled] s, within the last [format %g [expr {100 * $powerup_guard}]] % of the run, not settled"
-    }
+    check_guard $path $settled $reached $end $powerup_guard run
     return [list $name [expr {($settled - $reached) * 1e6}]]
+}
+
+# Time at which a deviation, outside +-BAND at LOW and inside at HIGH (each a
+# time and a deviation), crosses into the band, by linear interpolation.
+proc measure::band_entry {low high band} {
+    lassign $low  time_low  value_low
+    lassign $high time_high value_high
+    set edge [expr {$value_low > 0 ? $band : -$band}]
+    return [expr {$time_low + ($time_high - $time_low) * ($value_low - $edge) / ($value_low - $value_high)}]
+}
+
+# A band entry in the last share GUARD of the span from START to END counts
+# as not settled.
+proc measure::check_guard {path settled start end guard span} {
+    set guard_time [expr {$end - $guard * ($end - $start)}]
+    if {$settled > $guard_time} {
+        error "$path: outside the band until [format %.6g $settled] s, within the last [format %g [expr {100 * $guard}]] % of the $span, not settled"
+    }
 }
 
 # ---------------------------------------------------------------------------
