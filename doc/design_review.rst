@@ -178,7 +178,7 @@ model or the calibration logic are marked as not built yet.
        and ``settling``, whose RESET release and step follow 50 us. The
        trim DAC's return units shrank to W/L = 1/5 (``doc/failures.rst``
        13). Before the mend the bench gave 20.7 us at tt and 22.0 us at
-       ss_cold, after it 3.4 us at ss_cold.
+       ss_cold (schematic), after it 3.4 us at ss_cold (extracted OTA).
    * - 16
      - serious
      - The trim step of 1.49 mV at ss_cold grows to 1.78 to 1.88 mV at

@@ -2,9 +2,9 @@
 Argetta design failures
 ========================
 
-Each failure met while the first-cut circuits were brought up at the typical
-corner is kept here with its cause and its fix. Figures come from schematic
-runs of the bench named in each entry.
+Each design failure is kept here with its cause and its fix. Figures come
+from schematic runs of the bench named in each entry, unless the entry names
+the extracted OTA.
 
 1. Collapsed OTA in a unity-feedback operating point
 ====================================================
@@ -153,9 +153,9 @@ After a 2 us supply ramp the trim DAC's PMOS return of the standing current
 came up about 10 us after the sinks, so OTA1's output common mode rose by up
 to 139 mV and the ``powerup`` bench gave 22.0 us at ss_cold on the earlier
 circuits. The return units are now W/L = 1/5, so their gate line follows
-ITRIM, and ``powerup`` gave 3.4 us at ss_cold on the reworked OTA. The
-200-sample common-mode sigma went from 5.30 to 5.43 mV (schematic), since
-the return's mismatch reaches the common mode.
+ITRIM, and ``powerup`` gave 3.4 us at ss_cold on the reworked OTA
+(extracted). The 200-sample common-mode sigma went from 5.30 to 5.43 mV
+(schematic), since the return's mismatch reaches the common mode.
 
 14. Common-mode sigma above the aim
 ===================================
@@ -179,4 +179,5 @@ ITRIM halved the reach to 10.4 mV at ss_cold (``trim``), although the former
 W/L = 1/2 device was meant to carry the same 0.25 uA against the 4/2 diode.
 The narrow device had carried about twice its nominal share. ITRIM is now
 two units, which gave 21.0 mV at ss_cold, and the units grew to W/L = 4/16,
-so that the 30 mismatch samples at ss_cold reach at least 20.4 mV.
+so that the 30 mismatch samples at ss_cold reach at least 20.4 mV (both with
+the extracted OTA).
