@@ -1,0 +1,233 @@
+// ---------------------------------------------------------------------------
+// argetta_model.sv  real-number model of the Argetta modulator
+// ---------------------------------------------------------------------------
+// Not synthesisable. One loop update per rising clk edge. Parameters are read
+// from the file named by +model_params=FILE, one "name value" per line.
+module argetta_model (
+    input  logic       clk,
+    input  real        vin,
+    input  logic       input_short,
+    input  logic       loop_reset,
+    input  logic [4:0] trim,
+    output logic       dout
+);
+
+    // -----------------------------------------------------------------------
+    // Loop coefficients and constants
+    // -----------------------------------------------------------------------
+    localparam real A1        = 0.25;       // Cs1/Ci1, input
+    localparam real B1        = 0.25;       // Cs1/Ci1, reference
+    localparam real A2        = 0.5;        // Cs2/Ci2
+    localparam real B2        = 0.25;       // Cd2/Ci2
+    localparam real VREF      = 0.6;        // differential reference
+    localparam real FS        = 256.0e3;
+    localparam real BOLTZMANN = 1.380649e-23;
+    localparam real PI        = 3.14159265358979;
+
+    // flicker generator, poles per decade over FLICKER_LOW to FLICKER_HIGH
+    localparam int  FLICKER_PER_DECADE = 3;
+    localparam real FLICKER_LOW        = 0.1;
+    localparam int  FLICKER_POLES      = 19;    // 0.1 Hz to 215 kHz / 10^(1/3)
+
+    // -----------------------------------------------------------------------
+    // Parameters from the block runs
+    // -----------------------------------------------------------------------
+    real gain1, gain2;              // OTA DC gains, V/V
+    real offset_v;                  // input-referred offset at code 10000
+    real shift_v [5];               // offset change as each code bit goes 0 to 1
+    real offset2_v;                 // OTA2 input offset
+    real comparator_offset_v;       // at the comparator input, differential
+    real tau1_s, slew1_vps;         // first integrator, phase-2 step
+    real settle_time_s;             // phase-2 window
+    real temperature_k;
+    real cs1_f, ci1_f, cs2_f, cd2_f, ci2_f;
+    real ota1_white_v;              // input-referred thermal density, V/sqrt(Hz)
+    real ota1_flicker_v2;           // S(f) = ota1_flicker_v2 / f, V^2/Hz
+    int  seed;
+    bit  noise_on;
+
+    // -----------------------------------------------------------------------
+    // State
+    // -----------------------------------------------------------------------
+    real x1, x2;                    // integrator outputs, differential
+    real flicker_state [FLICKER_POLES];
+    real flicker_pole  [FLICKER_POLES];
+    real flicker_drive [FLICKER_POLES];
+    longint cycle;
+
+    // -----------------------------------------------------------------------
+    // Parameter file
+    // -----------------------------------------------------------------------
+    string path;
+    int    params_fd;
+
+    function automatic real param_value(input string name, input bit required);
+        int    fd, count;
+        string key;
+        real   value;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "argetta_model: cannot open %s", path);
+        while (!$feof(fd)) begin
+            count = $fscanf(fd, "%s %f\n", key, value);
+            if (count == 2 && key == name) begin
+                $fclose(fd);
+                return value;
+            end
+            if (count != 2 && !$feof(fd)) $fatal(1, "argetta_model: %s: unreadable line", path);
+        end
+        $fclose(fd);
+        if (required) $fatal(1, "argetta_model: %s: no parameter %s", path, name);
+        return 0.0;
+    endfunction
+
+    function automatic bit has_param(input string name);
+        int    fd, count;
+        string key;
+        real   value;
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "argetta_model: cannot open %s", path);
+        while (!$feof(fd)) begin
+            count = $fscanf(fd, "%s %f\n", key, value);
+            if (count == 2 && key == name) begin
+                $fclose(fd);
+                return 1;
+            end
+        end
+        $fclose(fd);
+        return 0;
+    endfunction
+
+    initial begin
+        if (!$value$plusargs("model_params=%s", path))
+            $fatal(1, "argetta_model: +model_params=FILE is required");
+
+        gain1               = param_value("gain1", 1);
+        gain2               = param_value("gain2", 1);
+        offset_v            = param_value("offset_v", 1);
+        for (int k = 0; k < 5; k++)
+            shift_v[k]      = param_value($sformatf("shift%0d_v", k), 1);
+        offset2_v           = param_value("offset2_v", 1);
+        comparator_offset_v = param_value("comparator_offset_v", 1);
+        tau1_s              = param_value("tau1_s", 1);
+        slew1_vps           = param_value("slew1_vps", 1);
+        settle_time_s       = param_value("settle_time_s", 1);
+        if (gain1 <= 0 || gain2 <= 0 || tau1_s <= 0 || slew1_vps <= 0 || settle_time_s <= 0)
+            $fatal(1, "argetta_model: gain, tau, slew and settle time must be positive");
+
+        // noise only where every one of its parameters is given
+        noise_on = has_param("temperature_k");
+        if (noise_on) begin
+            temperature_k   = param_value("temperature_k", 1);
+            cs1_f           = param_value("cs1_f", 1);
+            ci1_f           = param_value("ci1_f", 1);
+            cs2_f           = param_value("cs2_f", 1);
+            cd2_f           = param_value("cd2_f", 1);
+            ci2_f           = param_value("ci2_f", 1);
+            ota1_white_v    = param_value("ota1_white_v", 1);
+            ota1_flicker_v2 = param_value("ota1_flicker_v2", 1);
+            seed            = int'(param_value("seed", 1));
+        end
+
+        x1 = param_value("x1_start", 0);
+        x2 = param_value("x2_start", 0);
+        cycle = 0;
+        dout  = 0;
+
+        // AR(1) sections with equal variance per pole give a 1/f density of
+        // variance * poles-per-decade / (ln(10) f)
+        for (int i = 0; i < FLICKER_POLES; i++) begin
+            real corner;
+            corner           = FLICKER_LOW * 10.0 ** (real'(i) / FLICKER_PER_DECADE);
+            flicker_pole[i]  = $exp(-2.0 * PI * corner / FS);
+            flicker_drive[i] = $sqrt(ota1_flicker_v2 * $ln(10.0) / FLICKER_PER_DECADE
+                                     * (1.0 - flicker_pole[i] ** 2));
+            flicker_state[i] = 0.0;
+        end
+    end
+
+    // -----------------------------------------------------------------------
+    // Helpers
+    // -----------------------------------------------------------------------
+    function automatic real gaussian();
+        int sample;
+        sample = $dist_normal(seed, 0, 1000000);
+        return real'(sample) * 1.0e-6;
+    endfunction
+
+    // offset at the trim code, offset binary around 10000
+    function automatic real trim_offset(input logic [4:0] code);
+        real value;
+        value = offset_v;
+        for (int k = 0; k < 4; k++)
+            if (code[k]) value += shift_v[k];
+        if (!code[4]) value -= shift_v[4];
+        return value;
+    endfunction
+
+    // output after a phase-2 step of size step with slew and one pole
+    function automatic real settled(input real step);
+        real size, direction, slewing;
+        size      = (step < 0) ? -step : step;
+        direction = (step < 0) ? -1.0 : 1.0;
+        if (size <= slew1_vps * tau1_s)
+            return step * (1.0 - $exp(-settle_time_s / tau1_s));
+        slewing = size / slew1_vps - tau1_s;
+        if (slewing >= settle_time_s)
+            return direction * slew1_vps * settle_time_s;
+        return step - direction * slew1_vps * tau1_s * $exp(-(settle_time_s - slewing) / tau1_s);
+    endfunction
+
+    function automatic real flicker();
+        real total;
+        total = 0.0;
+        for (int i = 0; i < FLICKER_POLES; i++) begin
+            flicker_state[i] = flicker_pole[i] * flicker_state[i] + flicker_drive[i] * gaussian();
+            total += flicker_state[i];
+        end
+        return total;
+    endfunction
+
+    // -----------------------------------------------------------------------
+    // Loop, one cycle per rising edge
+    // -----------------------------------------------------------------------
+    // Phase 1: the comparator decides on x2, Cs1 samples the input and Cs2
+    // samples x1. Phase 2: both DACs and both integrators take the bit.
+    real u, bit_value, noise1, noise2, target1, leak1, leak2, gain_error1, gain_error2, x1_sampled;
+
+    always @(posedge clk) begin
+        bit_value = (x2 + comparator_offset_v > 0.0) ? 1.0 : -1.0;
+        dout     <= (bit_value > 0.0);
+
+        u = input_short ? 0.0 : vin;
+        u += trim_offset(trim);
+
+        // noise, referred to each integrator's input
+        noise1 = 0.0;
+        noise2 = 0.0;
+        if (noise_on) begin
+            noise1 = gaussian() * $sqrt(4.0 * BOLTZMANN * temperature_k / cs1_f)
+                   + gaussian() * ota1_white_v / $sqrt(4.0 * tau1_s)
+                   + flicker();
+            noise2 = gaussian() * $sqrt(4.0 * BOLTZMANN * temperature_k * (cs2_f + cd2_f)) / ci2_f;
+        end
+
+        // finite gain: leak of the held charge and loss of the transferred one
+        leak1       = 1.0 - A1 / gain1;
+        leak2       = 1.0 - A2 / gain2;
+        gain_error1 = 1.0 / (1.0 + (1.0 + A1) / gain1);
+        gain_error2 = 1.0 / (1.0 + (1.0 + A2 + B2) / gain2);
+
+        x1_sampled = x1;
+        if (loop_reset) begin
+            x1 = 0.0;
+            x2 = 0.0;
+        end else begin
+            target1 = leak1 * x1 + gain_error1 * (A1 * (u + noise1) - B1 * bit_value * VREF);
+            x1      = x1 + settled(target1 - x1);
+            x2      = leak2 * x2 + gain_error2 * (A2 * (x1_sampled + offset2_v) - B2 * bit_value * VREF)
+                    + noise2;
+        end
+        cycle++;
+    end
+
+endmodule
