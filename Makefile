@@ -99,6 +99,7 @@ doc/ota_layout.png: build/layout/ota.gds scripts/layout_plot.py
 # ---------------------------------------------------------------------------
 test:
 	$(TCLSH) tests/test_measure.tcl
+	$(TCLSH) tests/test_spectrum.tcl
 	$(TCLSH) tests/test_crossings.tcl
 	$(TCLSH) tests/test_netlists.tcl
 
