@@ -102,7 +102,7 @@ proc spectrum::read_bits {path} {
 # Transform
 # ---------------------------------------------------------------------------
 
-# In-place radix-2 decimation in time; returns the real and imaginary lists.
+# Radix-2 decimation in time, returning the real and imaginary parts
 proc spectrum::fft {real imaginary} {
     set count [llength $real]
     if {![is_power_of_two $count] || [llength $imaginary] != $count} {
