@@ -38,6 +38,7 @@ module argetta_model (
     real offset2_v;                 // OTA2 input offset
     real comparator_offset_v;       // at the comparator input, differential
     real tau1_s, slew1_vps;         // first integrator, phase-2 step
+    real kick1;                     // jump against the step at its start, share of the step
     real settle_time_s;             // phase-2 window
     real temperature_k;
     real cs1_f, ci1_f, cs2_f, cd2_f, ci2_f;
@@ -110,9 +111,10 @@ module argetta_model (
         comparator_offset_v = param_value("comparator_offset_v", 1);
         tau1_s              = param_value("tau1_s", 1);
         slew1_vps           = param_value("slew1_vps", 1);
+        kick1               = param_value("kick1", 1);
         settle_time_s       = param_value("settle_time_s", 1);
-        if (gain1 <= 0 || gain2 <= 0 || tau1_s <= 0 || slew1_vps <= 0 || settle_time_s <= 0)
-            $fatal(1, "argetta_model: gain, tau, slew and settle time must be positive");
+        if (gain1 <= 0 || gain2 <= 0 || tau1_s <= 0 || slew1_vps <= 0 || settle_time_s <= 0 || kick1 < 0)
+            $fatal(1, "argetta_model: gain, tau, slew and settle time must be positive, the kick not negative");
 
         // noise only where every one of its parameters is given
         noise_on = has_param("temperature_k");
@@ -164,17 +166,24 @@ module argetta_model (
         return value;
     endfunction
 
-    // output after a phase-2 step of size step with slew and one pole
+    // Output change over phase 2 for a step of size step. Charge through Cs1
+    // first kicks the output by kick1 times the step the wrong way, then the
+    // OTA slews and settles with one pole from there.
     function automatic real settled(input real step);
-        real size, direction, slewing;
+        real size, direction, distance, slewing, left;
         size      = (step < 0) ? -step : step;
         direction = (step < 0) ? -1.0 : 1.0;
-        if (size <= slew1_vps * tau1_s)
-            return step * (1.0 - $exp(-settle_time_s / tau1_s));
-        slewing = size / slew1_vps - tau1_s;
-        if (slewing >= settle_time_s)
-            return direction * slew1_vps * settle_time_s;
-        return step - direction * slew1_vps * tau1_s * $exp(-(settle_time_s - slewing) / tau1_s);
+        distance  = size * (1.0 + kick1);
+        if (distance <= slew1_vps * tau1_s) begin
+            left = distance * $exp(-settle_time_s / tau1_s);
+        end else begin
+            slewing = distance / slew1_vps - tau1_s;
+            if (slewing >= settle_time_s)
+                left = distance - slew1_vps * settle_time_s;
+            else
+                left = slew1_vps * tau1_s * $exp(-(settle_time_s - slewing) / tau1_s);
+        end
+        return direction * (size - left);
     endfunction
 
     function automatic real flicker();

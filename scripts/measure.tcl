@@ -601,6 +601,257 @@ proc measure::trim {path} {
 }
 
 # ---------------------------------------------------------------------------
+# Model parameters
+# ---------------------------------------------------------------------------
+
+# Time at which the segment from (time_a, value_a) to (time_b, value_b) crosses level.
+proc measure::crossing {time_a value_a time_b value_b level} {
+    if {$value_b == $value_a} {
+        return $time_b
+    }
+    return [expr {$time_a + ($level - $value_a) * ($time_b - $time_a) / ($value_b - $value_a)}]
+}
+
+# phase_window FILE LEVEL AFTER: FILE rows "t v". The first pulse above LEVEL
+# that rises after AFTER, as its rising and falling crossing times.
+proc measure::phase_window {path level after} {
+    set level [number $level "LEVEL"]
+    set after [number $after "AFTER"]
+    set rows [read_rows $path 2]
+    check_scale $path $rows 0
+
+    set rise ""
+    lassign [lindex $rows 0] time_before value_before
+    foreach row [lrange $rows 1 end] {
+        lassign $row time value
+        if {$rise eq ""} {
+            if {$time > $after && $value_before < $level && $value >= $level} {
+                set rise [crossing $time_before $value_before $time $value $level]
+            }
+        } elseif {$value_before >= $level && $value < $level} {
+            return [list $rise [crossing $time_before $value_before $time $value $level]]
+        }
+        set time_before  $time
+        set value_before $value
+    }
+    error "$path: no whole pulse above $level after $after s"
+}
+
+# step_response FILE START END: FILE rows "t v" with a step from START to END.
+# Returns the time constant of the tail (3 % to 0.3 % of the step), the slew
+# rate (steepest slope over a tenth of that time constant) and the kick
+# against the step's direction as a share of the step.
+proc measure::step_response {path start end} {
+    variable smallest_step
+    set start [number $start "START"]
+    set end   [number $end "END"]
+    if {$end <= $start} {
+        error "step_response: END $end is not after START $start"
+    }
+    set rows [read_rows $path 2]
+    check_scale $path $rows 0
+    check_cover $path $rows $start $end
+
+    set value_start [interpolate $rows $start]
+    set value_end   [interpolate $rows $end]
+    set step [expr {$value_end - $value_start}]
+    if {abs($step) < $smallest_step} {
+        error "$path: step of [format %.3g $step] V from $start to $end s is too small"
+    }
+    set size      [expr {abs($step)}]
+    set direction [expr {$step > 0 ? 1.0 : -1.0}]
+
+    # window points, as distance left to go along the step
+    set points {}
+    foreach row $rows {
+        lassign $row time value
+        if {$time >= $start && $time <= $end} {
+            lappend points [list $time [expr {($value_end - $value) * $direction}]]
+        }
+    }
+
+    # kick, the largest distance beyond the start
+    set kick_time $start
+    set kick 0.0
+    foreach point $points {
+        lassign $point time distance
+        if {$distance - $size > $kick} {
+            set kick [expr {$distance - $size}]
+            set kick_time $time
+        }
+    }
+
+    # tail, first entries into 3 % and 0.3 % of the step after the kick
+    set entries {}
+    foreach share {0.03 0.003} {
+        set band [expr {$share * $size}]
+        set previous ""
+        set entry ""
+        foreach point $points {
+            lassign $point time distance
+            if {$time >= $kick_time && $previous ne "" && abs($distance) <= $band} {
+                lassign $previous time_before distance_before
+                set entry [crossing $time_before [expr {abs($distance_before)}] $time [expr {abs($distance)}] $band]
+                break
+            }
+            set previous $point
+        }
+        if {$entry eq ""} {
+            error "$path: the step never comes within [expr {100 * $share}] % of its end by $end s"
+        }
+        lappend entries $entry
+    }
+    lassign $entries entry_high entry_low
+    if {$entry_low > $start + 0.8 * ($end - $start)} {
+        error "$path: the step is not settled in the first 80 % of the window"
+    }
+    if {$entry_low <= $entry_high} {
+        error "$path: no exponential tail between 3 % and 0.3 % of the step"
+    }
+    set tau [expr {($entry_low - $entry_high) / log(10.0)}]
+
+    # slew, over spans of tau/10 from the kick to the 3 % entry
+    set span [expr {$tau / 10.0}]
+    set slew 0.0
+    for {set time $kick_time} {$time + $span <= $entry_high} {set time [expr {$time + $span / 2}]} {
+        set slope [expr {([interpolate $rows [expr {$time + $span}]] - [interpolate $rows $time]) * $direction / $span}]
+        if {$slope > $slew} {
+            set slew $slope
+        }
+    }
+    if {$slew <= 0} {
+        error "$path: no rising slope along the step"
+    }
+    return [list $tau $slew [expr {$kick / $size}]]
+}
+
+# comparator_offset FILE: FILE rows "input decision", inputs rising in equal
+# steps, decisions as a share of VDD. The offset is the input at which the
+# count of low decisions puts a clean step, so scattered decisions near the
+# threshold average out.
+proc measure::comparator_offset {path} {
+    set rows [read_rows $path 2]
+    if {[llength $rows] < 8} {
+        error "$path: [llength $rows] decisions, at least 8 needed"
+    }
+    set first [lindex $rows 0 0]
+    set rise  [expr {[lindex $rows 1 0] - $first}]
+    if {$rise <= 0} {
+        error "$path: inputs must rise"
+    }
+    set lows 0
+    set index 0
+    foreach row $rows {
+        lassign $row input decision
+        if {abs($input - ($first + $index * $rise)) > 0.01 * $rise} {
+            error "$path: input $index is $input, not on the staircase"
+        }
+        if {$decision < -0.1 || $decision > 1.1 || abs($decision - 0.5) < 0.25} {
+            error "$path: decision $index reads $decision of VDD, neither low nor high"
+        }
+        if {$decision < 0.5} {
+            incr lows
+        }
+        incr index
+    }
+    foreach index {0 1 2} {
+        if {[lindex $rows $index 1] > 0.5 || [lindex $rows end-$index 1] < 0.5} {
+            error "$path: the staircase does not reach both decisions at its ends"
+        }
+    }
+    return [expr {$first + ($lows - 0.5) * $rise}]
+}
+
+# trim_shifts FILE: FILE rows "code offset_mv" at 00000 and 10000 and at
+# 10000 with each lower bit set. Returns the offset at 10000 and the signed
+# shift of each bit in volts, and the largest step between adjacent codes in
+# mV, with the bits' shifts taken to add.
+proc measure::trim_shifts {path} {
+    set offsets [dict create]
+    foreach {line_number fields} [read_lines $path] {
+        if {[llength $fields] != 2 || ![regexp {^[01]{5}$} [lindex $fields 0]]} {
+            error "$path line $line_number: \"code offset_mv\" expected"
+        }
+        lassign $fields code text
+        if {[dict exists $offsets $code]} {
+            error "$path line $line_number: code $code repeated"
+        }
+        dict set offsets $code [expr {1e-3 * [number $text "$path line $line_number"]}]
+    }
+    foreach code {00000 10000 10001 10010 10100 11000} {
+        if {![dict exists $offsets $code]} {
+            error "$path: code $code missing"
+        }
+    }
+
+    set middle [dict get $offsets 10000]
+    set shifts [list \
+        [expr {[dict get $offsets 10001] - $middle}] \
+        [expr {[dict get $offsets 10010] - $middle}] \
+        [expr {[dict get $offsets 10100] - $middle}] \
+        [expr {[dict get $offsets 11000] - $middle}] \
+        [expr {$middle - [dict get $offsets 00000]}]]
+
+    set step_max 0.0
+    set previous ""
+    for {set code 0} {$code < 32} {incr code} {
+        set offset 0.0
+        for {set bit 0} {$bit < 5} {incr bit} {
+            if {($code >> $bit) & 1} {
+                set offset [expr {$offset + [lindex $shifts $bit]}]
+            }
+        }
+        if {$previous ne ""} {
+            set step_max [expr {max($step_max, abs($offset - $previous))}]
+        }
+        set previous $offset
+    }
+    return [list $middle $shifts [expr {1e3 * $step_max}]]
+}
+
+# loop_states FILE TFIRST PERIOD COUNT VTH: FILE rows "t dout t x1 t x2".
+# Returns one "bit x1 x2" triple for each sample time TFIRST + k PERIOD.
+proc measure::loop_states {path first period count threshold} {
+    variable bit_guard
+    set first     [number $first "TFIRST"]
+    set period    [number $period "PERIOD"]
+    set threshold [number $threshold "VTH"]
+    if {![regexp {^[0-9]+$} $count] || [scan $count %d count] != 1 || $count < 1} {
+        error "loop_states: COUNT \"$count\" is not a positive integer"
+    }
+    if {$period <= 0 || $threshold <= 0} {
+        error "loop_states: PERIOD and VTH must be positive"
+    }
+
+    set columns {{} {} {}}
+    foreach row [read_rows $path 6] {
+        lassign $row time_dout dout time_x1 x1 time_x2 x2
+        if {$time_dout != $time_x1 || $time_dout != $time_x2} {
+            error "$path: the three vectors are not on one time scale"
+        }
+        lset columns 0 end+1 [list $time_dout $dout]
+        lset columns 1 end+1 [list $time_dout $x1]
+        lset columns 2 end+1 [list $time_dout $x2]
+    }
+    lassign $columns dout_rows x1_rows x2_rows
+    check_scale $path $dout_rows 0
+    check_cover $path $dout_rows $first [expr {$first + ($count - 1) * $period}]
+
+    set guard [expr {$bit_guard * 2 * $threshold}]
+    set states {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time  [expr {$first + $index * $period}]
+        set value [interpolate $dout_rows $time]
+        if {abs($value - $threshold) <= $guard} {
+            error "$path: sample $index at [format %.6g $time] s reads [format %.4g $value] V, too close to VTH $threshold V to decide"
+        }
+        lappend states [list [expr {$value > $threshold ? 1 : -1}] \
+            [interpolate $x1_rows $time] [interpolate $x2_rows $time]]
+    }
+    return $states
+}
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 

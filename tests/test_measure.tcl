@@ -858,6 +858,169 @@ test command-2.13 {unusable figure name fails} -body {
 } -result ok
 
 # ---------------------------------------------------------------------------
+# Model parameters
+# ---------------------------------------------------------------------------
+
+# A phase-2 step as the model takes it: 5 ns after start, a kick of kick*step
+# against the step, a slew at slew V/s until within slew*tau of the end, then
+# one pole.
+proc model_step_rows {step kick slew tau start} {
+    set rows {}
+    set size  [expr {abs($step)}]
+    set sign  [expr {$step > 0 ? 1.0 : -1.0}]
+    set first [expr {-$kick * $size}]
+    set slewing [expr {max(0.0, ($size - $first) / $slew - $tau)}]
+    if {$size - $first <= $slew * $tau} {
+        set slewing 0.0
+    }
+    for {set index -20} {$index <= 4000} {incr index} {
+        set time [expr {$start + $index * 0.5e-9}]
+        set elapsed [expr {$time - $start - 5e-9}]
+        if {$elapsed < 0} {
+            set value 0.0
+        } elseif {$slewing > 0 && $elapsed < $slewing} {
+            set value [expr {$first + $slew * $elapsed}]
+        } elseif {$slewing > 0} {
+            set value [expr {$size - $slew * $tau * exp(-($elapsed - $slewing) / $tau)}]
+        } else {
+            set value [expr {$size - ($size - $first) * exp(-$elapsed / $tau)}]
+        }
+        lappend rows [list $time [expr {$sign * $value}]]
+    }
+    return $rows
+}
+
+set model_start 10e-6
+set model_end   [expr {$model_start + 1.9e-6}]
+
+test model-1.1 {step with kick, slew and tail} -body {
+    set path [write_rows step_rise.txt [model_step_rows 0.3 1.1 2.9e6 56e-9 $model_start]]
+    lassign [measure::step_response $path $model_start $model_end] tau slew kick
+    list [near_relative $tau 56e-9 0.03] [near_relative $slew 2.9e6 0.05] [near $kick 1.1 0.02]
+} -result {ok ok ok}
+
+test model-1.2 {falling step gives the same figures, not their negatives} -body {
+    set path [write_rows step_fall.txt [model_step_rows -0.3 1.1 2.9e6 56e-9 $model_start]]
+    lassign [measure::step_response $path $model_start $model_end] tau slew kick
+    list [near_relative $tau 56e-9 0.03] [near_relative $slew 2.9e6 0.05] [near $kick 1.1 0.02]
+} -result {ok ok ok}
+
+test model-1.3 {one pole without slew or kick reads a slew of step over tau} -body {
+    set path [write_rows step_pole.txt [model_step_rows 0.1 0 1e9 100e-9 $model_start]]
+    lassign [measure::step_response $path $model_start $model_end] tau slew kick
+    list [near_relative $tau 100e-9 0.03] [near_relative $slew 1e6 0.06] [near $kick 0 1e-3]
+} -result {ok ok ok}
+
+test model-1.4 {twice the time constant reads twice} -body {
+    set path [write_rows step_slow.txt [model_step_rows 0.3 1.1 2.9e6 112e-9 $model_start]]
+    near_relative [lindex [measure::step_response $path $model_start $model_end] 0] 112e-9 0.03
+} -result ok
+
+test model-1.5 {step that never settles fails} -body {
+    set path [write_rows step_late.txt [model_step_rows 0.3 1.1 2.9e5 56e-9 $model_start]]
+    measure::step_response $path $model_start $model_end
+} -returnCodes error -match glob -result {*not settled in the first 80 % of the window*}
+
+test model-1.6 {step on a garbled file fails} -body {
+    set path [write_text step_garbled.txt " 1.0e-05 0.1\n 1.1e-05 x\n"]
+    measure::step_response $path $model_start $model_end
+} -returnCodes error -match glob -result {*not a number*}
+
+test model-1.7 {window outside the data fails} -body {
+    set path [write_rows step_short.txt [model_step_rows 0.3 1.1 2.9e6 56e-9 $model_start]]
+    measure::step_response $path $model_start 20e-6
+} -returnCodes error -match glob -result {*covers*}
+
+test model-2.1 {phase window of the first pulse after a time} -body {
+    set path [write_rows phase.txt {{0 0} {1e-6 0} {1.1e-6 1.8} {2e-6 1.8} {2.1e-6 0} {3e-6 0} {3.1e-6 1.8} {4e-6 1.8} {4.1e-6 0}}]
+    lassign [measure::phase_window $path 0.9 2.5e-6] rise fall
+    list [near $rise 3.05e-6 1e-12] [near $fall 4.05e-6 1e-12]
+} -result {ok ok}
+
+test model-2.2 {phase window without a whole pulse fails} -body {
+    set path [write_rows phase_open.txt {{0 0} {1e-6 0} {1.1e-6 1.8} {2e-6 1.8}}]
+    measure::phase_window $path 0.9 0
+} -returnCodes error -match glob -result {*no whole pulse*}
+
+proc staircase {name offset {scatter {}}} {
+    set rows {}
+    for {set index 0} {$index < 48} {incr index} {
+        set input [expr {-2.4e-3 + 0.1e-3 * $index}]
+        set decision [expr {$input > $offset ? 1.0 : 0.0}]
+        if {[dict exists $scatter $index]} {
+            set decision [dict get $scatter $index]
+        }
+        lappend rows [list $input $decision]
+    }
+    return [write_rows $name $rows]
+}
+
+test model-3.1 {comparator offset of a clean step, both signs} -body {
+    list [near [measure::comparator_offset [staircase comparator_plus.txt 0.52e-3]] 0.55e-3 1e-9] \
+         [near [measure::comparator_offset [staircase comparator_minus.txt -0.52e-3]] -0.55e-3 1e-9]
+} -result {ok ok}
+
+test model-3.2 {scattered decisions near the threshold average out} -body {
+    # one high decision below the offset and one low above it
+    near [measure::comparator_offset [staircase comparator_scatter.txt 0.02e-3 {20 1.0 27 0.0}]] 0.05e-3 1e-9
+} -result ok
+
+test model-3.3 {undecided level fails} -body {
+    measure::comparator_offset [staircase comparator_half.txt 0 {30 0.5}]
+} -returnCodes error -match glob -result {*neither low nor high*}
+
+test model-3.4 {offset beyond the staircase fails} -body {
+    measure::comparator_offset [staircase comparator_beyond.txt 3e-3]
+} -returnCodes error -match glob -result {*does not reach both decisions*}
+
+proc trim_shift_file {name pairs} {
+    set rows {}
+    foreach {code value} $pairs {
+        append rows "$code $value\n"
+    }
+    return [write_text $name $rows]
+}
+
+test model-4.1 {per-bit shifts, signs and the largest step} -body {
+    # steps of -1.3 mV a code, the MSB 0.4 mV long against the sum of the others
+    set path [trim_shift_file trim_shifts.txt {00000 23.6 10000 2.0 10001 0.7 10010 -0.6 10100 -3.2 11000 -8.4}]
+    lassign [measure::trim_shifts $path] offset shifts step
+    list [near $offset 2.0e-3 1e-12] \
+         [near [lindex $shifts 0] -1.3e-3 1e-12] [near [lindex $shifts 1] -2.6e-3 1e-12] \
+         [near [lindex $shifts 2] -5.2e-3 1e-12] [near [lindex $shifts 3] -10.4e-3 1e-12] \
+         [near [lindex $shifts 4] -21.6e-3 1e-12] [near $step 2.1 1e-9]
+} -result {ok ok ok ok ok ok ok}
+
+test model-4.2 {per-bit shifts with a code missing fails} -body {
+    measure::trim_shifts [trim_shift_file trim_shifts_short.txt {00000 22.4 10000 2.0 10001 0.7 10010 -0.6 10100 -3.2}]
+} -returnCodes error -match glob -result {*code 11000 missing*}
+
+test model-4.3 {per-bit shifts with a garbled code fails} -body {
+    measure::trim_shifts [trim_shift_file trim_shifts_bad.txt {00000 22.4 1000 2.0}]
+} -returnCodes error -match glob -result {*"code offset_mv" expected*}
+
+test model-5.1 {loop states at the sample times} -body {
+    set rows {}
+    foreach time {0 1e-6 2e-6 3e-6 4e-6} dout {1.8 1.8 0 0 1.8} x1 {0.1 0.2 0.3 0.4 0.5} x2 {-0.1 -0.2 -0.3 -0.4 -0.5} {
+        lappend rows [list $time $dout $time $x1 $time $x2]
+    }
+    set path [write_rows states.txt $rows]
+    set states [measure::loop_states $path 0.5e-6 2e-6 2 0.9]
+    list [llength $states] [lindex $states 0 0] [near [lindex $states 0 1] 0.15 1e-9] \
+         [lindex $states 1 0] [near [lindex $states 1 2] -0.35 1e-9]
+} -result {2 1 ok -1 ok}
+
+test model-5.2 {loop states on vectors of different time scales fails} -body {
+    set path [write_rows states_skew.txt {{0 1.8 0 0.1 1e-9 0.1} {1e-6 1.8 1e-6 0.2 1e-6 0.2}}]
+    measure::loop_states $path 0 1e-7 2 0.9
+} -returnCodes error -match glob -result {*one time scale*}
+
+test model-5.3 {loop states past the run fails} -body {
+    set path [write_rows states_short.txt {{0 1.8 0 0.1 0 0.1} {1e-6 1.8 1e-6 0.2 1e-6 0.2}}]
+    measure::loop_states $path 0 1e-6 3 0.9
+} -returnCodes error -match glob -result {*covers*}
+
+# ---------------------------------------------------------------------------
 # Summary
 # ---------------------------------------------------------------------------
 

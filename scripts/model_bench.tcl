@@ -1,0 +1,431 @@
+# ---------------------------------------------------------------------------
+# model_bench.tcl  block runs, transistor loop and model runs
+# ---------------------------------------------------------------------------
+set script_folder [file dirname [file normalize [info script]]]
+source [file join $script_folder measure.tcl]
+
+namespace eval model_bench {
+    variable usage {usage: tclsh scripts/model_bench.tcl BENCH
+  agreement     transistor modulator and model over the same 200 counted cycles
+  sndr          model over 65,536 cycles, -6 dBFS sine, SNDR in 4 to 500 Hz
+  sweep         model SNDR against input level, one line a level
+  calibration   this sample's offset and trim shifts, calibration logic around the model
+Run by signoff in the run folder's environment (SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD).}
+
+    variable root [file dirname $::script_folder]
+    variable period 3.90625e-6
+
+    # modulator deck: RESET falls at 8 T, cycles 28 to 227 are counted
+    variable first_counted 28
+    variable counted       200
+    variable dc_input      0.3
+
+    # SNDR record
+    variable record_cycles 65536
+    variable record_skip   1024
+    variable record_bin    23
+    variable record_level  0.3
+    variable sweep_levels  {-80 -60 -40 -30 -20 -12 -6 -3 -1}
+}
+
+# ---------------------------------------------------------------------------
+# Environment and files
+# ---------------------------------------------------------------------------
+
+proc model_bench::setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set; run this bench through signoff"
+    }
+    return $env($name)
+}
+
+proc model_bench::path {name} {
+    return [file join [setting SIGNOFF_DIR] $name]
+}
+
+proc model_bench::read_file {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path: $channel"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model_bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ---------------------------------------------------------------------------
+# Decks from the project's benches
+# ---------------------------------------------------------------------------
+
+# A bench deck is split into its netlist and its control block. The netlist
+# is kept, with the run folder's header and cells in front, and the control
+# block is kept, replaced, or has lines put at its top and bottom.
+proc model_bench::write_deck {name template args} {
+    variable root
+    array set option {-control "" -top "" -bottom "" -replace {}}
+    array set option $args
+
+    set lines [split [read_file [file join $root benches $template]] \n]
+    set start [lsearch -regexp $lines {^\s*\.control\s*$}]
+    set stop  [lsearch -regexp $lines {^\s*\.endc\s*$}]
+    if {$start < 1 || $stop < $start} {
+        error "$template: no .control block"
+    }
+
+    set body {}
+    foreach line [lrange $lines 1 $start-1] {
+        regsub {^\.include\s+\.\./} $line ".include $root/" line
+        lappend body $line
+    }
+    set control [join [lrange $lines $start+1 $stop-1] \n]
+    if {$option(-control) ne ""} {
+        set control $option(-control)
+    }
+    foreach {pattern replacement} $option(-replace) {
+        if {![regsub -line -- $pattern $control $replacement control]} {
+            error "$template: no line of its control block matches \"$pattern\""
+        }
+    }
+
+    set text "Argetta model bench, $name from $template\n"
+    append text ".include [setting SIGNOFF_HEADER]\n"
+    append text ".include [setting SIGNOFF_NETLIST]\n"
+    append text [join $body \n] \n
+    append text ".control\n"
+    if {$option(-top) ne ""} {
+        append text $option(-top) \n
+    }
+    append text $control \n
+    if {$option(-bottom) ne ""} {
+        append text $option(-bottom) \n
+    }
+    append text ".endc\n.end\n"
+    write_file [path $name.sp] $text
+}
+
+# Runs one deck in the run folder. Any error line, abort or missing output
+# fails the bench, and every output is removed before the run.
+proc model_bench::run_deck {name outputs} {
+    foreach output $outputs {
+        file delete -force [path $output]
+    }
+    set log [path $name.log]
+    set here [pwd]
+    cd [setting SIGNOFF_DIR]
+    set failed [catch {exec ngspice -b $name.sp > $log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name.sp: $message (see $log)"
+    }
+    set text [read_file $log]
+    foreach pattern {{(?n)^\s*Error} {simulation\(s\) aborted} {Timestep too small} {(?i)singular matrix}} {
+        if {[regexp -- $pattern $text]} {
+            error "$name.sp: ngspice reports \"[string trim [lindex [regexp -inline -- "(?n)^.*$pattern.*$" $text] 0]]\" (see $log)"
+        }
+    }
+    foreach output $outputs {
+        if {![file isfile [path $output]]} {
+            error "$name.sp wrote no $output (see $log)"
+        }
+    }
+    return $text
+}
+
+# "name = value" lines that ngspice printed, for the names asked for.
+proc model_bench::printed {text names deck} {
+    set values {}
+    foreach name $names {
+        set found [regexp -all -inline -line -- "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text]
+        if {[llength $found] != 2} {
+            error "$deck: $name printed [expr {[llength $found] / 2}] times, once expected"
+        }
+        lappend values [measure::number [lindex $found 1] "$deck $name"]
+    }
+    return $values
+}
+
+# ---------------------------------------------------------------------------
+# Block runs
+# ---------------------------------------------------------------------------
+
+# OTA1 and OTA2 gain and offset, DC with the integrator bench's servos
+proc model_bench::gains {} {
+    set control {set num_threads=1
+op
+let offset1_v = v(sweep)
+let offset2_v = v(sweep2)
+print offset1_v offset2_v
+alter vtarget dc = -0.4
+alter vtarget2 dc = -0.32
+op
+let vod1_plus = v(outp) - v(outn)
+let sweep1_plus = v(sweep)
+let vod2_plus = v(outp2) - v(outn2)
+let sweep2_plus = v(sweep2)
+print vod1_plus sweep1_plus vod2_plus sweep2_plus
+alter vtarget dc = 0.4
+alter vtarget2 dc = 0.32
+op
+let vod1_minus = v(outp) - v(outn)
+let sweep1_minus = v(sweep)
+let vod2_minus = v(outp2) - v(outn2)
+let sweep2_minus = v(sweep2)
+print vod1_minus sweep1_minus vod2_minus sweep2_minus}
+    write_deck gains integrator.sp -control $control
+    set text [run_deck gains {}]
+    lassign [printed $text {offset1_v offset2_v vod1_plus sweep1_plus vod2_plus sweep2_plus
+                            vod1_minus sweep1_minus vod2_minus sweep2_minus} gains.sp] \
+        offset1 offset2 vod1_plus sweep1_plus vod2_plus sweep2_plus vod1_minus sweep1_minus vod2_minus sweep2_minus
+    foreach which {1 2} {
+        set sweep [expr [subst {\$sweep${which}_plus - \$sweep${which}_minus}]]
+        if {$sweep == 0} {
+            error "gains.sp: OTA$which's input did not move between the two output levels"
+        }
+        set gain($which) [expr [subst {abs((\$vod${which}_plus - \$vod${which}_minus) / $sweep)}]]
+    }
+    return [list gain1 $gain(1) gain2 $gain(2) offset2_v $offset2]
+}
+
+# Offset at 10000 and each bit's shift, with the trim bench's own DC loop
+proc model_bench::trim {} {
+    write_deck shifts trim.sp -replace {
+        {^foreach code .*$} {foreach code 00000 10000 10001 10010 10100 11000}
+    }
+    run_deck shifts trim.txt
+    lassign [measure::trim_shifts [path trim.txt]] offset shifts step_max
+    set parameters [list offset_v $offset]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend parameters shift${bit}_v [lindex $shifts $bit]
+    }
+    return [list $parameters $step_max]
+}
+
+# The settling bench's phase-2 step, with the phase-2 drives saved
+proc model_bench::settling {} {
+    variable period
+    write_deck step settling.sp -top "save v(p2) v(p2d) v(vdd)" \
+        -bottom "wrdata phase.txt v(p2)\nwrdata phased.txt v(p2d)"
+    run_deck step {settle.txt phase.txt phased.txt}
+
+    # The step's phase 2 follows the phase 1 that starts at 13 T.
+    set level [expr {[setting SIGNOFF_VDD] / 2.0}]
+    lassign [measure::phase_window [path phase.txt]  $level [expr {13.25 * $period}]] rise fall
+    lassign [measure::phase_window [path phased.txt] $level [expr {13.25 * $period}]] rise_delayed fall_delayed
+    set start [expr {max($rise, $rise_delayed)}]
+    set end   [expr {min($fall, $fall_delayed)}]
+    lassign [measure::step_response [path settle.txt] $start $end] tau slew kick
+    return [list tau1_s $tau slew1_vps $slew kick1 $kick settle_time_s [expr {$end - $start}]]
+}
+
+proc model_bench::comparator {} {
+    write_deck decisions comparator_offset.sp
+    run_deck decisions comparator.txt
+    return [list comparator_offset_v [measure::comparator_offset [path comparator.txt]]]
+}
+
+# OTA1 densities from the noise bench, flicker as S(f) = K/f over 4 to 500 Hz
+proc model_bench::noise {} {
+    write_deck density noise.sp
+    lassign [printed [run_deck density {}] {thermal_nv flicker_uv} density.sp] thermal_nv flicker_uv
+    set white   [expr {1e-9 * $thermal_nv}]
+    set in_band [expr {pow(1e-6 * $flicker_uv, 2) - $white * $white * (500.0 - 4.0)}]
+    if {$in_band <= 0} {
+        error "density.sp: no flicker above the white density in 4 to 500 Hz"
+    }
+    return [list ota1_white_v $white ota1_flicker_v2 [expr {$in_band / log(500.0 / 4.0)}]]
+}
+
+proc model_bench::capacitors {} {
+    write_deck capacitance capacitors.sp
+    set names {cs1_f ci1_f cs2_f cd2_f ci2_f}
+    set parameters {}
+    foreach name $names value [printed [run_deck capacitance {}] $names capacitors.sp] {
+        lappend parameters $name $value
+    }
+    return $parameters
+}
+
+# ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+
+proc model_bench::write_parameters {name parameters} {
+    set text ""
+    foreach {key value} $parameters {
+        append text [format "%-20s %.9g\n" $key $value]
+    }
+    write_file [path $name] $text
+}
+
+proc model_bench::compile {top sources} {
+    variable root
+    set files [lmap source $sources {file join $root $source}]
+    if {[catch {exec iverilog -g2012 -s $top -o [path $top.vvp] {*}$files 2>@1} message]} {
+        error "iverilog failed on $top: $message"
+    }
+}
+
+# Runs a compiled bench and returns the "name = value" lines it printed.
+proc model_bench::simulate {top arguments names} {
+    set log [path $top.log]
+    if {[catch {exec vvp -n [path $top.vvp] {*}$arguments > $log 2>@1} message]} {
+        error "vvp failed on $top: $message (see $log)"
+    }
+    set text [read_file $log]
+    if {[regexp -line {^(FATAL|ERROR).*$} $text line]} {
+        error "$top: $line (see $log)"
+    }
+    return [printed $text $names $top]
+}
+
+proc model_bench::emit {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# The mismatch sample's seed, or 1 at a corner without samples
+proc model_bench::sample_seed {} {
+    global env
+    if {[info exists env(SIGNOFF_SEED)] && [string is integer -strict $env(SIGNOFF_SEED)]} {
+        return $env(SIGNOFF_SEED)
+    }
+    return 1
+}
+
+proc model_bench::temperature {} {
+    return [expr {[setting SIGNOFF_TEMP] + 273.15}]
+}
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+# Both runs count the same 200 cycles, and the model starts from the
+# transistor run's integrator states at the first of them. The model is
+# noiseless here, as the transient is.
+proc model_bench::agreement {} {
+    variable period
+    variable first_counted
+    variable counted
+    variable dc_input
+
+    set parameters [concat [gains] [lindex [trim] 0] [settling] [comparator]]
+
+    write_deck loop modulator.sp \
+        -top "save v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)" \
+        -bottom "let x1 = v(xmod.o1p) - v(xmod.o1n)\nlet x2 = v(xmod.o2p) - v(xmod.o2n)\nwrdata states.txt dout_share x1 x2"
+    run_deck loop {dout.txt states.txt}
+    set first [expr {($first_counted + 0.25) * $period}]
+    set states [measure::loop_states [path states.txt] $first $period $counted 0.5]
+
+    set sum 0
+    foreach state $states {
+        incr sum [lindex $state 0]
+    }
+    set mean_transistor [expr {double($sum) / $counted}]
+    lassign [lindex $states 0] - x1 x2
+    lappend parameters x1_start $x1 x2_start $x2
+    write_parameters agreement.params $parameters
+
+    compile loop_tb {benches/loop_tb.sv model/argetta_model.sv}
+    lassign [simulate loop_tb [list +model_params=[path agreement.params] +cycles=$counted +dc=$dc_input] mean] mean_model
+
+    emit mean_transistor $mean_transistor
+    emit mean_model $mean_model
+    emit mean_error [expr {$mean_model - $mean_transistor}]
+}
+
+proc model_bench::noisy_parameters {} {
+    return [concat [gains] [lindex [trim] 0] [settling] [comparator] [noise] [capacitors] \
+        [list temperature_k [temperature] seed 1]]
+}
+
+# One record at one level. Returns the SNDR, and the swings when asked.
+proc model_bench::record {name level parameters {swings 0}} {
+    variable record_cycles
+    variable record_skip
+    variable record_bin
+    variable root
+    write_parameters $name.params $parameters
+    set amplitude [expr {0.6 * pow(10.0, $level / 20.0)}]
+    set arguments [list +model_params=[path $name.params] +cycles=$record_cycles +skip=$record_skip \
+        +amplitude=$amplitude +bin=$record_bin +bits=[path $name.bits]]
+    lassign [simulate loop_tb $arguments {x1_peak_v x2_peak_v}] x1_peak x2_peak
+
+    set spectrum [file join $root scripts spectrum.tcl]
+    if {[catch {exec [info nameofexecutable] $spectrum --tone --spectrum [path $name.spectrum] --points 400 [path $name.bits]} output]} {
+        error "spectrum of $name: $output"
+    }
+    lassign [printed $output {sndr_db signal_dbfs} "spectrum of $name"] sndr signal
+    return [list $sndr $signal $x1_peak $x2_peak]
+}
+
+proc model_bench::sndr {} {
+    variable record_level
+    set parameters [noisy_parameters]
+    compile loop_tb {benches/loop_tb.sv model/argetta_model.sv}
+    lassign [record record -6.0206 $parameters] sndr signal x1_peak x2_peak
+    emit sndr_db $sndr
+    emit signal_dbfs $signal
+    emit x1_peak_v $x1_peak
+    emit x2_peak_v $x2_peak
+}
+
+# SNDR against level for the datasheet, written to sweep.txt as "dBFS dB".
+proc model_bench::sweep {} {
+    variable sweep_levels
+    set parameters [noisy_parameters]
+    compile loop_tb {benches/loop_tb.sv model/argetta_model.sv}
+    set text ""
+    set best 0.0
+    foreach level $sweep_levels {
+        lassign [record level$level $level $parameters] sndr signal
+        append text [format "%g %.2f\n" $level $sndr]
+        set best [expr {max($best, $sndr)}]
+    }
+    write_file [path sweep.txt] $text
+    puts -nonewline $text
+    emit peak_sndr_db $best
+}
+
+# This sample's offset and shifts from DC runs, then the calibration logic
+# around the model. Settling is taken as complete and the comparator offset
+# as nil, since both lie far inside the count's window.
+proc model_bench::calibration {} {
+    lassign [trim] shifts step_max
+    set parameters [concat [gains] $shifts [noise] [capacitors] \
+        [list comparator_offset_v 0 tau1_s 1e-9 slew1_vps 1e12 kick1 0 settle_time_s 1.9e-6 \
+              temperature_k [temperature] seed [sample_seed]]]
+    write_parameters calibration.params $parameters
+    compile calibration_tb {benches/calibration_tb.sv rtl/calibration.sv model/argetta_model.sv}
+    lassign [simulate calibration_tb [list +model_params=[path calibration.params]] {code residual_mv}] code residual
+    emit code $code
+    emit residual_mv $residual
+    emit step_max_mv $step_max
+}
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+proc model_bench::main {arguments} {
+    variable usage
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {agreement sndr sweep calibration}} {
+        error $usage
+    }
+    [lindex $arguments 0]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model_bench::main $argv} message]} {
+        puts stderr "model_bench.tcl: $message"
+        exit 1
+    }
+    exit 0
+}
