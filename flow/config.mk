@@ -18,10 +18,11 @@ export SYNTH_HDL_FRONTEND = slang
 # ---------------------------------------------------------------------------
 # Corners
 # ---------------------------------------------------------------------------
-# No library reaches the 1.62 V floor and 0 to 70 C exactly, so each corner
-# takes the nearest one outside the range. At 1.60 V the cells are slower
-# cold than hot, so the slow corner is -40 C. No fast library is above
-# 1.95 V, so the 5 % early derate of the timing check covers the last 30 mV.
+# No library sits exactly at the ends of 1.62 to 1.98 V and 0 to 70 C. The
+# slow corner is ss at 1.60 V and -40 C, beyond both ends, because at 1.60 V
+# the cells are slower cold than hot. The fast corner is ff at 1.95 V and
+# -40 C, where the flip-flops are fastest. No fast library goes above 1.95 V,
+# so the 5 % early derate of the corner timing covers the last 30 mV.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
