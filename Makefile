@@ -16,7 +16,7 @@ CROSSING_CORNERS := ff_low_hot ss_cold_low_rc ff_hot_high_rc
 CROSSING_RUNS    := $(addprefix crossings-,$(CROSSING_BENCHES))
 CROSSING_VALUES  := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).csv))
 
-.PHONY: all modulator bench noise mismatch crossings $(CROSSING_RUNS) netlists layout plot test check signoff clean
+.PHONY: all modulator bench noise mismatch crossings $(CROSSING_RUNS) logic flow netlists layout plot test check signoff clean
 
 # ---------------------------------------------------------------------------
 # Modulator at typical
@@ -70,6 +70,17 @@ $(CROSSING_RUNS): crossings-%: layout
 	done
 
 # ---------------------------------------------------------------------------
+# Calibration logic
+# ---------------------------------------------------------------------------
+# reset test and model bench in Icarus
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# stock OpenROAD flow, then timing at its slow and fast corners
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
+
+# ---------------------------------------------------------------------------
 # Generated netlists
 # ---------------------------------------------------------------------------
 netlists: circuits/trim_dac.spice
@@ -101,6 +112,8 @@ test:
 	$(TCLSH) tests/test_measure.tcl
 	$(TCLSH) tests/test_crossings.tcl
 	$(TCLSH) tests/test_netlists.tcl
+	$(TCLSH) tests/test_logic.tcl
+	$(TCLSH) tests/test_flow.tcl
 
 signoff: layout
 	@for config in $(CONFIGS); do \
