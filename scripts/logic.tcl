@@ -187,7 +187,7 @@ proc logic::source_file {relative} {
 }
 
 proc logic::compile {output sources} {
-    exec {*}[tool iverilog] -g2012 -Wall -o $output {*}$sources 2>@1
+    exec {*}[tool iverilog] -g2012 -Wall -Wno-timescale -o $output {*}$sources 2>@1
 }
 
 proc logic::simulate {image arguments} {
