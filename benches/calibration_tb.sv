@@ -18,8 +18,8 @@ module calibration_tb;
     logic       loop_reset;
     logic       done;
 
-    // The model runs without noise (no noise parameters), so every run of a
-    // case is the same.
+    // The model's noise is on only where its parameter file gives the noise
+    // parameters. The logic bench's cases give none, so they repeat exactly.
     argetta_model model (
         .clk         (clk),
         .vin         (0.0),
@@ -50,6 +50,8 @@ module calibration_tb;
     real   offset_v;
     real   shift_v [5];
     bit    found   [6];
+    real   table_v [32];
+    int    table_count = 0;
 
     task automatic read_parameters();
         string path;
@@ -72,13 +74,24 @@ module calibration_tb;
             else if (name == "shift2_v") begin shift_v[2] = value; found[2] = 1; end
             else if (name == "shift1_v") begin shift_v[1] = value; found[1] = 1; end
             else if (name == "shift0_v") begin shift_v[0] = value; found[0] = 1; end
+            else if (name.substr(0, 3) == "trim" && name.len() == 8) begin
+                string digits;
+                int    code;
+                digits = name.substr(4, 5);
+                code   = digits.atoi();
+                table_v[code] = value;
+                table_count++;
+            end
         end
         $fclose(handle);
-        foreach (found[index]) if (!found[index]) $fatal(1, "parameter %0d missing in %s", index, path);
+        if (table_count != 0 && table_count != 32) $fatal(1, "%0d of 32 trim codes in %s", table_count, path);
+        if (table_count == 0)
+            foreach (found[index]) if (!found[index]) $fatal(1, "parameter %0d missing in %s", index, path);
     endtask
 
     function automatic real offset_mv(input logic [4:0] code);
         real total;
+        if (table_count == 32) return 1e3 * table_v[code];
         total = offset_v;
         for (int bit_index = 0; bit_index < 5; bit_index++) begin
             total += ((code[bit_index] ? 1.0 : 0.0) - (bit_index == 4 ? 1.0 : 0.0)) * shift_v[bit_index];

@@ -35,6 +35,8 @@ module argetta_model (
     real gain1, gain2;              // OTA DC gains, V/V
     real offset_v;                  // input-referred offset at code 10000
     real shift_v [5];               // offset change as each code bit goes 0 to 1
+    real trim_table_v [32];         // or the offset measured at every code
+    bit  trim_measured;
     real offset2_v;                 // OTA2 input offset
     real comparator_offset_v;       // at the comparator input, differential
     real tau1_s, slew1_vps;         // first integrator, phase-2 step
@@ -104,9 +106,17 @@ module argetta_model (
 
         gain1               = param_value("gain1", 1);
         gain2               = param_value("gain2", 1);
-        offset_v            = param_value("offset_v", 1);
-        for (int k = 0; k < 5; k++)
-            shift_v[k]      = param_value($sformatf("shift%0d_v", k), 1);
+        // A table of every code's offset, where given, stands for the
+        // per-bit shifts, because the shifts do not add exactly.
+        trim_measured = has_param("trim00_v");
+        if (trim_measured) begin
+            for (int code = 0; code < 32; code++)
+                trim_table_v[code] = param_value($sformatf("trim%02d_v", code), 1);
+        end else begin
+            offset_v = param_value("offset_v", 1);
+            for (int k = 0; k < 5; k++)
+                shift_v[k] = param_value($sformatf("shift%0d_v", k), 1);
+        end
         offset2_v           = param_value("offset2_v", 1);
         comparator_offset_v = param_value("comparator_offset_v", 1);
         tau1_s              = param_value("tau1_s", 1);
@@ -159,6 +169,7 @@ module argetta_model (
     // offset at the trim code, offset binary around 10000
     function automatic real trim_offset(input logic [4:0] code);
         real value;
+        if (trim_measured) return trim_table_v[code];
         value = offset_v;
         for (int k = 0; k < 4; k++)
             if (code[k]) value += shift_v[k];

@@ -18,6 +18,7 @@ Runs in $SIGNOFF_DIR when it is set, in build/logic otherwise.}
         comparator_offset_v 5e-3
         tau1_s              50e-9
         slew1_vps           4e6
+        kick1               1.1
         settle_time_s       1.9e-6
     }
 

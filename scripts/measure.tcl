@@ -762,11 +762,11 @@ proc measure::comparator_offset {path} {
     return [expr {$first + ($lows - 0.5) * $rise}]
 }
 
-# trim_shifts FILE: FILE rows "code offset_mv" at 00000 and 10000 and at
-# 10000 with each lower bit set. Returns the offset at 10000 and the signed
-# shift of each bit in volts, and the largest step between adjacent codes in
-# mV, with the bits' shifts taken to add.
-proc measure::trim_shifts {path} {
+# trim_table FILE: FILE rows "code offset_mv" at all 32 codes. Returns the
+# offsets in volts in code order, and the largest step between adjacent codes
+# in mV. The input pair's gm falls as the injected current grows, so the
+# offset is not the sum of per-bit shifts and every code is measured.
+proc measure::trim_table {path} {
     set offsets [dict create]
     foreach {line_number fields} [read_lines $path] {
         if {[llength $fields] != 2 || ![regexp {^[01]{5}$} [lindex $fields 0]]} {
@@ -778,35 +778,21 @@ proc measure::trim_shifts {path} {
         }
         dict set offsets $code [expr {1e-3 * [number $text "$path line $line_number"]}]
     }
-    foreach code {00000 10000 10001 10010 10100 11000} {
+
+    set table {}
+    set step_max 0.0
+    for {set value 0} {$value < 32} {incr value} {
+        set code [format %05b $value]
         if {![dict exists $offsets $code]} {
             error "$path: code $code missing"
         }
-    }
-
-    set middle [dict get $offsets 10000]
-    set shifts [list \
-        [expr {[dict get $offsets 10001] - $middle}] \
-        [expr {[dict get $offsets 10010] - $middle}] \
-        [expr {[dict get $offsets 10100] - $middle}] \
-        [expr {[dict get $offsets 11000] - $middle}] \
-        [expr {$middle - [dict get $offsets 00000]}]]
-
-    set step_max 0.0
-    set previous ""
-    for {set code 0} {$code < 32} {incr code} {
-        set offset 0.0
-        for {set bit 0} {$bit < 5} {incr bit} {
-            if {($code >> $bit) & 1} {
-                set offset [expr {$offset + [lindex $shifts $bit]}]
-            }
+        set offset [dict get $offsets $code]
+        if {$value > 0} {
+            set step_max [expr {max($step_max, abs($offset - [lindex $table end]))}]
         }
-        if {$previous ne ""} {
-            set step_max [expr {max($step_max, abs($offset - $previous))}]
-        }
-        set previous $offset
+        lappend table $offset
     }
-    return [list $middle $shifts [expr {1e3 * $step_max}]]
+    return [list $table [expr {1e3 * $step_max}]]
 }
 
 # loop_states FILE TFIRST PERIOD COUNT VTH: FILE rows "t dout t x1 t x2".

@@ -193,16 +193,20 @@ print vod1_minus sweep1_minus vod2_minus sweep2_minus}
     return [list gain1 $gain(1) gain2 $gain(2) offset2_v $offset2]
 }
 
-# Offset at 10000 and each bit's shift, with the trim bench's own DC loop
+# Offset at every trim code, with the trim bench's own DC loop
 proc model_bench::trim {} {
-    write_deck shifts trim.sp -replace {
-        {^foreach code .*$} {foreach code 00000 10000 10001 10010 10100 11000}
+    set codes {}
+    for {set value 0} {$value < 32} {incr value} {
+        lappend codes [format %05b $value]
     }
-    run_deck shifts trim.txt
-    lassign [measure::trim_shifts [path trim.txt]] offset shifts step_max
-    set parameters [list offset_v $offset]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend parameters shift${bit}_v [lindex $shifts $bit]
+    write_deck table trim.sp -replace [list {^foreach code .*$} "foreach code $codes"]
+    run_deck table trim.txt
+    lassign [measure::trim_table [path trim.txt]] table step_max
+    set parameters {}
+    set code 0
+    foreach offset $table {
+        lappend parameters [format trim%02d_v $code] $offset
+        incr code
     }
     return [list $parameters $step_max]
 }
@@ -404,9 +408,24 @@ proc model_bench::calibration {} {
               temperature_k [temperature] seed [sample_seed]]]
     write_parameters calibration.params $parameters
     compile calibration_tb {benches/calibration_tb.sv rtl/calibration.sv model/argetta_model.sv}
-    lassign [simulate calibration_tb [list +model_params=[path calibration.params]] {code residual_mv}] code residual
-    emit code $code
-    emit residual_mv $residual
+
+    set log [path calibration_tb.log]
+    set arguments [list +model_params=[path calibration.params] +case=sample +expect=pass]
+    if {[catch {exec vvp -n [path calibration_tb.vvp] {*}$arguments > $log 2>@1} message]} {
+        error "vvp failed on calibration_tb: $message (see $log)"
+    }
+    set text [read_file $log]
+    if {![regexp -line {^case sample code ([01]{5}) best [01]{5} cycles [0-9]+ residual_mv \S+ bound_mv \S+$} $text -> code]} {
+        error "calibration_tb printed no result line (see $log)"
+    }
+    if {[regexp -line {^failure sample: done not raised.*$} $text line]} {
+        error "calibration_tb: $line"
+    }
+
+    # signed offset left at the final code
+    set value [expr 0b$code]
+    emit code $value
+    emit residual_mv [expr {1e3 * [dict get $shifts [format trim%02d_v $value]]}]
     emit step_max_mv $step_max
 }
 

@@ -973,30 +973,43 @@ test model-3.4 {offset beyond the staircase fails} -body {
     measure::comparator_offset [staircase comparator_beyond.txt 3e-3]
 } -returnCodes error -match glob -result {*does not reach both decisions*}
 
-proc trim_shift_file {name pairs} {
-    set rows {}
-    foreach {code value} $pairs {
-        append rows "$code $value\n"
+# Offsets of a DAC with steps of -1.3 mV and the given step at each code.
+proc trim_table_file {name {special {}}} {
+    set text ""
+    set offset 20.0
+    for {set value 0} {$value < 32} {incr value} {
+        if {$value > 0} {
+            set step -1.3
+            if {[dict exists $special $value]} {
+                set step [dict get $special $value]
+            }
+            set offset [expr {$offset + $step}]
+        }
+        append text "[format %05b $value] $offset\n"
     }
-    return [write_text $name $rows]
+    return [write_text $name $text]
 }
 
-test model-4.1 {per-bit shifts, signs and the largest step} -body {
-    # steps of -1.3 mV a code, the MSB 0.4 mV long against the sum of the others
-    set path [trim_shift_file trim_shifts.txt {00000 23.6 10000 2.0 10001 0.7 10010 -0.6 10100 -3.2 11000 -8.4}]
-    lassign [measure::trim_shifts $path] offset shifts step
-    list [near $offset 2.0e-3 1e-12] \
-         [near [lindex $shifts 0] -1.3e-3 1e-12] [near [lindex $shifts 1] -2.6e-3 1e-12] \
-         [near [lindex $shifts 2] -5.2e-3 1e-12] [near [lindex $shifts 3] -10.4e-3 1e-12] \
-         [near [lindex $shifts 4] -21.6e-3 1e-12] [near $step 2.1 1e-9]
-} -result {ok ok ok ok ok ok ok}
+test model-4.1 {trim table in code order, with the largest step} -body {
+    lassign [measure::trim_table [trim_table_file trim_table.txt {16 -2.1}]] table step
+    list [llength $table] [near [lindex $table 0] 20e-3 1e-12] [near [lindex $table 16] -1.6e-3 1e-12] \
+         [near [lindex $table 31] -21.1e-3 1e-12] [near $step 2.1 1e-9]
+} -result {32 ok ok ok ok}
 
-test model-4.2 {per-bit shifts with a code missing fails} -body {
-    measure::trim_shifts [trim_shift_file trim_shifts_short.txt {00000 22.4 10000 2.0 10001 0.7 10010 -0.6 10100 -3.2}]
-} -returnCodes error -match glob -result {*code 11000 missing*}
+test model-4.2 {the largest step is found in both orders, and by magnitude} -body {
+    lassign [measure::trim_table [trim_table_file trim_low.txt {3 -1.9 30 -1.6}]] - low
+    lassign [measure::trim_table [trim_table_file trim_high.txt {3 -1.6 30 -1.9}]] - high
+    lassign [measure::trim_table [trim_table_file trim_back.txt {12 0.4 20 -1.5}]] - back
+    list [near $low 1.9 1e-9] [near $high 1.9 1e-9] [near $back 1.5 1e-9]
+} -result {ok ok ok}
 
-test model-4.3 {per-bit shifts with a garbled code fails} -body {
-    measure::trim_shifts [trim_shift_file trim_shifts_bad.txt {00000 22.4 1000 2.0}]
+test model-4.3 {trim table with a code missing fails} -body {
+    set path [write_text trim_table_short.txt [join [lrange [split [read_text [trim_table_file trim_table_full.txt]] \n] 0 30] \n]]
+    measure::trim_table $path
+} -returnCodes error -match glob -result {*code 11111 missing*}
+
+test model-4.4 {trim table with a garbled code fails} -body {
+    measure::trim_table [write_text trim_table_bad.txt "0000 22.4\n"]
 } -returnCodes error -match glob -result {*"code offset_mv" expected*}
 
 test model-5.1 {loop states at the sample times} -body {
