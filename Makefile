@@ -16,7 +16,7 @@ CROSSING_CORNERS := ff_low_hot ss_cold_low_rc ff_hot_high_rc
 CROSSING_RUNS    := $(addprefix crossings-,$(CROSSING_BENCHES))
 CROSSING_VALUES  := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).csv))
 
-.PHONY: all modulator bench noise mismatch crossings $(CROSSING_RUNS) logic flow netlists layout plot test check signoff clean
+.PHONY: all modulator bench noise mismatch crossings $(CROSSING_RUNS) logic flow netlists layout plot plot-curves sndr-sweep test check signoff clean
 
 # ---------------------------------------------------------------------------
 # Modulator at typical
@@ -99,8 +99,27 @@ build/layout/ota.gds: scripts/ota_layout.tcl circuits/ota.spice circuits/cmfb.sp
 	$(MAGIC) $< < /dev/null > build/layout/ota_layout.log 2>&1 || (tail -20 build/layout/ota_layout.log; exit 1)
 	test -s $@
 
-# committed picture of the layout
-plot: doc/ota_layout.png
+# ---------------------------------------------------------------------------
+# Datasheet curves and pictures
+# ---------------------------------------------------------------------------
+# The curve runs are made at tt into build/plot, one folder a bench, and the
+# PNGs in doc/ are generated from them.
+PLOT_RUNS    := build/plot
+PLOT_BENCHES := sndr settling stability
+DATASHEET_PNGS := doc/spectrum.png doc/sndr_level.png doc/trim_transfer.png doc/settling.png doc/loop_gain.png
+
+plot: doc/ota_layout.png plot-curves
+
+plot-curves: layout sndr-sweep
+	@for bench in $(PLOT_BENCHES); do \
+		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out $(PLOT_RUNS)/$$bench || exit 1; \
+	done
+	$(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 0 --out $(PLOT_RUNS)/calibration
+	$(TCLSH) scripts/datasheet_plots.tcl $(PLOT_RUNS) doc
+
+# model SNDR against input level at tt, printed and kept in build/plot/sweep
+sndr-sweep: layout
+	$(SIGNOFF) sim signoff/sweep/sweep.toml sweep --corner tt --out $(PLOT_RUNS)/sweep
 
 doc/ota_layout.png: build/layout/ota.gds scripts/layout_plot.py
 	$(PYTHON) scripts/layout_plot.py $< ota $@ 600

@@ -1,0 +1,222 @@
+# ---------------------------------------------------------------------------
+# result_tables.tcl  generates the results tables of README and datasheet
+# ---------------------------------------------------------------------------
+# Usage: tclsh scripts/result_tables.tcl SIGNOFF_BUILD
+# SIGNOFF_BUILD is the build/signoff folder of one `make check`. The script
+# writes doc/characteristics.rst and the table between the results markers
+# of README.md, both from the same values.csv files.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Where each bench's figure comes from. The OTA is simulated from its
+# extracted layout in every bench that holds it.
+set sources {
+    modulator   "extracted OTA, schematic elsewhere"
+    trimsign    "extracted OTA, schematic elsewhere"
+    integrator  "extracted OTA, schematic elsewhere"
+    settling    "extracted OTA, schematic elsewhere"
+    stability   "extracted OTA, schematic elsewhere"
+    trim        "extracted OTA, schematic elsewhere"
+    noise       "extracted OTA, .noise estimate"
+    powerup     "extracted OTA, schematic elsewhere"
+    switches    "schematic"
+    clockgen    "schematic"
+    comparator  "schematic"
+    agreement   "model against the transistor run"
+    sndr        "model, noise an estimate"
+    logic       "logic simulation around the model"
+    flow        "routed layout of the logic"
+    ota_dc      "extracted layout"
+}
+set model_figures {calibration.residual_mv}
+
+# ---------------------------------------------------------------------------
+# Rows and their limits
+# ---------------------------------------------------------------------------
+
+proc read_text {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# [[spec]] tables of a configuration, as dicts of their plain keys
+proc spec_rows {path} {
+    set rows {}
+    foreach block [lrange [split [string map {"\[\[" "\x01\[\["} [read_text $path]] \x01] 1 end] {
+        if {![string match {\[\[spec\]\]*} $block]} {
+            continue
+        }
+        set row [dict create]
+        foreach line [split $block \n] {
+            if {[regexp {^(\w+)\s*=\s*"([^"]*)"\s*$} $line -> key value]
+                || [regexp {^(\w+)\s*=\s*([-+0-9.eE]+|true|false)\s*$} $line -> key value]} {
+                dict set row $key $value
+            }
+        }
+        if {![dict exists $row name] || ![dict exists $row figure]} {
+            error "$path: a \[\[spec\]\] without name or figure"
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# values.csv: row,where,value,unit,netlist
+proc read_values {path} {
+    set values [dict create]
+    set lines [split [string trim [read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header"
+    }
+    foreach line [lrange $lines 1 end] {
+        # the where field may be quoted, with commas inside
+        set fields {}
+        foreach {- quoted plain} [regexp -all -inline {(?:^|,)(?:"([^"]*)"|([^,]*))} $line] {
+            lappend fields [expr {$quoted ne "" ? $quoted : $plain}]
+        }
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            error "$path: unreadable line \"$line\""
+        }
+        lassign $fields row where value
+        dict lappend values $row [list $where $value]
+    }
+    return $values
+}
+
+proc limit_text {row} {
+    set parts {}
+    if {[dict exists $row min]} {
+        lappend parts "at least [dict get $row min]"
+    }
+    if {[dict exists $row max]} {
+        lappend parts "at most [dict get $row max]"
+    }
+    return [join $parts ", "]
+}
+
+proc figure {value} {
+    if {abs($value) >= 10} {
+        return [format %.1f $value]
+    }
+    return [format %.3g $value]
+}
+
+# The worst value is the one with the least margin to its limits.
+proc worst {row pairs} {
+    set best ""
+    foreach pair $pairs {
+        lassign $pair where value
+        set margin 1e300
+        if {[dict exists $row min]} {
+            set margin [expr {min($margin, $value - [dict get $row min])}]
+        }
+        if {[dict exists $row max]} {
+            set margin [expr {min($margin, [dict get $row max] - $value)}]
+        }
+        if {$best eq "" || $margin < [lindex $best 2]} {
+            set best [list $where $value $margin]
+        }
+    }
+    return $best
+}
+
+# ---------------------------------------------------------------------------
+# Table rows
+# ---------------------------------------------------------------------------
+
+lassign $argv build
+if {$build eq ""} {
+    puts stderr "usage: tclsh scripts/result_tables.tcl SIGNOFF_BUILD"
+    exit 1
+}
+
+set table {}
+foreach {configuration files} {
+    argetta {signoff/argetta.limits.toml signoff/argetta.toml}
+    ota     {signoff/ota.limits.toml signoff/ota.toml}
+} {
+    set values [read_values [file join $build $configuration spec values.csv]]
+    foreach file $files {
+        if {![file exists [file join $root $file]]} {
+            continue
+        }
+        foreach row [spec_rows [file join $root $file]] {
+            set name  [dict get $row name]
+            if {$configuration ne "argetta"} {
+                set name "$configuration: $name"
+            }
+            set bench [lindex [split [dict get $row figure] .] 0]
+            set unit  [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+            if {[dict get $row figure] in $model_figures} {
+                set source "model"
+            } elseif {$bench eq "calibration"} {
+                set source "extracted OTA, schematic elsewhere"
+            } elseif {[dict exists $sources $bench]} {
+                set source [dict get $sources $bench]
+            } else {
+                error "no source is known for bench $bench"
+            }
+            if {![dict exists $values [dict get $row name]]} {
+                lappend table [list $name [limit_text $row] "" "not measured" "" $source $unit]
+                continue
+            }
+            set pairs [dict get $values [dict get $row name]]
+            set typical ""
+            foreach pair $pairs {
+                if {[lindex $pair 0] eq "tt"} {
+                    set typical [figure [lindex $pair 1]]
+                }
+            }
+            lassign [worst $row $pairs] where value margin
+            set status [expr {$margin >= 0 ? "met" : "missed"}]
+            if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
+                append status ", stretch"
+            }
+            lappend table [list $name [limit_text $row] $typical "[figure $value], $where" $status $source $unit]
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Writing
+# ---------------------------------------------------------------------------
+
+set header {Row Limit Typical Worst Status Source}
+
+# datasheet, reStructuredText list table
+set rst ".. Generated by scripts/result_tables.tcl from one make check; do not edit by hand.\n\n"
+append rst ".. list-table::\n   :header-rows: 1\n\n"
+append rst "   * - [join $header "\n     - "]\n"
+foreach entry $table {
+    lassign $entry name limit typical worst status source unit
+    set unit_text [expr {$unit eq "" ? "" : " $unit"}]
+    append rst "   * - $name\n     - $limit$unit_text\n     - $typical\n     - $worst\n     - $status\n     - $source\n"
+}
+set channel [open [file join $root doc characteristics.rst] w]
+puts -nonewline $channel $rst
+close $channel
+
+# README, markdown between its markers
+set markdown "| [join $header " | "] |\n|[string repeat "---|" [llength $header]]\n"
+foreach entry $table {
+    lassign $entry name limit typical worst status source unit
+    set unit_text [expr {$unit eq "" ? "" : " $unit"}]
+    append markdown "| $name | $limit$unit_text | $typical | $worst | $status | $source |\n"
+}
+set readme [file join $root README.md]
+set text [read_text $readme]
+set begin "<!-- results table: generated by scripts/result_tables.tcl -->\n"
+set end   "<!-- end of results table -->\n"
+set first [string first $begin $text]
+set last  [string first $end $text]
+if {$first < 0 || $last < $first} {
+    error "README.md has no results markers"
+}
+set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]$markdown[string range $text $last end]"
+set channel [open $readme w]
+puts -nonewline $channel $text
+close $channel
