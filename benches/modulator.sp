@@ -57,11 +57,19 @@ vtrim0 trim0 0 0
 xmod vdd 0 clk inp inn vrefp vrefn vcr ibias trim4 trim3 trim2 trim1 trim0 short reset dout modulator
 cdout dout 0 10f
 
+* ---------------------------------------------------------------------------
+* Solver
+* ---------------------------------------------------------------------------
+* KLU cuts a whole-loop run by about 15 % with the same bits. Looser time-step
+* tolerances do not serve this loop: a reltol of 3e-4 or a trtol of 14 gave
+* comparator decisions or DAC bits against the stored bit at some corner.
+.options klu
+
 .control
 set num_threads=1
 save v(vrefps) v(vrefp) v(vrefns) v(vrefn) v(vcrs) v(vcr) v(inps) v(inp) v(inns) v(inn)
 save v(dout) i(vdd) v(vdd)
-* 50 ns steps cut the run by a quarter with the same figures; a trtol of 14 or more upsets the mean at ff_hot
+* 50 ns steps cut the run by a quarter with the same figures
 tran 2n 890.625u 0 50n
 
 * average supply power over the 200 counted cycles, master current included

@@ -333,6 +333,17 @@ proc model_bench::agreement {} {
         incr sum [lindex $state 0]
     }
     set mean_transistor [expr {double($sum) / $counted}]
+
+    # With +0.3 V in, the first integrator falls by 75 mV on a +1 and rises
+    # by 225 mV on a -1, so a step of the wrong sign is a bit that the DAC
+    # took against the stored one.
+    set bit_errors 0
+    foreach state [lrange $states 0 end-1] next [lrange $states 1 end] {
+        set step [expr {[lindex $next 1] - [lindex $state 1]}]
+        if {($step > 0) != ([lindex $state 0] < 0)} {
+            incr bit_errors
+        }
+    }
     lassign [lindex $states 0] - x1 x2
     lappend parameters x1_start $x1 x2_start $x2
     write_parameters agreement.params $parameters
@@ -340,6 +351,7 @@ proc model_bench::agreement {} {
     compile loop_tb {benches/loop_tb.sv model/argetta_model.sv}
     lassign [simulate loop_tb [list +model_params=[path agreement.params] +cycles=$counted +dc=$dc_input] mean] mean_model
 
+    emit loop_bit_errors $bit_errors
     emit mean_transistor $mean_transistor
     emit mean_model $mean_model
     emit mean_error [expr {$mean_model - $mean_transistor}]
@@ -371,7 +383,6 @@ proc model_bench::record {name level parameters {swings 0}} {
 }
 
 proc model_bench::sndr {} {
-    variable record_level
     set parameters [noisy_parameters]
     compile loop_tb {benches/loop_tb.sv model/argetta_model.sv}
     lassign [record record -6.0206 $parameters] sndr signal x1_peak x2_peak
@@ -379,6 +390,23 @@ proc model_bench::sndr {} {
     emit signal_dbfs $signal
     emit x1_peak_v $x1_peak
     emit x2_peak_v $x2_peak
+
+    # In-band noise by source at the input, from the same parameters, and the
+    # record again without noise for quantization and distortion alone
+    set boltzmann 1.380649e-23
+    set oversampling 256.0
+    set p [dict create {*}$parameters]
+    emit ktc_uv [expr {1e6 * sqrt(4 * $boltzmann * [dict get $p temperature_k] / [dict get $p cs1_f] / $oversampling)}]
+    emit thermal_uv [expr {1e6 * [dict get $p ota1_white_v] / sqrt(4 * [dict get $p tau1_s] * $oversampling)}]
+    emit flicker_uv [expr {1e6 * sqrt([dict get $p ota1_flicker_v2] * log(500.0 / 4.0))}]
+    set quiet {}
+    foreach {key value} $parameters {
+        if {$key ni {temperature_k cs1_f ci1_f cs2_f cd2_f ci2_f ota1_white_v ota1_flicker_v2 seed}} {
+            lappend quiet $key $value
+        }
+    }
+    lassign [record quiet -6.0206 $quiet] noiseless
+    emit noiseless_sndr_db $noiseless
 }
 
 # SNDR against level for the datasheet, written to sweep.txt as "dBFS dB".
