@@ -2,15 +2,17 @@ Argetta comparator input offset, rising staircase of differential input
 * ---------------------------------------------------------------------------
 * comparator_offset.sp  comparator decision against a slow input staircase
 * ---------------------------------------------------------------------------
-* The differential input rises by 0.1 mV each clock period, from -2.4 mV to
-* +2.3 mV about Vcr, and changes while CLK is low. The clock runs at 1 MHz,
+* The differential input rises by 0.5 mV each clock period, from -10 mV to
+* +10 mV about Vcr, and changes while CLK is low. The clock runs at 1 MHz,
 * four times the modulator's, which the decision time allows with a wide
-* margin. Q is read at the end of each evaluation.
+* margin. Q is read at the end of each evaluation. Decisions scatter within
+* about 3 mV of the threshold at ff_hot, where the simulated regeneration
+* from a small input is not reliable, so the staircase reaches well past
+* that on both sides.
 
 .param period = 1u
-.param first  = -2.4m
-.param rise   = 0.1m
-.param count  = 48
+.param first  = -10m
+.param rise   = 0.5m
 
 * supply and clock
 vdd  vdd  0 {vdd}
@@ -32,11 +34,11 @@ cqb qb 0 30f
 .control
 set num_threads=1
 save v(q) v(vdd)
-tran 1n 48u 0 20n
+tran 1n 41u 0 20n
 echo "" > comparator.txt
 let index = 0
-while index < 48
-  let input = -2.4e-3 + 0.1e-3*index
+while index < 41
+  let input = -10e-3 + 0.5e-3*index
   let at    = (index + 0.95)*1e-6
   meas tran level find v(q) at=$&at
   let decision = level/v(vdd)[0]

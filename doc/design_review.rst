@@ -67,8 +67,9 @@ covers it. Runs are named by their bench in ``signoff/argetta.toml``.
        9.2 uV.
      - Noise stated at ff_hot, OTA1 flicker held to 14 uV, the 86 dB row
        left as a printed stretch row.
-     - ``noise`` prints the OTA1 estimate from .noise. The sndr rows come
-       with the model and are pending.
+     - ``noise`` prints the OTA1 estimate from .noise, and ``sndr`` runs the
+       model with kT/C, OTA1 thermal and flicker noise from .noise at every
+       corner (rows sndr_db and sndr_stretch_db).
    * - 7
      - moderate
      - A magnitude-only trim reach and a calibration model run against
@@ -81,13 +82,17 @@ covers it. Runs are named by their bench in ``signoff/argetta.toml``.
        give 2.5 mV steps at ss_hot.
      - Units matched to about 1 %, codes 01111 and 10001 measured, a step
        budget of 1.8 mV.
-     - ``trim`` prints step_max_mv. The calibration rows are pending.
+     - ``trim`` prints step_max_mv. ``calibration`` measures each sample's
+       offset at all 32 codes and runs the calibration logic around the
+       model (rows cal_offset_mv and cal_step_max_mv).
    * - 9
      - moderate
      - The 200-cycle mean depends on the start state, so model and
        transistors can differ by 0.03 with perfect parameters.
      - RESET held through power-up and released on a rising clock edge.
-     - ``modulator``. The agreement row comes with the model.
+     - ``modulator``, and ``agreement``, which starts the model from the
+       transistor run's integrator states at the first counted cycle (row
+       model_agreement).
 
 2. Review after the first transistor run
 =========================================
@@ -96,8 +101,7 @@ The first whole modulator was measured as a schematic at typical, at the four
 corners, at three crossings and under mismatch, and the revised plan was then
 read by a reviewer outside the design. Cases marked measured come from those
 runs, the others from hand calculation. The table below keeps each case and
-the row or run of this project that covers it. Parts that come with the
-model or the calibration logic are marked as not built yet.
+the row or run of this project that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -165,7 +169,7 @@ model or the calibration logic are marked as not built yet.
        pair, and a row of the project's own on the flicker estimate.
      - ``noise`` (row ota1_flicker_uv of the project's own, at most 14 uV,
        an estimate from .noise): 10.7 uV at ff_hot on the extracted OTA.
-       sndr_db comes with the model and is not built yet.
+       ``sndr`` carries the estimate into the model (row sndr_db).
    * - 15
      - serious
      - Measured: after a 2 us supply ramp at ss_cold the trim DAC's
@@ -190,9 +194,11 @@ model or the calibration logic are marked as not built yet.
        printed by the calibration bench.
      - ``trim`` (row trim_range_mv). With the reworked input pair and bias
        units the reach at ss_cold is 21.1 mV, inside 20.5 to 22 mV, so the
-       unit current was left as it was. The per-bit step check and
-       cal_offset_mv come with the calibration bench and are not built
-       yet.
+       unit current was left as it was. ``calibration`` prints each
+       sample's largest step between adjacent codes from the offsets of all
+       32 codes (row cal_step_max_mv of the project's own) and the residual
+       after calibration (row cal_offset_mv). Per-bit shifts added up
+       overstated the midscale step (``doc/failures.rst`` 17).
    * - 17
      - serious
      - OTA2 is the same cell at a third of the current, so its CMFB is
@@ -214,21 +220,26 @@ model or the calibration logic are marked as not built yet.
        takes each pin current averaged over a clock period, because the
        instantaneous peak (103.2 uA at ff_hot) is the charge that the
        reference switches move onto Cs1 at a phase edge, which returns
-       within the period. The datasheet is not built yet.
+       within the period. The datasheet states the power-up order in its
+       section 4.
    * - 19
      - moderate
      - Twelve whole-loop runs at the measured 965 to 1139 s, with the other
        benches, take about 34 minutes on 8 cores.
      - A whole-loop deck of about 450 s.
-     - The run time of ``modulator`` and ``trimsign``, with the shorter
-       whole-loop deck, and the run-time table of the README.
+     - The run time of ``modulator``, ``trimsign`` and ``agreement``, and
+       the run-time table of the README. The aim of 450 s is not met: KLU
+       cut a run by about 15 %, and looser tolerances lost bits
+       (``doc/failures.rst`` 16).
    * - 20
      - moderate
      - A calibration started from its own reset can run before the bias has
        settled at a corner with a longer power-up time.
      - The logic starts on an input, or counts the power-up time itself.
-     - Not built yet. The logic bench comes with the calibration logic, and
-       the power-up time it waits for is the figure of ``powerup``.
+     - rtl/calibration.sv begins its search on the input start, not on the
+       release of its reset, and the datasheet (section 4) states the
+       power-up time after which start may rise. ``logic`` checks the
+       levels before start and the search itself (row logic_failures).
 
 3. Later readings of the plan
 =============================
@@ -298,8 +309,8 @@ table below keeps each case found and what was done with it.
      - Not fixed here. Cutting OTA1's swing (Ci1 of 5 pF with a1 = b1 =
        0.2) changes the loop coefficients, which the model must confirm
        against the real swings, so it is left for the model work.
-     - The model's swing check, not built yet. ``integrator`` keeps the
-       plan's +-0.4 V point.
+     - ``sndr`` prints the model's peak first-integrator swing at -6 dBFS
+       (x1_peak_v). ``integrator`` keeps the plan's +-0.4 V point.
    * - 24
      - moderate
      - Every trim unit copied ITRIM from a W/L = 1/2 PMOS against the 4/2

@@ -181,3 +181,80 @@ The narrow device had carried about twice its nominal share. ITRIM is now
 two units, which gave 21.0 mV at ss_cold, and the units grew to W/L = 4/16,
 so that the 30 mismatch samples at ss_cold reach at least 20.4 mV (both with
 the extracted OTA).
+
+16. Whole-loop run time above its aim
+=====================================
+
+The whole-modulator deck took about 960 s at tt in ``make check``, against an
+aim of about 450 s, and the agreement bench runs it once more at every
+corner. Single runs at tt, with other runs sharing the machine, were timed
+on copies of the deck, and every copy was checked cycle by cycle: the first
+integrator's step at each counted cycle must carry the sign that the stored
+bit gives it, and DOUT must carry the sign of the second integrator's output.
+The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run time at tt
+     - Bits
+   * - Reference, reltol 1e-4 (the configuration's), default trtol
+     - 779 s
+     - clean at tt, ss_cold and ff_hot, mean 0.49
+   * - KLU
+     - 658 s
+     - clean at tt, mean 0.49
+   * - KLU, reltol 2e-4
+     - 549 s
+     - clean at tt
+   * - KLU, reltol 3e-4
+     - 457 s
+     - three decisions against the sign of a 10 to 16 mV input at tt
+   * - KLU, reltol 5e-4, or reltol 1e-3
+     - 355 s, 232 s
+     - 20 to 37 wrong decisions, and a mean of 0.77 at tt with 5e-4
+   * - KLU, trtol 14
+     - 522 s
+     - clean at tt, but at ff_hot the DAC took the bit against the stored
+       one in some cycles, after a second decision at the falling clock
+       edge, and the mean fell to 0.45
+   * - KLU, trtol 25
+     - 403 s
+     - mean 1.00 at tt
+
+The comparator and its latch need the reference tolerances, so the decks
+keep them and add KLU only. The aim of 450 s is not met. The agreement
+bench now prints the count of cycles whose integrator step goes against the
+bit (row loop_bit_errors of the project's own), so that a simulation that
+loses bits fails instead of passing on a wrong mean.
+
+17. Trim transfer taken as a sum of bit shifts
+==============================================
+
+The calibration bench first measured the offset at 00000, at 10000 and at
+10000 with each lower bit set, and built every other code as a sum of those
+shifts. At ss_hot that gave a 2.29 mV step at midscale, where the trim bench
+measures 1.65 mV directly between 01111 and 10000 (``calibration`` and
+``trim`` at ss_hot, extracted OTA). The input pair carries the injected
+current as an imbalance, and its gm falls with the imbalance, so the shifts
+of the lower bits are larger with the MSB clear than with it set. The
+calibration, agreement and SNDR benches now measure the offset at all 32
+codes, and the model reads that table. The largest step over the 30 samples
+at ss_hot then came to 1.78 to 1.89 mV.
+
+18. Comparator decisions near its threshold at ff_hot
+=====================================================
+
+The first comparator-offset deck raised the input from -2.4 to +2.3 mV in
+0.1 mV steps and read each decision. At tt the decisions scattered between
+-1.3 and +1.5 mV, and at ff_hot even the ends of the staircase came out
+wrong, so the measurement failed (``sndr`` at ff_hot). With the input raised
+from -10 to +10 mV in 0.5 mV steps, the decisions at ff_hot still scatter
+between -5.5 and +5 mV, while the comparator bench decides 1 mV of either
+sign correctly. The StrongARM regenerates from a nearly balanced state, and
+the simulated decision at a few mV follows the simulator's tolerances as
+much as the input (``doc/failures.rst`` 16). The deck now spans +-10 mV, and
+the offset is taken where the count of low decisions would put a clean step.
+Inside the loop such scatter acts as a few mV of noise at the comparator,
+which the two integrators shape out of the signal band.
