@@ -43,8 +43,9 @@ module loop_tb;
             if (bits_fd == 0) $fatal(1, "loop_tb: cannot write %s", bits_path);
         end
 
-        // Each cycle's input is set half a period before the rising edge on
-        // which the model samples it.
+        // Each cycle's input is set just after the rising edge before the
+        // one on which the model samples it, and the model's first rising
+        // edge is the first cycle of the run.
         ones    = 0;
         x1_peak = 0.0;
         x2_peak = 0.0;
@@ -52,7 +53,6 @@ module loop_tb;
             int counted;
             counted = n - skip;
             vin = dc + ((counted >= 0) ? amplitude * $sin(2.0 * PI * bin * counted / cycles) : 0.0);
-            @(negedge clk);
             @(posedge clk);
             #1;
             if (counted >= 0) begin

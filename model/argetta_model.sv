@@ -33,6 +33,7 @@ module argetta_model (
     // Parameters from the block runs
     // -----------------------------------------------------------------------
     real gain1, gain2;              // OTA DC gains, V/V
+    real scale1;                    // first integrator's transfer over its nominal
     real offset_v;                  // input-referred offset at code 10000
     real shift_v [5];               // offset change as each code bit goes 0 to 1
     real trim_table_v [32];         // or the offset measured at every code
@@ -106,6 +107,7 @@ module argetta_model (
 
         gain1               = param_value("gain1", 1);
         gain2               = param_value("gain2", 1);
+        scale1              = param_value("scale1", 1);
         // A table of every code's offset, where given, stands for the
         // per-bit shifts, because the shifts do not add exactly.
         trim_measured = has_param("trim00_v");
@@ -123,7 +125,7 @@ module argetta_model (
         slew1_vps           = param_value("slew1_vps", 1);
         kick1               = param_value("kick1", 1);
         settle_time_s       = param_value("settle_time_s", 1);
-        if (gain1 <= 0 || gain2 <= 0 || tau1_s <= 0 || slew1_vps <= 0 || settle_time_s <= 0 || kick1 < 0)
+        if (gain1 <= 0 || gain2 <= 0 || scale1 <= 0 || tau1_s <= 0 || slew1_vps <= 0 || settle_time_s <= 0 || kick1 < 0)
             $fatal(1, "argetta_model: gain, tau, slew and settle time must be positive, the kick not negative");
 
         // noise only where every one of its parameters is given
@@ -242,7 +244,7 @@ module argetta_model (
             x1 = 0.0;
             x2 = 0.0;
         end else begin
-            target1 = leak1 * x1 + gain_error1 * (A1 * (u + noise1) - B1 * bit_value * VREF);
+            target1 = leak1 * x1 + gain_error1 * scale1 * (A1 * (u + noise1) - B1 * bit_value * VREF);
             x1      = x1 + settled(target1 - x1);
             x2      = leak2 * x2 + gain_error2 * (A2 * (x1_sampled + offset2_v) - B2 * bit_value * VREF)
                     + noise2;

@@ -14,6 +14,7 @@ Runs in $SIGNOFF_DIR when it is set, in build/logic otherwise.}
     variable loop_parameters {
         gain1               5000
         gain2               5000
+        scale1              1
         offset2_v           1e-3
         comparator_offset_v 5e-3
         tau1_s              50e-9

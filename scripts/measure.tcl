@@ -639,8 +639,8 @@ proc measure::phase_window {path level after} {
 
 # step_response FILE START END: FILE rows "t v" with a step from START to END.
 # Returns the time constant of the tail (3 % to 0.3 % of the step), the slew
-# rate (steepest slope over a tenth of that time constant) and the kick
-# against the step's direction as a share of the step.
+# rate (steepest slope over a tenth of that time constant), the kick against
+# the step's direction as a share of the step, and the step's size.
 proc measure::step_response {path start end} {
     variable smallest_step
     set start [number $start "START"]
@@ -722,7 +722,7 @@ proc measure::step_response {path start end} {
     if {$slew <= 0} {
         error "$path: no rising slope along the step"
     }
-    return [list $tau $slew [expr {$kick / $size}]]
+    return [list $tau $slew [expr {$kick / $size}] $size]
 }
 
 # comparator_offset FILE: FILE rows "input decision", inputs rising in equal

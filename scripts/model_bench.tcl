@@ -224,8 +224,11 @@ proc model_bench::settling {} {
     lassign [measure::phase_window [path phased.txt] $level [expr {13.25 * $period}]] rise_delayed fall_delayed
     set start [expr {max($rise, $rise_delayed)}]
     set end   [expr {min($fall, $fall_delayed)}]
-    lassign [measure::step_response [path settle.txt] $start $end] tau slew kick
-    return [list tau1_s $tau slew1_vps $slew kick1 $kick settle_time_s [expr {$end - $start}]]
+    # The step of a full-scale input against the opposite reference is
+    # Cs1/Ci1 times 1.2 V, 0.3 V with the nominal ratio.
+    lassign [measure::step_response [path settle.txt] $start $end] tau slew kick size
+    return [list tau1_s $tau slew1_vps $slew kick1 $kick settle_time_s [expr {$end - $start}] \
+        scale1 [expr {$size / 0.3}]]
 }
 
 proc model_bench::comparator {} {
@@ -427,12 +430,13 @@ proc model_bench::sweep {} {
 }
 
 # This sample's offset and shifts from DC runs, then the calibration logic
-# around the model. Settling is taken as complete and the comparator offset
-# as nil, since both lie far inside the count's window.
+# around the model. Settling is taken as complete, the first integrator's
+# transfer as nominal and the comparator offset as nil, since none of them
+# moves the count by more than its window.
 proc model_bench::calibration {} {
     lassign [trim] shifts step_max
     set parameters [concat [gains] $shifts [noise] [capacitors] \
-        [list comparator_offset_v 0 tau1_s 1e-9 slew1_vps 1e12 kick1 0 settle_time_s 1.9e-6 \
+        [list comparator_offset_v 0 tau1_s 1e-9 slew1_vps 1e12 kick1 0 settle_time_s 1.9e-6 scale1 1 \
               temperature_k [temperature] seed [sample_seed]]]
     write_parameters calibration.params $parameters
     compile calibration_tb {benches/calibration_tb.sv rtl/calibration.sv model/argetta_model.sv}

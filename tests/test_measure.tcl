@@ -901,9 +901,10 @@ test model-1.1 {step with kick, slew and tail} -body {
 
 test model-1.2 {falling step gives the same figures, not their negatives} -body {
     set path [write_rows step_fall.txt [model_step_rows -0.3 1.1 2.9e6 56e-9 $model_start]]
-    lassign [measure::step_response $path $model_start $model_end] tau slew kick
-    list [near_relative $tau 56e-9 0.03] [near_relative $slew 2.9e6 0.05] [near $kick 1.1 0.02]
-} -result {ok ok ok}
+    lassign [measure::step_response $path $model_start $model_end] tau slew kick size
+    list [near_relative $tau 56e-9 0.03] [near_relative $slew 2.9e6 0.05] [near $kick 1.1 0.02] \
+         [near $size 0.3 1e-6]
+} -result {ok ok ok ok}
 
 test model-1.3 {one pole without slew or kick reads a slew of step over tau} -body {
     set path [write_rows step_pole.txt [model_step_rows 0.1 0 1e9 100e-9 $model_start]]

@@ -135,13 +135,15 @@ held, as listed below.
 
 ## 3. Tools and set-up
 
-The project needs ngspice, Magic, Netgen, KLayout, the sky130A kit under
-`$PDK_ROOT`, Tcl 8.6, make, and the sign-off command `signoff`, which judges
-every row of the
-specification from the project's benches. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list in `signoff/pending`, which holds every row, block and fault not
-built or not met yet, with its reason.
+The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog (iverilog
+and vvp), Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under
+`$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make, and the
+sign-off command `signoff`, which judges every row of the specification from
+the project's benches. `make plot` also needs ImageMagick (`magick`) and the
+Python that carries the klayout module (`$PYTHON_EXE`). Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is on the list in `signoff/pending`, which holds every row,
+block and fault not built or not met yet, with its reason.
 
 On a machine with these tools and the kit, the set-up is two commands, run
 from the project's root:
@@ -155,11 +157,27 @@ make check
 check` runs the tests and `signoff run` on each configuration in `signoff/`.
 `make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner.
 `make layout` builds build/layout/ota.gds, which every simulation of the OTA
-needs, and `make plot` redraws doc/ota_layout.png from it. `make mismatch`
-runs 200 fixed-seed mismatch samples of OTA1 at ss_cold, and `make noise` the
-OTA1 noise deck at ff_hot. `.ci/run` installs Tcl and make, checks that the
-simulator, the layout tools, the kit and `signoff` are present, and calls
+needs. `make mismatch` runs 200 fixed-seed mismatch samples of OTA1 at
+ss_cold, and `make noise` the OTA1 noise deck at ff_hot. `make logic` runs
+the calibration logic's bench and reset test, and `make flow` its stock
+OpenROAD flow. `make sndr-sweep` runs the model's SNDR against input level
+at tt, and `make plot` runs the datasheet's curves at tt and redraws every
+PNG in doc/ (scripts/datasheet_plots.tcl and scripts/layout_plot.py generate
+them). `.ci/run` installs Tcl and make, checks that the simulators, the
+layout tools, the stock flow, the kit and `signoff` are present, and calls
 `make check`.
+
+The model (model/argetta_model.sv) is a real-number SystemVerilog model of
+the loop: two delaying integrators with the leak and gain loss of the OTAs'
+finite gain, a phase-2 step with a kick, slew and one pole, the OTA2 and
+comparator offsets, the offset at every trim code, and, where asked, kT/C of
+the loop capacitors with OTA1's thermal and flicker noise. Its noise is an
+estimate, because ngspice has no periodic noise analysis. The command
+benches of scripts/model_bench.tcl take its parameters at each corner from
+block runs made in the same bench (integrator DC for the gains, the trim
+bench's DC loop at all 32 codes, the settling bench's step, a comparator
+staircase, the noise bench and the loop capacitors), then run it in Icarus.
+The calibration logic (rtl/calibration.sv) is simulated around the model.
 
 The OTA with its CMFB is drawn by scripts/ota_layout.tcl from the kit's
 device generators in Magic. It reads every size and unit count from
