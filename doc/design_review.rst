@@ -306,9 +306,12 @@ table below keeps each case found and what was done with it.
        nominal error is -4.4 mV at +-0.5 V, -11.0 mV at +-0.6 V and
        -31.9 mV at +-0.7 V (overload), and its mismatch sensitivity grows
        with the swing.
-     - Not fixed here. Cutting OTA1's swing (Ci1 of 5 pF with a1 = b1 =
-       0.2) changes the loop coefficients, which the model must confirm
-       against the real swings, so it is left for the model work.
+     - Not fixed. The model, with the block figures of each corner, swings
+       0.407 to 0.412 V differential at -6 dBFS (``sndr``, x1_peak_v, four
+       corners), 3 % beyond the row's +-0.4 V point and below the +-0.5 V
+       point whose nominal error is -4.4 mV at ss_cold. The coefficients
+       stay, and cutting the swing (Ci1 of 5 pF with a1 = b1 = 0.2) is left
+       as an option.
      - ``sndr`` prints the model's peak first-integrator swing at -6 dBFS
        (x1_peak_v). ``integrator`` keeps the plan's +-0.4 V point.
    * - 24

@@ -99,8 +99,8 @@ between -72 and 106 mV of Vcr, against +-25 mV (``integrator``). The degenerated
 pairs that make the CMFB linear over the swing also make its common-mode
 transconductance about I/0.38 V, so a few percent of current mismatch in the
 PMOS mirrors, the bottom devices and the split tails moves the common mode by
-tens of mV. The row stays open in ``signoff/pending`` until the CMFB and its
-tails are reworked for matching.
+tens of mV. The row stood open in ``signoff/pending`` until the CMFB and its
+tails were reworked for matching (entry 11).
 
 11. Output common mode under mismatch, three attempts
 ====================================================

@@ -28,7 +28,9 @@ set sources {
     flow        "routed layout of the logic"
     ota_dc      "extracted layout"
 }
-set model_figures {calibration.residual_mv}
+set model_figures      {calibration.residual_mv}
+set transistor_figures {agreement.loop_bit_errors calibration.step_max_mv}
+set cornerless         {logic flow}
 
 # ---------------------------------------------------------------------------
 # Rows and their limits
@@ -153,7 +155,7 @@ foreach {configuration files} {
             set unit  [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
             if {[dict get $row figure] in $model_figures} {
                 set source "model"
-            } elseif {$bench eq "calibration"} {
+            } elseif {[dict get $row figure] in $transistor_figures} {
                 set source "extracted OTA, schematic elsewhere"
             } elseif {[dict exists $sources $bench]} {
                 set source [dict get $sources $bench]
@@ -172,6 +174,9 @@ foreach {configuration files} {
                 }
             }
             lassign [worst $row $pairs] where value margin
+            if {$bench in $cornerless} {
+                set where "no corner"
+            }
             set status [expr {$margin >= 0 ? "met" : "missed"}]
             if {[dict exists $row stretch] && [dict get $row stretch] eq "true"} {
                 append status ", stretch"

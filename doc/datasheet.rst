@@ -1,0 +1,485 @@
+===========================================================
+Argetta second-order delta-sigma modulator, SKY130
+===========================================================
+
+1. Description
+==============
+
+Argetta is a second-order, single-bit, fully differential switched-capacitor
+delta-sigma modulator for the biopotential front end of a wearable patch
+chip. It samples at 256 kHz with an oversampling ratio of 256, so its signal
+band is 500 Hz, and it runs from 1.62 to 1.98 V over 0 to 70 C on the SKY130
+process. Full scale is the 0.6 V differential reference, so -6 dBFS is a
+0.3 V peak differential sine.
+
+The loop is a cascade of two delaying integrators with feedback to both
+(a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25). Each integrator uses one fully
+differential cascode-current-mirror OTA with low-voltage cascode mirrors and
+an NMOS input pair. The OTA's common-mode feedback is two NMOS differential
+pairs that compare each output with Vcr in one stage, Is = 2gm(Vocm - Vcr),
+with split tails and a poly resistor between each pair's sources. A StrongARM
+comparator with an SR latch quantizes, and reference switches feed the bit
+back to both integrators. A 5-bit trim current DAC in OTA1's mirrors cancels
+the input offset, and the calibration logic sets its code at start-up with
+the input shorted.
+
+Every figure in this datasheet names the run that made it and whether it
+comes from the real-number model, from the schematic, or from the extracted
+layout of the OTA with its CMFB, which every transistor-level bench holding
+an OTA simulates.
+
+2. Block diagram
+================
+
+::
+
+              VREFP/VREFN                     VREFP/VREFN
+                  |                                |
+ INP/INN --[input switches]--+--Cs1--+    +--Cs2--+--Cd2--[reference DAC]
+ (SHORT: Vcr)  [reference DAC]+      |    |       |
+                                [integrator 1]  [integrator 2]--> comparator --> DOUT
+                                 OTA1 + CMFB     OTA2 + CMFB      (StrongARM,     |
+                                   ^   ^                           SR latch)      |
+                     TRIM4..0 -> trim DAC  bias <- IBIAS     clock generator <- CLK
+                        ^                                                         |
+                        +-- calibration logic (SHORT, RESET, TRIM) <-- DOUT ------+
+
+The capacitors are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator
+     - Sampling
+     - DAC
+     - Integrating
+     - Load
+   * - 1
+     - Cs1 = 1 pF, shared with the DAC
+     - Cs1
+     - Ci1 = 4 pF
+     - Cs2 and 0.5 pF
+   * - 2
+     - Cs2 = 0.25 pF
+     - Cd2 = 0.125 pF
+     - Ci2 = 0.5 pF
+     - comparator and 0.5 pF
+
+3. Pins
+=======
+
+The modulator's pins are listed below. Every supply, reference and bias pin
+is driven from outside the IP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - CLK
+     - input
+     - 256 kHz, 50 % duty, CMOS levels
+   * - INP, INN
+     - input
+     - signal, common mode Vcr, +-0.6 V differential full scale
+   * - VREFP, VREFN
+     - input
+     - Vcr + 0.3 V and Vcr - 0.3 V
+   * - VCR
+     - input
+     - common-mode reference, 0.9 V at every supply
+   * - IBIAS
+     - input
+     - 5 uA into the IP
+   * - TRIM4..TRIM0
+     - input
+     - trim code, offset binary, 10000 injects nothing
+   * - SHORT
+     - input
+     - high connects both sampling inputs to Vcr
+   * - RESET
+     - input
+     - high shorts Ci1 and Ci2
+   * - DOUT
+     - output
+     - bitstream, high for +1, valid a quarter period after the rising CLK
+       edge until the next one
+
+The calibration logic (rtl/calibration.sv) drives TRIM, SHORT and RESET from
+DOUT. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - CLK
+   * - rst
+     - input
+     - asynchronous reset, active high, released on a clock edge inside
+   * - start
+     - input
+     - raised by the system after the power-up time; the search begins on it
+   * - dout
+     - input
+     - DOUT
+   * - trim[4:0]
+     - output
+     - TRIM4..TRIM0, 10000 in reset
+   * - input_short
+     - output
+     - SHORT, high in reset and during the search
+   * - loop_reset
+     - output
+     - RESET, high in reset and at each step
+   * - done
+     - output
+     - high once the code is set, until rst
+
+4. Operating conditions
+=======================
+
+The conditions under which every figure of section 6 holds are listed below.
+The benches drive the pins through the source impedances of the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Bench source
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     - ideal, ramped from 0 V
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - VCR
+     - 0.9 V
+     - 1 kohm
+   * - VREFP, VREFN
+     - VCR + 0.3 V, VCR - 0.3 V
+     - 100 ohm each
+   * - INP, INN
+     - common mode VCR
+     - 5 kohm each
+   * - IBIAS
+     - 5 uA
+     - current source
+   * - CLK
+     - 256 kHz, 5 ns edges
+     - 1 kohm
+   * - DOUT load
+     - 10 fF
+     -
+
+Power-up. The references, VCR and the inputs must not lead VDD: they ramp
+with it or after it. Applied ahead of the supply, a reference drives the
+unpowered VDD net through the switches' junctions (2.3 mA was measured on an
+earlier bench). RESET is held high while VDD ramps. Both OTAs' output common
+modes are within 25 mV of Vcr no later than the power-up time of section 6
+(row powerup_us and ota2_powerup_us, at most 10 us after VDD reaches
+1.62 V), and RESET may then be released on a rising CLK edge. The trim
+reference settles within 0.5 mV after 18.5 to 19.1 us, which the calibration
+allows for, because its first count begins 18 cycles (70 us) after start.
+
+5. Calibration
+==============
+
+The calibration logic nulls the input offset with the input shorted, by a
+successive-approximation search on the trim code. A positive offset makes
+DOUT count up, and raising the code lowers the offset. The sequence is listed
+below. One step is 4,114 cycles, and the whole search 24,701 cycles (96.5 ms
+at 256 kHz) from start to done, including the two-flop synchronisers on rst
+and start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles
+     - Action
+   * - Idle
+     - until start
+     - SHORT and RESET high, code 10000
+   * - Trial
+     - 1
+     - set the trial bit, from TRIM4 down
+   * - Reset
+     - 2
+     - RESET high, both integrators cleared
+   * - Wait
+     - 16
+     - RESET low, the loop settles
+   * - Count
+     - 4,096
+     - DOUT counted up for a one and down for a zero
+   * - Decide
+     - 1
+     - the trial bit is kept if the count is positive
+   * - Bracket
+     - 4,114
+     - after TRIM0, the other code next to the zero crossing is measured,
+       and the code with the smaller count magnitude is kept
+   * - Done
+     -
+     - SHORT and RESET low, done high, code held
+
+The residual offset is at most half the largest step between adjacent codes
+plus the count's window error, 0.68 Vref/(b1 4096), about 0.4 mV.
+
+The logic runs at the modulator's clock. The figures below come from its
+benches in one ``make check`` of this version (``logic`` and ``flow``); they
+simulate no process corner of the modulator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Failed cases of the bench around the model
+     - 0 of 17 cases, 2 further cases listed as expected misses (offsets of
+       +-25 mV beyond the reach)
+     - ``logic``, Icarus, model without noise
+   * - Unknown outputs after reset
+     - 0
+     - ``logic``, Icarus
+   * - Cells after routing, sky130hd
+     - design area 5,300 um2 at 35 % utilization, die 16,068 um2
+     - ``flow``, stock OpenROAD flow
+   * - Routing, antenna and timing violations
+     - 0
+     - ``flow``
+   * - Setup slack, slow and fast corners, 5 % derate
+     - 2902.4 ns and 2904.4 ns
+     - ``flow``, OpenSTA on the routed design
+   * - Hold slack, slow and fast corners, 5 % derate
+     - 0.092 ns and 0.112 ns
+     - ``flow``, OpenSTA on the routed design
+
+The slow corner is ss at 1.60 V and -40 C and the fast corner ff at 1.95 V
+and -40 C, the libraries nearest to the ends of the supply and temperature
+ranges. Over 30 mismatch samples each at ss_cold and ss_hot, the search
+around the model, fed with each sample's offsets at all 32 codes, left
+-0.80 to 0.97 mV (row cal_offset_mv in section 6).
+
+6. Electrical characteristics
+=============================
+
+The table below gives every row of the specification and every row of the
+project's own, from one run of ``.ci/run`` (its ``make check``) on a clean
+clone of this version. Typical is the tt run, and worst the value with the
+least margin to its limit over tt, ss_cold (ss, 1.62 V, 0 C, high R and C),
+ss_hot (ss, 1.62 V, 70 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R
+and C), or over 30 fixed-seed mismatch samples at ss_cold and ss_hot where
+the row asks for them. The source column says whether a figure comes from
+the model, from the transistor level with the OTA's extracted layout, or
+from schematics only. Stretch rows gate nothing.
+
+.. include:: characteristics.rst
+
+The rows are defined in the table below. The specification's rows come
+first, then the rows of the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Definition
+   * - mean_typical, mean
+     - DOUT mean over the 200 cycles from 28 T to 227 T, with RESET
+       released on the rising CLK edge at 8 T, +0.3 V differential DC input
+       and code 10000, transistor level
+   * - power_uw, power_stretch_uw
+     - supply power over the same 200 cycles, the 5 uA master current
+       included
+   * - ota_gain_db, mismatch_gain_db
+     - OTA1 DC gain with its CMFB, Ci1 and Cs2 loads, averaged over
+       Vod = +-0.4 V
+   * - settle_us
+     - time from the start of phase 2 to 0.1 % of a 0.3 V output step of
+       the first integrator, with the real switches and references
+   * - pm_dm_deg, pm_cm_deg, pm2_dm_deg, pm2_cm_deg
+     - differential and common-mode phase margins of each integrator by
+       double injection, the worse of its two phases
+   * - switch_rc_ns
+     - largest on-resistance times the capacitor it drives, over 0.6 to
+       1.2 V
+   * - trim_range_mv, mismatch_trim_range_mv
+     - the smaller of -shift(11111) and shift(00000), each shift taken from
+       the offset at 10000, so a trim of the wrong sign reads negative
+   * - mismatch_ocm_mv
+     - OTA1 output common mode minus Vcr, the worst of balance and
+       Vod = +-0.4 V
+   * - mismatch_offset_mv, offset_sigma_mv
+     - OTA1 input offset at code 10000, and its sigma over 30 samples
+   * - cal_offset_mv
+     - offset left at the code that rtl/calibration.sv chose around the
+       model, with the model fed the sample's own offset at all 32 codes,
+       measured by DC runs of that sample
+   * - sndr_db, sndr_stretch_db
+     - model over 65,536 cycles with a -6 dBFS sine at 89.8 Hz, Hann window,
+       SNDR in 4 to 500 Hz, with the noise estimate of section 7
+   * - model_agreement
+     - model mean minus transistor mean over the same 200 cycles, the model
+       started from the transistor run's integrator states at 28 T
+   * - logic_failures, logic_unknowns
+     - failed cases of the calibration bench around the model, and output
+       bits that are X or Z after reset in Icarus
+   * - flow_violations, setup and hold slack rows
+     - routing, antenna and timing violations of the stock flow on
+       sky130hd, and the slack at the slow and fast corners with a 5 %
+       derate
+   * - sum_error_mv
+     - each summing node against Vcr in the stability deck
+   * - ota2_ocm_mv
+     - OTA2 output common mode minus Vcr at balance and Vod = +-0.32 V
+   * - ota1_flicker_uv
+     - OTA1 input-referred flicker noise in 4 to 500 Hz at ff_hot, an
+       estimate from .noise of the OTA in its DC operating point
+   * - powerup_us, ota2_powerup_us
+     - time from VDD reaching 1.62 V on a 2 us ramp, RESET high, until each
+       OTA's output common mode stays within 25 mV of Vcr, read before each
+       clock edge, so the resolution is half a period
+   * - pin_current_ua
+     - largest current into VREFP, VREFN, VCR, INP or INN, each averaged
+       over one clock period, over the first three periods of the supply
+       ramp; the charge that the switches move onto Cs1 returns within the
+       period, while current into an unpowered supply does not
+   * - cal_step_max_mv
+     - largest step between adjacent trim codes of a sample, from its
+       offsets at all 32 codes
+   * - loop_bit_errors
+     - counted cycles of the agreement's transistor run in which the first
+       integrator moved against the bit that DOUT stored
+   * - trim_sign_low, trim_sign_high
+     - 100-cycle DOUT means with the input shorted at codes 00000 and
+       11111, so their quantum is 0.02
+   * - clock_gap_min_ns, clock_lead_ns
+     - smaller non-overlap gap of the two phases, and the lead of the
+       bottom-plate phases
+   * - comparator_decide_ns, comparator_sign
+     - comparator decision time after its clock for 1 mV, and 1 when both
+       signs decide correctly
+   * - ota: ota_gain_db
+     - the gain row of signoff/ota.toml on the OTA alone, extracted
+
+7. Noise estimate
+=================
+
+ngspice has no periodic noise analysis, so the noise of the modulator is an
+estimate. The model adds kT/C of the loop capacitors at the corner's
+temperature and capacitance, OTA1's thermal noise sampled by the first
+integrator's settling time constant, and OTA1's flicker noise as a 1/f
+source, both with densities from ``.noise`` of OTA1 at the same corner. The
+table below gives each source in 4 to 500 Hz at the input, as the ``sndr``
+bench printed them in the ``make check`` of section 6, with the SNDR of the
+same record without noise, which holds quantization and distortion.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, uV rms in band
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - kT/C of Cs1
+     - 7.99
+     - 7.19
+     - 8.06
+     - 9.10
+   * - OTA1 thermal, sampled
+     - 9.52
+     - 4.21
+     - 6.43
+     - 10.80
+   * - OTA1 flicker, 4 to 500 Hz
+     - 10.11
+     - 9.73
+     - 10.82
+     - 10.75
+   * - Quantization and distortion, from the SNDR without noise
+     - 2.1 (100.2 dB)
+     - 2.7 (97.8 dB)
+     - 2.3 (99.3 dB)
+     - 2.3 (99.4 dB)
+   * - Sum of squares
+     - 16.2
+     - 13.1
+     - 15.1
+     - 17.9
+   * - SNDR of the record, -6 dBFS
+     - 82.8 dB
+     - 84.8 dB
+     - 83.3 dB
+     - 82.0 dB
+
+The sum of squares at ff_hot stands for 81.5 dB, against 82.0 dB from the
+record itself. OTA1's sampled thermal noise is above the 6.8 uV that the
+noise budget gave it, because the settling time constant that bounds its
+band is short, and the flicker and kT/C lines are within theirs. The 86 dB
+stretch row is not met at any corner.
+
+8. Typical characteristics
+==========================
+
+The curves below were made by ``make plot`` at tt on this version. The
+spectrum and the SNDR curve come from the model with its noise estimate,
+and the other three from the transistor level with the OTA's extracted
+layout.
+
+.. figure:: spectrum.png
+
+   Output spectrum at -6 dBFS, 89.8 Hz, 65,536 cycles with a Hann window
+   (model, ``sndr`` at tt).
+
+.. figure:: sndr_level.png
+
+   SNDR in 4 to 500 Hz against input level (model, ``make sndr-sweep`` at
+   tt). It peaks at 85.6 dB at -3 dBFS and falls to 83.7 dB at -1 dBFS.
+
+.. figure:: trim_transfer.png
+
+   Input-referred offset against the trim code, all 32 codes (DC runs of
+   ``calibration`` at tt without mismatch). The steps grow towards the ends,
+   because the input pair's gm falls as it carries more of the injected
+   current.
+
+.. figure:: settling.png
+
+   First-integrator differential output for a 0.3 V phase-2 step
+   (``settling`` at tt). Charge through Cs1 first kicks the output against
+   the step, then the OTA slews and settles.
+
+.. figure:: loop_gain.png
+
+   OTA1 differential loop gain in the hold phase and the integrating phase
+   (``stability`` at tt, double injection).
+
+9. Layout
+=========
+
+The OTA with its CMFB is drawn in Magic by scripts/ota_layout.tcl from the
+kit's device generators: a common-centroid input pair with dummies,
+interdigitated PMOS mirrors, bottom units interleaved with the CMFB's
+control diode, the CMFB's split tails and replicas in one common-centroid
+row, and the feedforward capacitors side by side, each group inside a guard
+ring. ``signoff run signoff/ota.toml`` in the ``make check`` of section 6
+found no DRC error and an LVS match, and extracted it with capacitance only
+for every bench that holds an OTA. Both integrators use this one cell. The
+cell measures 41,907 um2. The other blocks are schematics, simulated with
+junction areas and estimated wire loads, and the calibration logic was
+placed and routed by the stock flow (section 5).
+
+.. figure:: ota_layout.png
+
+   OTA with its CMFB (``make plot``).
