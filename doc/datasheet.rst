@@ -196,7 +196,7 @@ allows for, because its first count begins 18 cycles (70 us) after start.
 The calibration logic nulls the input offset with the input shorted, by a
 successive-approximation search on the trim code. A positive offset makes
 DOUT count up, and raising the code lowers the offset. The sequence is listed
-below. One step is 4,114 cycles, and the whole search 24,701 cycles (96.5 ms
+below. One step is 4,116 cycles, and the whole search 24,701 cycles (96.5 ms
 at 256 kHz) from start to done, including the two-flop synchronisers on rst
 and start.
 
@@ -225,7 +225,7 @@ and start.
      - 1
      - the trial bit is kept if the count is positive
    * - Bracket
-     - 4,114
+     - 4,116
      - after TRIM0, the other code next to the zero crossing is measured,
        and the code with the smaller count magnitude is kept
    * - Done
