@@ -63,9 +63,11 @@ module argetta_model (
     // Parameter file
     // -----------------------------------------------------------------------
     string path;
-    int    params_fd;
+    real   found_value;
 
-    function automatic real param_value(input string name, input bit required);
+    // Whether the file gives a parameter. Its value is left in found_value,
+    // since Icarus takes only inputs on a function.
+    function automatic bit lookup(input string name);
         int    fd, count;
         string key;
         real   value;
@@ -75,30 +77,24 @@ module argetta_model (
             count = $fscanf(fd, "%s %f\n", key, value);
             if (count == 2 && key == name) begin
                 $fclose(fd);
-                return value;
+                found_value = value;
+                return 1;
             end
             if (count != 2 && !$feof(fd)) $fatal(1, "argetta_model: %s: unreadable line", path);
         end
         $fclose(fd);
-        if (required) $fatal(1, "argetta_model: %s: no parameter %s", path, name);
-        return 0.0;
+        found_value = 0.0;
+        return 0;
+    endfunction
+
+    function automatic real param_value(input string name, input bit required);
+        if (!lookup(name) && required)
+            $fatal(1, "argetta_model: %s: no parameter %s", path, name);
+        return found_value;
     endfunction
 
     function automatic bit has_param(input string name);
-        int    fd, count;
-        string key;
-        real   value;
-        fd = $fopen(path, "r");
-        if (fd == 0) $fatal(1, "argetta_model: cannot open %s", path);
-        while (!$feof(fd)) begin
-            count = $fscanf(fd, "%s %f\n", key, value);
-            if (count == 2 && key == name) begin
-                $fclose(fd);
-                return 1;
-            end
-        end
-        $fclose(fd);
-        return 0;
+        return lookup(name);
     endfunction
 
     initial begin

@@ -30,13 +30,9 @@ Runs in $SIGNOFF_DIR when it is set, in build/logic otherwise.}
 # Cases
 # ---------------------------------------------------------------------------
 
-proc logic::number {text what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "$what is not a number: \"$text\""
-    }
-    scan $text %lf value
-    return $value
-}
+# numbers are read as the bench measurements read them
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+interp alias {} logic::number {} measure::number
 
 proc logic::read_cases {path} {
     set channel [open $path r]

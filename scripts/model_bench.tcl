@@ -25,7 +25,6 @@ SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD).}
     variable record_cycles 65536
     variable record_skip   1024
     variable record_bin    23
-    variable record_level  0.3
     variable sweep_levels  {-80 -60 -40 -30 -20 -12 -6 -3 -1}
 }
 

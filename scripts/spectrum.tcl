@@ -27,16 +27,9 @@ $SIGNOFF_DIR when it is set.}
 # Reading
 # ---------------------------------------------------------------------------
 
-proc spectrum::number {text what} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
-        error "$what is not a number: \"$text\""
-    }
-    scan $text %lf value
-    if {abs($value) > 1.7976931348623157e308} {
-        error "$what is out of range: \"$text\""
-    }
-    return $value
-}
+# numbers are read as the bench measurements read them
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+interp alias {} spectrum::number {} measure::number
 
 proc spectrum::is_power_of_two {count} {
     return [expr {$count >= 2 && ($count & ($count - 1)) == 0}]
