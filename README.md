@@ -52,6 +52,8 @@ The blocks and their files are listed below.
 | Clock generator | circuits/clockgen.spice | Non-overlapping and delayed phases with complementary drives |
 | Gates | circuits/gates.spice | Inverter, NAND and NOR used by the logic of the blocks |
 | Modulator | circuits/modulator.spice | Top level |
+| Calibration logic | rtl/calibration.sv | Start-up offset search on the trim code, synthesisable, stock OpenROAD flow in flow/ |
+| Model | model/argetta_model.sv | Real-number model of the loop, for the SNDR, agreement and calibration benches |
 
 ## 2. Results
 
@@ -284,6 +286,12 @@ tolerances and the 450 s aimed at is not met (`doc/failures.rst` 16).
 
 ## 5. Documents
 
-The design review of the plan, with the run that covers each finding, is kept
-in `doc/design_review.rst`. Each design failure met so far, with its cause and
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions
+with the power-up order, the calibration sequence, the electrical
+characteristics of the run above, the noise estimate by source, the curves
+and the layout. Its table of characteristics (`doc/characteristics.rst`) and
+the table of section 2 are generated together by
+`tclsh scripts/result_tables.tcl build/signoff` after a `make check`. The
+design review of the plan, with the run that covers each finding, is kept in
+`doc/design_review.rst`. Each design failure met so far, with its cause and
 fix, is kept in `doc/failures.rst`.
