@@ -9,7 +9,7 @@ namespace eval model_bench {
   agreement     transistor modulator and model over the same 200 counted cycles
   sndr          model over 65,536 cycles, -6 dBFS sine, SNDR in 4 to 500 Hz
   sweep         model SNDR against input level, one line a level
-  calibration   this sample's offset and trim shifts, calibration logic around the model
+  calibration   this sample's offset at every trim code, calibration logic around the model
 Run by signoff in the run folder's environment (SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD).}
 

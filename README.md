@@ -251,32 +251,32 @@ differs from that corner.
 The table below gives the time of each single-threaded run at tt in the same
 `make check` (the file times of its run folder), where up to eight runs
 shared eight cores, against the CPU budget of the plan. The whole `make
-check` took 36.0 minutes and 213 CPU minutes, against the 30 minutes aimed
+check` took 37.1 minutes and 221 CPU minutes, against the 30 minutes aimed
 at. Times move by 10 to 20 % from one run to the next with the load on the
 machine.
 
 | Bench | Runs in one signoff run | Time at tt | Budget |
 |---|---|---|---|
-| modulator | 4 | 799 s | 600 s, exceeded |
-| trimsign | 4 | 786 s | none set |
-| agreement | 4 | 811 s | 660 s, exceeded |
-| sndr | 4 | 91 s | 120 s |
-| calibration | 60 samples | 11 to 14 s | 30 s |
+| modulator | 4 | 729 s | 600 s, exceeded |
+| trimsign | 4 | 928 s | none set |
+| agreement | 4 | 849 s | 660 s, exceeded |
+| sndr | 4 | 108 s | 120 s |
+| calibration | 60 samples | 10 to 13 s | 30 s |
 | integrator | 4 and 60 samples | 2 s | 10 s |
-| settling | 4 | 85 s | 30 s, exceeded |
-| stability | 4 | 61 s | 30 s, exceeded |
-| switches | 4 | 1 s | 10 s |
+| settling | 4 | 78 s | 30 s, exceeded |
+| stability | 4 | 60 s | 30 s, exceeded |
+| switches | 4 | under 1 s | 10 s |
 | trim | 4 and 60 samples | 2 s | 20 s |
-| clockgen | 4 | 6 s | none set |
+| clockgen | 4 | 7 s | none set |
 | comparator | 4 | 5 s | none set |
-| powerup | 4 | 99 s | none set |
+| powerup | 4 | 103 s | none set |
 | noise | 1, ff_hot | 1 s | none set |
 | logic | 1, no corner | 6 s | 60 s |
-| flow | 1, no corner | 161 s | 300 s |
+| flow | 1, no corner | 163 s | 300 s |
 
-The planted faults took a further 380 s, and the OTA's own configuration
-15 s. The twelve whole-loop runs (modulator, trimsign and the agreement's
-transistor run) set the total: at about 800 s each, eight cores need two
+The planted faults took a further 394 s, and the OTA's own configuration
+19 s. The twelve whole-loop runs (modulator, trimsign and the agreement's
+transistor run) set the total: at about 700 to 930 s each, eight cores need two
 rounds of them, about 27 minutes, before anything else. The whole-loop decks
 step at up to 50 ns and solve with KLU, which cut a run at tt by about 15 %
 with the same bits. Looser time-step tolerances, tried one at a time on
