@@ -6,7 +6,7 @@ Argetta comparator input offset, rising staircase of differential input
 * +10 mV about Vcr, and changes while CLK is low. The clock runs at 1 MHz,
 * four times the modulator's, which the decision time allows with a wide
 * margin. Q is read at the end of each evaluation. Decisions scatter within
-* about 3 mV of the threshold at ff_hot, where the simulated regeneration
+* about 5 mV of the threshold at ff_hot, where the simulated regeneration
 * from a small input is not reliable, so the staircase reaches well past
 * that on both sides.
 

@@ -248,7 +248,7 @@ at ss_hot then came to 1.78 to 1.89 mV.
 
 The first comparator-offset deck raised the input from -2.4 to +2.3 mV in
 0.1 mV steps and read each decision. At tt the decisions scattered between
--1.3 and +1.5 mV, and at ff_hot even the ends of the staircase came out
+-0.8 and +1.5 mV, and at ff_hot even the ends of the staircase came out
 wrong, so the measurement failed (``sndr`` at ff_hot). With the input raised
 from -10 to +10 mV in 0.5 mV steps, the decisions at ff_hot still scatter
 between -5.5 and +5 mV, while the comparator bench decides 1 mV of either

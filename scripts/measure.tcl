@@ -568,8 +568,9 @@ proc measure::worst {name args} {
 # ---------------------------------------------------------------------------
 
 # trim FILE: FILE holds rows "code offset_mv", code a 5-bit binary string
-proc measure::trim {path} {
-    variable trim_codes
+# FILE rows "code offset_mv": a dict of offsets in mV by code, which must
+# hold every code of CODES.
+proc measure::trim_offsets {path codes} {
     set offsets [dict create]
     foreach {line_number fields} [read_lines $path] {
         if {[llength $fields] != 2} {
@@ -584,11 +585,17 @@ proc measure::trim {path} {
         }
         dict set offsets $code [number $text "$path line $line_number"]
     }
-    foreach code $trim_codes {
+    foreach code $codes {
         if {![dict exists $offsets $code]} {
             error "$path: code $code missing"
         }
     }
+    return $offsets
+}
+
+proc measure::trim {path} {
+    variable trim_codes
+    set offsets [trim_offsets $path $trim_codes]
 
     set middle      [dict get $offsets 10000]
     set shift_zeros [expr {[dict get $offsets 00000] - $middle}]
@@ -767,27 +774,17 @@ proc measure::comparator_offset {path} {
 # in mV. The input pair's gm falls as the injected current grows, so the
 # offset is not the sum of per-bit shifts and every code is measured.
 proc measure::trim_table {path} {
-    set offsets [dict create]
-    foreach {line_number fields} [read_lines $path] {
-        if {[llength $fields] != 2 || ![regexp {^[01]{5}$} [lindex $fields 0]]} {
-            error "$path line $line_number: \"code offset_mv\" expected"
-        }
-        lassign $fields code text
-        if {[dict exists $offsets $code]} {
-            error "$path line $line_number: code $code repeated"
-        }
-        dict set offsets $code [expr {1e-3 * [number $text "$path line $line_number"]}]
+    set codes {}
+    for {set value 0} {$value < 32} {incr value} {
+        lappend codes [format %05b $value]
     }
+    set offsets [trim_offsets $path $codes]
 
     set table {}
     set step_max 0.0
-    for {set value 0} {$value < 32} {incr value} {
-        set code [format %05b $value]
-        if {![dict exists $offsets $code]} {
-            error "$path: code $code missing"
-        }
-        set offset [dict get $offsets $code]
-        if {$value > 0} {
+    foreach code $codes {
+        set offset [expr {1e-3 * [dict get $offsets $code]}]
+        if {[llength $table]} {
             set step_max [expr {max($step_max, abs($offset - [lindex $table end]))}]
         }
         lappend table $offset

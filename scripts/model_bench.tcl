@@ -158,9 +158,8 @@ proc model_bench::printed {text names deck} {
 proc model_bench::gains {} {
     set control {set num_threads=1
 op
-let offset1_v = v(sweep)
 let offset2_v = v(sweep2)
-print offset1_v offset2_v
+print offset2_v
 alter vtarget dc = -0.4
 alter vtarget2 dc = -0.32
 op
@@ -179,17 +178,15 @@ let sweep2_minus = v(sweep2)
 print vod1_minus sweep1_minus vod2_minus sweep2_minus}
     write_deck gains integrator.sp -control $control
     set text [run_deck gains {}]
-    lassign [printed $text {offset1_v offset2_v vod1_plus sweep1_plus vod2_plus sweep2_plus
+    lassign [printed $text {offset2_v vod1_plus sweep1_plus vod2_plus sweep2_plus
                             vod1_minus sweep1_minus vod2_minus sweep2_minus} gains.sp] \
-        offset1 offset2 vod1_plus sweep1_plus vod2_plus sweep2_plus vod1_minus sweep1_minus vod2_minus sweep2_minus
-    foreach which {1 2} {
-        set sweep [expr [subst {\$sweep${which}_plus - \$sweep${which}_minus}]]
-        if {$sweep == 0} {
-            error "gains.sp: OTA$which's input did not move between the two output levels"
-        }
-        set gain($which) [expr [subst {abs((\$vod${which}_plus - \$vod${which}_minus) / $sweep)}]]
+        offset2 vod1_plus sweep1_plus vod2_plus sweep2_plus vod1_minus sweep1_minus vod2_minus sweep2_minus
+    if {$sweep1_plus == $sweep1_minus || $sweep2_plus == $sweep2_minus} {
+        error "gains.sp: an OTA's input did not move between its two output levels"
     }
-    return [list gain1 $gain(1) gain2 $gain(2) offset2_v $offset2]
+    set gain1 [expr {abs(($vod1_plus - $vod1_minus) / ($sweep1_plus - $sweep1_minus))}]
+    set gain2 [expr {abs(($vod2_plus - $vod2_minus) / ($sweep2_plus - $sweep2_minus))}]
+    return [list gain1 $gain1 gain2 $gain2 offset2_v $offset2]
 }
 
 # Offset at every trim code, with the trim bench's own DC loop
@@ -213,7 +210,7 @@ proc model_bench::trim {} {
 # The settling bench's phase-2 step, with the phase-2 drives saved
 proc model_bench::settling {} {
     variable period
-    write_deck step settling.sp -top "save v(p2) v(p2d) v(vdd)" \
+    write_deck step settling.sp -top "save v(p2) v(p2d)" \
         -bottom "wrdata phase.txt v(p2)\nwrdata phased.txt v(p2d)"
     run_deck step {settle.txt phase.txt phased.txt}
 
@@ -278,8 +275,8 @@ proc model_bench::compile {top sources} {
     }
 }
 
-# Runs a compiled bench and returns the "name = value" lines it printed.
-proc model_bench::simulate {top arguments names} {
+# Runs a compiled bench and returns what it printed.
+proc model_bench::run_bench {top arguments} {
     set log [path $top.log]
     if {[catch {exec vvp -n [path $top.vvp] {*}$arguments > $log 2>@1} message]} {
         error "vvp failed on $top: $message (see $log)"
@@ -288,7 +285,12 @@ proc model_bench::simulate {top arguments names} {
     if {[regexp -line {^(FATAL|ERROR).*$} $text line]} {
         error "$top: $line (see $log)"
     }
-    return [printed $text $names $top]
+    return $text
+}
+
+# The same, for the "name = value" lines asked for
+proc model_bench::simulate {top arguments names} {
+    return [printed [run_bench $top $arguments] $names $top]
 }
 
 proc model_bench::emit {name value} {
@@ -364,8 +366,8 @@ proc model_bench::noisy_parameters {} {
         [list temperature_k [temperature] seed 1]]
 }
 
-# One record at one level. Returns the SNDR, and the swings when asked.
-proc model_bench::record {name level parameters {swings 0}} {
+# One record at one level. Returns the SNDR, the tone's level and the swings.
+proc model_bench::record {name level parameters} {
     variable record_cycles
     variable record_skip
     variable record_bin
@@ -428,26 +430,21 @@ proc model_bench::sweep {} {
     emit peak_sndr_db $best
 }
 
-# This sample's offset and shifts from DC runs, then the calibration logic
+# This sample's offset at every code from DC runs, then the calibration logic
 # around the model. Settling is taken as complete, the first integrator's
 # transfer as nominal and the comparator offset as nil, since none of them
 # moves the count by more than its window.
 proc model_bench::calibration {} {
-    lassign [trim] shifts step_max
-    set parameters [concat [gains] $shifts [noise] [capacitors] \
+    lassign [trim] table step_max
+    set parameters [concat [gains] $table [noise] [capacitors] \
         [list comparator_offset_v 0 tau1_s 1e-9 slew1_vps 1e12 kick1 0 settle_time_s 1.9e-6 scale1 1 \
               temperature_k [temperature] seed [sample_seed]]]
     write_parameters calibration.params $parameters
     compile calibration_tb {benches/calibration_tb.sv rtl/calibration.sv model/argetta_model.sv}
 
-    set log [path calibration_tb.log]
-    set arguments [list +model_params=[path calibration.params] +case=sample +expect=pass]
-    if {[catch {exec vvp -n [path calibration_tb.vvp] {*}$arguments > $log 2>@1} message]} {
-        error "vvp failed on calibration_tb: $message (see $log)"
-    }
-    set text [read_file $log]
+    set text [run_bench calibration_tb [list +model_params=[path calibration.params] +case=sample +expect=pass]]
     if {![regexp -line {^case sample code ([01]{5}) best [01]{5} cycles [0-9]+ residual_mv \S+ bound_mv \S+$} $text -> code]} {
-        error "calibration_tb printed no result line (see $log)"
+        error "calibration_tb printed no result line (see [path calibration_tb.log])"
     }
     if {[regexp -line {^failure sample: done not raised.*$} $text line]} {
         error "calibration_tb: $line"
@@ -456,7 +453,7 @@ proc model_bench::calibration {} {
     # signed offset left at the final code
     set value [expr 0b$code]
     emit code $value
-    emit residual_mv [expr {1e3 * [dict get $shifts [format trim%02d_v $value]]}]
+    emit residual_mv [expr {1e3 * [dict get $table [format trim%02d_v $value]]}]
     emit step_max_mv $step_max
 }
 

@@ -357,13 +357,7 @@ proc spectrum::write_rows {path rows} {
 # Command line
 # ---------------------------------------------------------------------------
 
-proc spectrum::resolve {path} {
-    global env
-    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-        return [file join $env(SIGNOFF_DIR) $path]
-    }
-    return $path
-}
+interp alias {} spectrum::resolve {} measure::resolve
 
 proc spectrum::main {arguments} {
     variable usage

@@ -1011,7 +1011,7 @@ test model-4.3 {trim table with a code missing fails} -body {
 
 test model-4.4 {trim table with a garbled code fails} -body {
     measure::trim_table [write_text trim_table_bad.txt "0000 22.4\n"]
-} -returnCodes error -match glob -result {*"code offset_mv" expected*}
+} -returnCodes error -match glob -result {*code "0000" is not 5 binary digits*}
 
 test model-5.1 {loop states at the sample times} -body {
     set rows {}
