@@ -106,7 +106,6 @@ build/layout/ota.gds: scripts/ota_layout.tcl circuits/ota.spice circuits/cmfb.sp
 # PNGs in doc/ are generated from them.
 PLOT_RUNS    := build/plot
 PLOT_BENCHES := sndr settling stability
-DATASHEET_PNGS := doc/spectrum.png doc/sndr_level.png doc/trim_transfer.png doc/settling.png doc/loop_gain.png
 
 plot: doc/ota_layout.png plot-curves
 
