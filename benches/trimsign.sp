@@ -62,10 +62,13 @@ cdout dout 0 10f
 * ---------------------------------------------------------------------------
 * Solver
 * ---------------------------------------------------------------------------
-* KLU cuts a whole-loop run by about 15 % with the same bits. Looser time-step
-* tolerances do not serve this loop: a reltol of 3e-4 or a trtol of 14 gave
-* comparator decisions or DAC bits against the stored bit at some corner.
-.options klu
+* KLU and device bypass cut a whole-loop run from about 780 s to 440 s at tt
+* with the same mean and power. Bypass keeps the gate charge of a device
+* whose terminals moved by less than the tolerance, so the integrators drift
+* by a few uV to 0.2 mV a cycle (0.05 mV at the input, doc/failures.rst 16).
+* Looser time-step tolerances lose comparator decisions or DAC bits at some
+* corner (reltol 3e-4, trtol 14).
+.options klu bypass=1
 
 .control
 set num_threads=1

@@ -222,12 +222,31 @@ The attempts are listed below.
    * - KLU, trtol 25
      - 403 s
      - mean 1.00 at tt
+   * - KLU, device bypass
+     - 440 s
+     - clean at tt and ff_hot, mean 0.49 and 0.50, power within 0.01 %
 
 The comparator and its latch need the reference tolerances, so the decks
-keep them and add KLU only. The aim of 450 s is not met. The agreement
-bench now prints the count of cycles whose integrator step goes against the
-bit (row loop_bit_errors of the project's own), so that a simulation that
-loses bits fails instead of passing on a wrong mean.
+keep them. The agreement bench now prints the count of cycles whose
+integrator step goes against the bit (row loop_bit_errors of the project's
+own), so that a simulation that loses bits fails instead of passing on a
+wrong mean.
+
+Device bypass leaves the tolerances alone and skips the evaluation of a
+device whose terminal voltages moved by less than them. With KLU it took the
+deck from 731 s (``signoff sim`` at tt) to 440 s at tt, and from 624 to 432 s
+at ff_hot, in single runs of copies of the deck with the integrator states
+saved. A bypassed device keeps its old gate charge, so a little charge goes
+missing on the summing nodes. Against the same deck without bypass, the
+first integrator drifted by 0.01 mV a cycle (tt, first 48 cycles) and
+0.013 mV a cycle (ff_hot, whole run), which is 0.05 mV referred to the
+input. The second drifted by 0.2 and 0.07 mV a cycle, inside the loop and,
+by hand, about as much as the leak that its OTA's finite gain gives. The
+bits were the same up to cycle 86 at ff_hot and then took a different but
+equally valid path. The means (0.49 at tt, 0.50 at ff_hot) and the supply
+power (113.08 and 127.53 uW) were unchanged. Both whole-loop decks now use
+bypass, and the agreement runs check every counted cycle at the four
+corners.
 
 17. Trim transfer taken as a sum of bit shifts
 ==============================================
