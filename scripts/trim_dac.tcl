@@ -9,9 +9,10 @@ set unitLength 20
 set diodeUnits 7
 
 # Return devices are small, so that their gate line follows the reference
-# line at power-up. Their mismatch reaches only the common mode.
-set sourceWidth  1
-set sourceLength 5
+# line at power-up. Their mismatch reaches only the common mode, and a low
+# W/L keeps that error down at the same 5 um2 of gate.
+set sourceWidth  0.5
+set sourceLength 10
 
 proc junctions {width} {
     set area      [format %.4g [expr {0.29*$width}]]
