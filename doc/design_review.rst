@@ -133,8 +133,11 @@ the row or run of this project that covers it.
        device by device and confirmed on 200 samples outside CI.
      - ``make mismatch`` (200 samples at ss_cold). The extracted OTA gave
        a sigma of 5.70 mV and the schematic 5.73 mV, above the 5.5 mV aimed
-       at (``doc/failures.rst`` 14). The nominal error is within 2.7 mV at
-       every corner.
+       at (``doc/failures.rst`` 14). After a device budget the CMFB PMOS
+       source units and the trim DAC's return were resized, and the
+       schematic gave 5.19 mV with a nominal error within 2.3 mV at every
+       corner (``doc/failures.rst`` 19). The OTA layout must be redrawn
+       for the extracted figure.
    * - 12
      - serious
      - At ss_cold with Vod = -0.4 V, the CMFB half on the 0.7 V output has
@@ -181,7 +184,7 @@ the row or run of this project that covers it.
      - ``powerup`` (row powerup_us of the project's own, at most 10 us),
        and ``settling``, whose RESET release and step follow 50 us. The
        trim DAC's return units shrank to W/L = 1/5 (``doc/failures.rst``
-       13). Before the mend the bench gave 20.7 us at tt and 22.0 us at
+       13), and later to 0.5/10 at the same gate area (entry 19). Before the mend the bench gave 20.7 us at tt and 22.0 us at
        ss_cold (schematic), after it 3.4 us at ss_cold (extracted OTA).
    * - 16
      - serious

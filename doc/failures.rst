@@ -258,3 +258,159 @@ much as the input (``doc/failures.rst`` 16). The deck now spans +-10 mV, and
 the offset is taken where the count of low decisions would put a clean step.
 Inside the loop such scatter acts as a few mV of noise at the comparator,
 which the two integrators shape out of the signal band.
+
+19. Common-mode sigma budget
+============================
+
+The common-mode sigma of entry 14 was split by device at ss_cold on the
+schematic. A copy of the ``integrator`` deck, outside the project, put a
+zero-volt source in series with every MOS gate of OTA1, its CMFB, the bias
+cell and the trim DAC, and stepped each source by plus and minus one sigma of
+the kit's threshold mismatch, A_VT/sqrt(WL), with everything else nominal.
+The root-sum-square of the steps was 4.09 mV at balance and 5.11 mV at
+Vod = +-0.4 V. The 200 samples of the same circuit (``make mismatch`` with
+``--schematic``) gave 4.19 mV at balance and 5.26 mV at Vod = -0.4 V, so the
+steps account for the sampled sigma. The reported figure is the worst of the
+three points of each sample, whose sigma of 5.73 mV is about 1.1 times that
+of one point. The split is listed below, as the share of the variance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device group
+     - Balance
+     - Vod = -0.4 V
+   * - PMOS mirrors and cascodes xmp1 to xmp8
+     - 2.55 mV, 39.1 %
+     - 3.21 mV, 39.4 %
+   * - CMFB PMOS diode and source units xpr, xps, with cascodes
+     - 1.94 mV, 22.5 %
+     - 2.43 mV, 22.7 %
+   * - CMFB replica tails xr and their pair copies xrc
+     - 1.46 mV, 12.7 %
+     - 1.83 mV, 12.8 %
+   * - CMFB control diode xnd and its cascode xnc
+     - 1.30 mV, 10.1 %
+     - 1.63 mV, 10.2 %
+   * - CMFB split tails xt1 to xt4
+     - 1.03 mV, 6.4 %
+     - 1.25 mV, 6.0 %
+   * - Trim DAC PMOS return (its diode xpd alone 1.17 mV at -0.4 V)
+     - 1.00 mV, 6.0 %
+     - 1.26 mV, 6.1 %
+   * - CMFB pairs xm1 to xm4
+     - 0.49 mV, 1.4 %
+     - 0.49 mV, 0.9 %
+   * - Bottom units and their cascodes
+     - 0.46 mV, 1.3 %
+     - 0.58 mV, 1.3 %
+   * - OTA tail units
+     - 0.30 mV, 0.5 %
+     - 0.37 mV, 0.5 %
+   * - Trim DAC units at 10000, its diode units and steering
+     - 0.06 mV, under 0.1 %
+     - 0.07 mV, under 0.1 %
+   * - Bias cell, every device
+     - 0.01 mV, under 0.1 %
+     - 0.01 mV, under 0.1 %
+   * - OTA input pair, CMFB dummy branch
+     - 0.04 mV, under 0.1 %
+     - 0.04 mV, under 0.1 %
+
+The bias cell does not count, because every current of the chain is a ratio
+taken from its lines. Outside the OTA only the trim DAC's return counts, and
+without it the sigma would still be about 5.55 mV. The master diode sets the
+pairs' linear range through the tail current, and the steps with four or six
+master units (OTA1 at 1.25 or 0.83 times its current) gave 5.24 and 5.30 mV
+at Vod = -0.4 V, against 5.11 mV. The aim therefore needs the CMFB.
+
+The attempts are listed below, each a 200-sample run at ss_cold on the
+schematic with the seeds of ``make mismatch``. None adds or removes a device,
+so every sample keeps its draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sigma
+     - Range
+     - Other effect
+   * - Reference
+     - 5.73 mV
+     - -15.6 to 11.2 mV
+     -
+   * - Trim return units 2/10 in place of 1/5
+     - 5.66 mV
+     - -15.0 to 10.7 mV
+     - 13.7 us of ``powerup`` at ss_cold with the 20/20 units below
+   * - CMFB PMOS units 20/20, xpd left at 12/2
+     - 5.02 mV
+     - -17.4 to 8.0 mV
+     - nominal error -5.4 mV at tt and -6.9 mV at ff_hot
+   * - CMFB PMOS units 20/20, xpd 6/2
+     - 5.24 mV
+     - -14.9 to 10.4 mV
+     - OTA2 power-up 9.45 us at ss_cold (40/20 gave 11.4 us)
+   * - CMFB PMOS units 10/20, xpd 3/2
+     - 5.31 mV
+     - -14.2 to 11.2 mV
+     - power-up unchanged
+   * - The same, trim return units 0.5/10
+     - 5.22 mV
+     - -12.5 to 11.3 mV
+     - power-up unchanged
+   * - CMFB PMOS units 14/20, xpd 4.2/2, trim return units 0.5/10
+     - 5.19 mV
+     - -13.1 to 10.9 mV
+     - chosen
+
+Gate area on the PMOS gate line slows it at power-up, because only the
+replica current charges it, so the units gained little area. They run at a
+lower W/L instead, where their gm/I is lower and a threshold error moves less
+of their current. The trim return kept its 5 um2 of gate for the same
+reason. xpd must keep the W/L of three source units, because its current
+sets the dummy node that the output halves of the pairs drain into. The
+larger overdrive lowers the PMOS gate line to about 0.33 V at ss_cold, so the
+replica copies xrc run near triode, with 55 mV across them. The replica
+tails still drain within 10 mV of the split tails, and the nominal error
+stayed within 2.3 mV at every corner. With the change, the steps give
+3.68 mV at balance and 4.59 mV at Vod = -0.4 V, of which the PMOS mirrors
+are now 49 %.
+
+The checks of the new sizes, all on the schematic, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+     - Limit
+   * - ``stability`` at ff_hot
+     - pm_cm_deg 67.8, pm2_cm_deg 69.1, pm_dm_deg 71.5, pm2_dm_deg 75.8 deg,
+       sum_error_mv -1.17 mV
+     - at least 55 deg, +-10 mV
+   * - ``powerup`` at ss_cold
+     - powerup_us 3.60 us, ota2_powerup_us 7.55 us
+     - at most 10 us
+   * - ``trim`` at ss_cold
+     - range_mv 20.98 mV, 30 samples from 20.51 to 21.58 mV
+     - at least 20 mV
+   * - ``integrator`` at tt, ss_cold, ss_hot, ff_hot
+     - gain_db 75.4, 78.5, 76.4, 71.8 dB; ocm_error_mv -1.67, -1.35, -1.25,
+       -2.02 mV; ota2_ocm_error_mv -1.87, -1.52, -1.66, -2.28 mV; offset_mv
+       under 0.02 mV
+     - at least 60 dB, +-25 mV
+   * - ``integrator``, 30 samples at ss_cold and ss_hot
+     - ocm_error_mv from -10.3 to 6.3 mV and from -9.3 to 5.7 mV, offset_mv
+       within +-3.7 mV, gain_db at least 75.9 dB
+     - +-25 mV, +-20 mV, at least 60 dB
+   * - ``settling`` at ss_cold
+     - settle_us 0.590 us
+     - at most 1.5 us
+   * - ``noise`` at ff_hot
+     - flicker_uv 10.75 uV
+     - at most 14 uV
+
+The OTA layout holds the old CMFB PMOS sizes. It must be redrawn
+(``make layout``) and ``make mismatch`` rerun on it before the extracted
+figures stand for this version.
