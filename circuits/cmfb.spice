@@ -35,15 +35,15 @@ xr3  rsrc  VBN  VSS   VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.
 xrc1 pgate VCR  rsrc  VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of a Vcr pair half
 xrc2 pgate VCR  rsrc  VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of a Vcr pair half
 xrc3 pgate VCR  rsrc  VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of a Vcr pair half
-xpr1 pr    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ diode unit, 280 um2 at W/L = 0.7 for the matching of I_P
-xpr2 pr    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ diode unit, sized as xpr1
-xpr3 pr    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ diode unit, sized as xpr1
+xpr1 pr    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ diode unit, 200 um2 at W/L = 0.5 for the matching of I_P, more gate would slow the power-up of OTA2
+xpr2 pr    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ diode unit, sized as xpr1
+xpr3 pr    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ diode unit, sized as xpr1
 xprc pgate VBPC  pr   VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ low-voltage cascode, sets the same drain voltage as xps
-xps1 ps    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ source unit into VCM, sized as xpr1
-xps2 ps    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ source unit into VCM, sized as xpr1
-xps3 ps    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ source unit into VCM, sized as xpr1
+xps1 ps    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ source unit into VCM, sized as xpr1
+xps2 ps    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ source unit into VCM, sized as xpr1
+xps3 ps    pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ source unit into VCM, sized as xpr1
 xpsc VCM   VBPC  ps   VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ cascode, matches xprc
-xpd  dummy pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=4.2 l=2 ad=1.218 as=1.218 pd=8.98 ps=8.98  $ W/L of three units, about 3 uA into the dummy node, accuracy not needed
+xpd  dummy pgate VDD  VDD sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ W/L of three units, about 3 uA into the dummy node, accuracy not needed
 
 * Feedforward capacitors
 * The output common mode also reaches VCM through these capacitors, which puts

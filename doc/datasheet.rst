@@ -476,7 +476,7 @@ row, and the feedforward capacitors side by side, each group inside a guard
 ring. ``signoff run signoff/ota.toml`` in the ``make check`` of section 6
 found no DRC error and an LVS match, and extracted it with capacitance only
 for every bench that holds an OTA. Both integrators use this one cell. The
-cell measures 41,907 um2. The other blocks are schematics, simulated with
+cell measures 64,334 um2. The other blocks are schematics, simulated with
 junction areas and estimated wire loads, and the calibration logic was
 placed and routed by the stock flow (section 5).
 

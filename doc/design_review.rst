@@ -135,9 +135,8 @@ the row or run of this project that covers it.
        a sigma of 5.70 mV and the schematic 5.73 mV, above the 5.5 mV aimed
        at (``doc/failures.rst`` 14). After a device budget the CMFB PMOS
        source units and the trim DAC's return were resized, and the
-       schematic gave 5.19 mV with a nominal error within 2.3 mV at every
-       corner (``doc/failures.rst`` 19). The OTA layout must be redrawn
-       for the extracted figure.
+       extracted OTA gave 4.99 mV with a nominal error within 2.2 mV at
+       every corner (``doc/failures.rst`` 19).
    * - 12
      - serious
      - At ss_cold with Vod = -0.4 V, the CMFB half on the 0.7 V output has
@@ -184,8 +183,9 @@ the row or run of this project that covers it.
      - ``powerup`` (row powerup_us of the project's own, at most 10 us),
        and ``settling``, whose RESET release and step follow 50 us. The
        trim DAC's return units shrank to W/L = 1/5 (``doc/failures.rst``
-       13), and later to 0.5/10 at the same gate area (entry 19). Before the mend the bench gave 20.7 us at tt and 22.0 us at
-       ss_cold (schematic), after it 3.4 us at ss_cold (extracted OTA).
+       13), and later to 0.5/10 at the same gate area (entry 19). Before
+       the mend the bench gave 20.7 us at tt and 22.0 us at ss_cold
+       (schematic), after it 3.4 us at ss_cold (extracted OTA).
    * - 16
      - serious
      - The trim step of 1.49 mV at ss_cold grows to 1.78 to 1.88 mV at

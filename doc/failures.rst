@@ -168,8 +168,8 @@ schematic but 5.98 mV on two extracted sets of 200 (seeds from 1 and from
 from 200 samples has a standard error of 5 %, and every device added to the
 netlist reassigns the random draws that follow it, so these figures scatter
 by about 10 % between versions. The final circuit gave 5.70 mV extracted and
-5.73 mV on the schematic. The aim is not met, and the 60-sample row holds
-with its largest sample near half the limit.
+5.73 mV on the schematic. The aim was not met here, and the 60-sample row
+held with its largest sample near half the limit. Entry 19 meets it.
 
 15. Trim reference ratio
 ========================
@@ -377,26 +377,25 @@ so every sample keeps its draws.
    * - The same, trim return units 0.5/10
      - 5.22 mV
      - -12.5 to 11.3 mV
-     - power-up unchanged
+     - power-up unchanged, kept
    * - CMFB PMOS units 14/20, xpd 4.2/2, trim return units 0.5/10
      - 5.19 mV
      - -13.1 to 10.9 mV
-     - chosen
+     - drawn and extracted, 5.07 mV, but OTA2 power-up 9.21 us at ss_cold
 
 Gate area on the PMOS gate line slows it at power-up, because only the
-replica current charges it, so the units gained little area. They run at a
-lower W/L instead, where their gm/I is lower and a threshold error moves less
-of their current. The trim return kept its 5 um2 of gate for the same
-reason. xpd must keep the W/L of three source units, because its current
-sets the dummy node that the output halves of the pairs drain into. The
-larger overdrive lowers the PMOS gate line to about 0.33 V at ss_cold, so the
-replica copies xrc run near triode, with 55 mV across them. The replica
-tails still drain within 10 mV of the split tails, and the nominal error
-stayed within 2.3 mV at every corner. With the change, the steps give
-3.68 mV at balance and 4.59 mV at Vod = -0.4 V, of which the PMOS mirrors
-are now 49 %.
+replica current charges it. The 14/20 units, drawn and extracted, took
+OTA2's power-up at ss_cold from 7.5 to 9.21 us against the 10 us row, so the
+units keep their former 200 um2 and run at W/L = 10/20 instead, where their
+gm/I is lower and a threshold error moves less of their current. The trim
+return kept its 5 um2 of gate for the same reason. xpd keeps the W/L of
+three source units, because its current sets the dummy node that the output
+halves of the pairs drain into. The larger overdrive lowers the PMOS gate
+line, so the replica copies xrc run nearer triode, and the replica tails
+still drain within 10 mV of the split tails (schematic, 14/20 units).
 
-The checks of the new sizes, all on the schematic, are listed below.
+The checks of the final sizes, with the OTA drawn and extracted, are listed
+below. Each is a single ``signoff sim`` run of the bench at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -404,32 +403,35 @@ The checks of the new sizes, all on the schematic, are listed below.
    * - Run
      - Figure
      - Limit
-   * - ``stability`` at ff_hot
-     - pm_cm_deg 67.8, pm2_cm_deg 69.1, pm_dm_deg 71.5, pm2_dm_deg 75.8 deg,
-       sum_error_mv -1.17 mV
-     - at least 55 deg, +-10 mV
-   * - ``powerup`` at ss_cold
-     - powerup_us 3.60 us, ota2_powerup_us 7.55 us
+   * - ``signoff run signoff/ota.toml``
+     - DRC clean, LVS match, 64,334 um2 (41,907 um2 before, the longer
+       PMOS units widen their row)
+     -
+   * - ``make mismatch``, 200 samples at ss_cold
+     - sigma 4.99 mV, from -13.7 to 10.4 mV
+     - aim at most 5.5 mV
+   * - ``powerup`` at tt, ss_cold, ss_hot, ff_hot
+     - powerup_us 3.70, 3.55, 3.41, 3.86 us; ota2_powerup_us 7.72, 7.49,
+       7.50, 7.88 us
      - at most 10 us
-   * - ``trim`` at ss_cold
-     - range_mv 20.98 mV, 30 samples from 20.51 to 21.58 mV
-     - at least 20 mV
+   * - ``stability`` at ff_hot
+     - pm_dm_deg 67.4, pm_cm_deg 67.1, pm2_dm_deg 73.4, pm2_cm_deg 68.9 deg,
+       sum_error_mv -1.32 mV
+     - at least 55 deg, +-10 mV
    * - ``integrator`` at tt, ss_cold, ss_hot, ff_hot
-     - gain_db 75.4, 78.5, 76.4, 71.8 dB; ocm_error_mv -1.67, -1.35, -1.25,
-       -2.02 mV; ota2_ocm_error_mv -1.87, -1.52, -1.66, -2.28 mV; offset_mv
-       under 0.02 mV
+     - gain_db 75.4, 78.5, 76.4, 71.8 dB; ocm_error_mv -1.64, 1.05, -1.00,
+       -2.12 mV; ota2_ocm_error_mv -1.89, -1.09, -1.48, -2.42 mV
      - at least 60 dB, +-25 mV
-   * - ``integrator``, 30 samples at ss_cold and ss_hot
-     - ocm_error_mv from -10.3 to 6.3 mV and from -9.3 to 5.7 mV, offset_mv
-       within +-3.7 mV, gain_db at least 75.9 dB
-     - +-25 mV, +-20 mV, at least 60 dB
+   * - ``integrator``, 30 samples at ss_cold and ff_hot
+     - ocm_error_mv from -9.9 to 9.0 mV and from -10.4 to 6.4 mV, offset_mv
+       from -2.1 to 5.4 mV
+     - +-25 mV, +-20 mV
    * - ``settling`` at ss_cold
-     - settle_us 0.590 us
+     - settle_us 0.594 us
      - at most 1.5 us
+   * - ``trim`` at ss_cold
+     - range_mv 21.0 mV, 30 samples from 20.35 to 21.43 mV
+     - at least 20 mV
    * - ``noise`` at ff_hot
      - flicker_uv 10.75 uV
      - at most 14 uV
-
-The OTA layout holds the old CMFB PMOS sizes. It must be redrawn
-(``make layout``) and ``make mismatch`` rerun on it before the extracted
-figures stand for this version.

@@ -128,10 +128,10 @@ each line, on this version.
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| Output common-mode sigma, 200 samples at ss_cold | 5.19 mV, from -13.1 to 10.9 mV | the command of `make mismatch` with `--schematic`, after the resize of doc/failures.rst entry 19 | schematic |
-| The same, before that resize | 5.70 mV, from -14.3 to 11.4 mV (5.73 mV on the schematic) | the command of `make mismatch` | extracted layout of the former CMFB |
+| Output common-mode sigma, 200 samples at ss_cold | 4.99 mV, from -13.7 to 10.4 mV | `make mismatch` on this version | extracted |
+| The same, before the CMFB resize of `doc/failures.rst` 19 | 5.70 mV, from -14.3 to 11.4 mV | `make mismatch` on the former CMFB | extracted |
 | Trim reference settling within 0.5 mV, ITRIM | 18.5 to 19.1 us | powerup bench in the `make check` above, four corners | extracted |
-| OTA layout area | 41,907 um2, DRC clean, LVS match | `signoff run signoff/ota.toml` in the `make check` above | layout |
+| OTA layout area | 64,334 um2, DRC clean, LVS match | `signoff run signoff/ota.toml` in the `make check` above | layout |
 | Model SNDR against input level at tt, 4 to 500 Hz | 82.8 dB at -6 dBFS, 85.6 dB at -3 dBFS (peak), 83.7 dB at -1 dBFS | `make sndr-sweep` | model, noise an estimate |
 
 The split of the OTA1 flicker estimate by device group is listed below. It
