@@ -377,9 +377,10 @@ first, then the rows of the project's own.
 
 ngspice has no periodic noise analysis, so the noise of the modulator is an
 estimate. The model adds kT/C of the loop capacitors at the corner's
-temperature and capacitance, OTA1's thermal noise sampled by the first
-integrator's settling time constant, and OTA1's flicker noise as a 1/f
-source, both with densities from ``.noise`` of OTA1 at the same corner. The
+temperature and capacitance, OTA1's thermal noise sampled in the band of
+its phase-2 loop (pi/2 times the loop-gain crossover of the stability deck),
+and OTA1's flicker noise as a 1/f source, both with densities from
+``.noise`` of OTA1 at the same corner. The
 table below gives each source in 4 to 500 Hz at the input, as the ``sndr``
 bench printed them in the ``make check`` of section 6, with the SNDR of the
 same record without noise, which holds quantization and distortion.

@@ -435,3 +435,25 @@ below. Each is a single ``signoff sim`` run of the bench at the corner named.
    * - ``noise`` at ff_hot
      - flicker_uv 10.75 uV
      - at most 14 uV
+
+20. Sampled thermal noise from the step's tail
+==============================================
+
+The model took the band of OTA1's sampled thermal noise as 1/(4 tau), with
+tau from the settling step's first entries into 3 % and 0.3 % of its end.
+After the CMFB resize of entry 19 the step overshot by 0.2 % (0.017 %
+before), so its first entry into the 0.3 % band was the crossing of the
+final value, tau fell from 13.0 to 6.4 ns, and the ``sndr`` bench at tt
+gave 81.4 dB with 13.5 uV of thermal noise, against 82.8 dB and 9.5 uV
+before, for the same noise density (34.6 and 34.8 nV/rtHz, ``noise`` at
+tt) and the same settling. Neither figure measured the band. The tail
+between 3 % and 0.3 % is the end of slewing, not a small-signal pole.
+
+The band now comes from the loop itself. The ``sndr`` bench runs the
+stability deck and takes the crossover of OTA1's differential loop gain in
+phase 2, and the model samples the white density with tau = 1/(2 pi fc).
+This gave 40 ns at tt, 32 ns at ss_cold and 41 ns at ff_hot, and the
+sampled thermal noise at ff_hot fell from 10.8 to 6.1 uV (``sndr`` at
+ff_hot, extracted OTA), within the 6.8 uV of the noise budget. The step's
+tau still sets the model's settling, where it makes no difference within
+the 1.9 us of phase 2.

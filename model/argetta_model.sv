@@ -46,6 +46,7 @@ module argetta_model (
     real temperature_k;
     real cs1_f, ci1_f, cs2_f, cd2_f, ci2_f;
     real ota1_white_v;              // input-referred thermal density, V/sqrt(Hz)
+    real noise_tau1_s;              // 1/(2 pi fc) of the phase-2 loop, band of the white noise
     real ota1_flicker_v2;           // S(f) = ota1_flicker_v2 / f, V^2/Hz
     int  seed;
     bit  noise_on;
@@ -134,6 +135,7 @@ module argetta_model (
             cd2_f           = param_value("cd2_f", 1);
             ci2_f           = param_value("ci2_f", 1);
             ota1_white_v    = param_value("ota1_white_v", 1);
+            noise_tau1_s    = param_value("noise_tau1_s", 1);
             ota1_flicker_v2 = param_value("ota1_flicker_v2", 1);
             seed            = int'(param_value("seed", 1));
         end
@@ -224,7 +226,7 @@ module argetta_model (
         noise2 = 0.0;
         if (noise_on) begin
             noise1 = gaussian() * $sqrt(4.0 * BOLTZMANN * temperature_k / cs1_f)
-                   + gaussian() * ota1_white_v / $sqrt(4.0 * tau1_s)
+                   + gaussian() * ota1_white_v / $sqrt(4.0 * noise_tau1_s)
                    + flicker();
             noise2 = gaussian() * $sqrt(4.0 * BOLTZMANN * temperature_k * (cs2_f + cd2_f)) / ci2_f;
         end

@@ -234,6 +234,16 @@ proc model_bench::comparator {} {
 }
 
 # OTA1 densities from the noise bench, flicker as S(f) = K/f over 4 to 500 Hz
+# OTA1's phase-2 loop from the stability deck (copy b). Its sampled white
+# noise has the band of that loop, pi/2 times the crossover, which the
+# step's tail does not give where the step overshoots the 0.3 % band.
+proc model_bench::bandwidth {} {
+    write_deck bandwidth stability.sp
+    run_deck bandwidth {dm_tv_b.txt dm_ti_b.txt}
+    set crossing [lindex [measure::loop phase2_dm [path dm_tv_b.txt] [path dm_ti_b.txt]] 3]
+    return [list noise_tau1_s [expr {1.0 / (2.0 * acos(-1) * $crossing)}]]
+}
+
 proc model_bench::noise {} {
     write_deck density noise.sp
     lassign [printed [run_deck density {}] {thermal_nv flicker_uv} density.sp] thermal_nv flicker_uv
@@ -362,7 +372,7 @@ proc model_bench::agreement {} {
 }
 
 proc model_bench::noisy_parameters {} {
-    return [concat [gains] [lindex [trim] 0] [settling] [comparator] [noise] [capacitors] \
+    return [concat [gains] [lindex [trim] 0] [settling] [comparator] [noise] [bandwidth] [capacitors] \
         [list temperature_k [temperature] seed 1]]
 }
 
@@ -401,11 +411,11 @@ proc model_bench::sndr {} {
     set oversampling 256.0
     set p [dict create {*}$parameters]
     emit ktc_uv [expr {1e6 * sqrt(4 * $boltzmann * [dict get $p temperature_k] / [dict get $p cs1_f] / $oversampling)}]
-    emit thermal_uv [expr {1e6 * [dict get $p ota1_white_v] / sqrt(4 * [dict get $p tau1_s] * $oversampling)}]
+    emit thermal_uv [expr {1e6 * [dict get $p ota1_white_v] / sqrt(4 * [dict get $p noise_tau1_s] * $oversampling)}]
     emit flicker_uv [expr {1e6 * sqrt([dict get $p ota1_flicker_v2] * log(500.0 / 4.0))}]
     set quiet {}
     foreach {key value} $parameters {
-        if {$key ni {temperature_k cs1_f ci1_f cs2_f cd2_f ci2_f ota1_white_v ota1_flicker_v2 seed}} {
+        if {$key ni {temperature_k cs1_f ci1_f cs2_f cd2_f ci2_f ota1_white_v noise_tau1_s ota1_flicker_v2 seed}} {
             lappend quiet $key $value
         }
     }
