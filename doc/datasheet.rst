@@ -446,7 +446,7 @@ layout.
 .. figure:: sndr_level.png
 
    SNDR in 4 to 500 Hz against input level (model, ``make sndr-sweep`` at
-   tt). It peaks at 85.6 dB at -3 dBFS and falls to 83.7 dB at -1 dBFS.
+   tt). It peaks at 86.8 dB at -3 dBFS and falls to 84.3 dB at -1 dBFS.
 
 .. figure:: trim_transfer.png
 

@@ -446,8 +446,12 @@ proc model_bench::sweep {} {
 # moves the count by more than its window.
 proc model_bench::calibration {} {
     lassign [trim] table step_max
+
+    # Settling is taken as complete. The white noise is sampled in a 1 ns
+    # band in place of the loop's 30 to 40 ns, which overstates it about six
+    # times and spares a stability run for every sample.
     set parameters [concat [gains] $table [noise] [capacitors] \
-        [list comparator_offset_v 0 tau1_s 1e-9 slew1_vps 1e12 kick1 0 settle_time_s 1.9e-6 scale1 1 \
+        [list comparator_offset_v 0 tau1_s 1e-9 noise_tau1_s 1e-9 slew1_vps 1e12 kick1 0 settle_time_s 1.9e-6 scale1 1 \
               temperature_k [temperature] seed [sample_seed]]]
     write_parameters calibration.params $parameters
     compile calibration_tb {benches/calibration_tb.sv rtl/calibration.sv model/argetta_model.sv}

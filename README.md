@@ -132,7 +132,7 @@ each line, on this version.
 | The same, before the CMFB resize of `doc/failures.rst` 19 | 5.70 mV, from -14.3 to 11.4 mV | `make mismatch` on the former CMFB | extracted |
 | Trim reference settling within 0.5 mV, ITRIM | 18.5 to 19.1 us | powerup bench in the `make check` above, four corners | extracted |
 | OTA layout area | 64,334 um2, DRC clean, LVS match | `signoff run signoff/ota.toml` in the `make check` above | layout |
-| Model SNDR against input level at tt, 4 to 500 Hz | 82.8 dB at -6 dBFS, 85.6 dB at -3 dBFS (peak), 83.7 dB at -1 dBFS | `make sndr-sweep` | model, noise an estimate |
+| Model SNDR against input level at tt, 4 to 500 Hz | 84.1 dB at -6 dBFS, 86.8 dB at -3 dBFS (peak), 84.3 dB at -1 dBFS | `make sndr-sweep` | model, noise an estimate |
 
 The split of the OTA1 flicker estimate by device group is listed below. It
 comes from the noise deck at ff_hot on the schematic (`signoff sim
