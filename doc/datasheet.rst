@@ -399,36 +399,36 @@ same record without noise, which holds quantization and distortion.
      - 8.06
      - 9.10
    * - OTA1 thermal, sampled
-     - 9.52
-     - 4.21
-     - 6.43
-     - 10.80
+     - 5.41
+     - 5.48
+     - 5.54
+     - 6.09
    * - OTA1 flicker, 4 to 500 Hz
-     - 10.11
-     - 9.73
-     - 10.82
-     - 10.75
+     - 10.08
+     - 9.71
+     - 10.80
+     - 10.71
    * - Quantization and distortion, from the SNDR without noise
-     - 2.1 (100.2 dB)
-     - 2.7 (97.8 dB)
-     - 2.3 (99.3 dB)
      - 2.3 (99.4 dB)
+     - 2.5 (98.7 dB)
+     - 2.5 (98.7 dB)
+     - 1.9 (100.8 dB)
    * - Sum of squares
-     - 16.2
-     - 13.1
-     - 15.1
-     - 17.9
+     - 14.1
+     - 13.5
+     - 14.8
+     - 15.4
    * - SNDR of the record, -6 dBFS
-     - 82.8 dB
-     - 84.8 dB
+     - 84.0 dB
+     - 84.4 dB
+     - 83.6 dB
      - 83.3 dB
-     - 82.0 dB
 
-The sum of squares at ff_hot stands for 81.5 dB, against 82.0 dB from the
-record itself. OTA1's sampled thermal noise is above the 6.8 uV that the
-noise budget gave it, because the settling time constant that bounds its
-band is short, and the flicker and kT/C lines are within theirs. The 86 dB
-stretch row is not met at any corner.
+The sum of squares at ff_hot stands for 82.8 dB, against 83.3 dB from the
+record itself. OTA1's sampled thermal noise is within the 6.8 uV that the
+noise budget gave it, and so are the flicker and kT/C lines. Flicker is the
+largest source at every corner. The 86 dB stretch row is not met at any
+corner.
 
 8. Typical characteristics
 ==========================

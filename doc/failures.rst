@@ -246,7 +246,9 @@ bits were the same up to cycle 86 at ff_hot and then took a different but
 equally valid path. The means (0.49 at tt, 0.50 at ff_hot) and the supply
 power (113.08 and 127.53 uW) were unchanged. Both whole-loop decks now use
 bypass, and the agreement runs check every counted cycle at the four
-corners.
+corners. In the clean-clone ``make check`` that followed, with eight runs
+sharing the cores, the deck took 555 to 605 s at the four corners and the
+whole check 29.6 minutes, against 37 minutes before.
 
 17. Trim transfer taken as a sum of bit shifts
 ==============================================
@@ -435,6 +437,10 @@ below. Each is a single ``signoff sim`` run of the bench at the corner named.
    * - ``noise`` at ff_hot
      - flicker_uv 10.75 uV
      - at most 14 uV
+
+The supply power at tt rose from 113.1 to 114.5 uW in the ``make check`` of
+this version, still under the 120 uW stretch row. Which of the resized
+devices draws the extra 0.8 uA was not traced.
 
 20. Sampled thermal noise from the step's tail
 ==============================================
