@@ -233,7 +233,6 @@ proc model_bench::comparator {} {
     return [list comparator_offset_v [measure::comparator_offset [path comparator.txt]]]
 }
 
-# OTA1 densities from the noise bench, flicker as S(f) = K/f over 4 to 500 Hz
 # OTA1's phase-2 loop from the stability deck (copy b). Its sampled white
 # noise has the band of that loop, pi/2 times the crossover, which the
 # step's tail does not give where the step overshoots the 0.3 % band.
@@ -244,6 +243,7 @@ proc model_bench::bandwidth {} {
     return [list noise_tau1_s [expr {1.0 / (2.0 * acos(-1) * $crossing)}]]
 }
 
+# OTA1 densities from the noise bench, flicker as S(f) = K/f over 4 to 500 Hz
 proc model_bench::noise {} {
     write_deck density noise.sp
     lassign [printed [run_deck density {}] {thermal_nv flicker_uv} density.sp] thermal_nv flicker_uv
