@@ -123,10 +123,14 @@ the noise estimate by source in its section 7. RESET may be released 10 us
 after VDD reaches 1.62 V, with the references, Vcr and the inputs ramped
 together with VDD.
 
-trim_sign_low at ss_cold and trim_sign_high at tt sit on their bars. Half
-the trim reach, about 10.5 mV at the input, is a DOUT mean of about 0.018,
-so a 100-cycle window counts two or four more bits of one sign, and these
-rows check the sign of the trim with no more resolution than that.
+trim_sign_low at ss_cold and trim_sign_high at tt sit on their bars. An
+end code moves the input-referred offset by about 20 mV, a DOUT mean of
+about 0.03, so a 100-cycle window counts only two to four more bits of one
+sign, and these rows check the sign of the trim with no more resolution
+than that. A copy of the trimsign deck at ss_cold with the first
+integrator saved gave +17.8 and -21.3 mV for the two windows, from the bits
+and the integrator's change over each window, with no bit against the
+integrator's step.
 
 The further figures below were made by the make targets and runs named in
 each line, on this version.
