@@ -3,16 +3,18 @@ Argetta loop capacitors at the corner, from their admittance
 * capacitors.sp  MIM capacitance of Cs1, Ci1, Cs2, Cd2 and Ci2
 * ---------------------------------------------------------------------------
 * Same geometry as in circuits/integrator.spice and loop_filter.spice.
+.include ../circuits/loop_sizes.spice
+
 vcs1 cs1 0 dc 0 ac 1
 vci1 ci1 0 dc 0 ac 1
 vcs2 cs2 0 dc 0 ac 1
 vcd2 cd2 0 dc 0 ac 1
 vci2 ci2 0 dc 0 ac 1
-xcs1 cs1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*1)}     l={sqrt(500*1)}
-xci1 ci1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*4)}     l={sqrt(500*4)}
-xcs2 cs2 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*0.25)}  l={sqrt(500*0.25)}
-xcd2 cd2 0 sky130_fd_pr__cap_mim_m3_1 w=7.906             l=7.906
-xci2 ci2 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*0.5)}   l={sqrt(500*0.5)}
+xcs1 cs1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs1_pf)} l={sqrt(500*cs1_pf)}
+xci1 ci1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci1_pf)} l={sqrt(500*ci1_pf)}
+xcs2 cs2 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs2_pf)} l={sqrt(500*cs2_pf)}
+xcd2 cd2 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cd2_pf)} l={sqrt(500*cd2_pf)}
+xci2 ci2 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci2_pf)} l={sqrt(500*ci2_pf)}
 
 .control
 set num_threads=1

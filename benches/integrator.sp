@@ -5,6 +5,8 @@ Argetta OTA1 with CMFB, DC sweep at trim code 10000
 * The offset is the INP-side summing node (the OTA's INN) minus the INN-side
 * one at balance, the sign that the modulator's offset carries.
 
+.include ../circuits/loop_sizes.spice
+
 * Supplies and references
 vdd   vdd  0 {vdd}
 vcrs  vcrs 0 {vcr}
@@ -22,10 +24,10 @@ vtrim0 trim0 0 0
 
 * OTA1 with its loads, Ci1 to the summing nodes and Cs2 to Vcr
 xota vdd 0 sumn sump outp outn vcr ibias vbnc vbpc trimp trimn vcm vcm ota
-xcip outp sump sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-xcin outn sumn sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-xcsp outp vcr  sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcsn outn vcr  sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcip outp sump sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci1_pf)} l={sqrt(500*ci1_pf)}
+xcin outn sumn sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci1_pf)} l={sqrt(500*ci1_pf)}
+xcsp outp vcr  sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs2_pf)} l={sqrt(500*cs2_pf)}
+xcsn outn vcr  sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs2_pf)} l={sqrt(500*cs2_pf)}
 
 * Bench-only DC servo on the summing nodes, around Vcr. It closes the loop
 * with sweep = Vod + target, so one operating point lands on Vod = -target.
@@ -36,10 +38,10 @@ esumn   sumn  vcr sweep 0 -0.5
 
 * OTA2 with Ci2 and its load, on its own servo, Vod held at +-0.32 V
 xota2 vdd 0 sumn2 sump2 outp2 outn2 vcr vbn2 vbnc vbpc trim2p trim2n vcm2 vcm2 ota
-xci2p outp2 sump2 sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-xci2n outn2 sumn2 sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-xcl2p outp2 0     sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcl2n outn2 0     sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xci2p outp2 sump2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci2_pf)} l={sqrt(500*ci2_pf)}
+xci2n outn2 sumn2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci2_pf)} l={sqrt(500*ci2_pf)}
+xcl2p outp2 0     sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cl2_pf)} l={sqrt(500*cl2_pf)}
+xcl2n outn2 0     sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cl2_pf)} l={sqrt(500*cl2_pf)}
 vtarget2 target2 0 0
 eservo2  sweep2 target2 outp2 outn2 1
 esump2   sump2  vcr sweep2 0 0.5

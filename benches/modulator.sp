@@ -6,6 +6,7 @@ Argetta modulator, +0.3 V DC input, 200-cycle mean and supply power
 * Cycles 8 to 27 are skipped and 28 to 227 counted. DOUT is sampled a
 * quarter period after each rising CLK edge, inside phase 1, where the
 * comparator's latch has decided and holds.
+.include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/modulator.spice

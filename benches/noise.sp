@@ -5,6 +5,8 @@ Argetta OTA1 noise estimate from .noise
 * ngspice has no periodic noise analysis, so these figures are estimates of
 * the OTA alone in its DC operating point, with the trim DAC at 10000.
 
+.include ../circuits/loop_sizes.spice
+
 * Supplies and references
 vdd   vdd  0 {vdd}
 vcrs  vcrs 0 {vcr}
@@ -17,10 +19,10 @@ xtrim vdd 0 vdd 0 0 0 0 itrim trimp trimn trim_dac
 
 * OTA1 with Ci1 and Cs2 as loads
 xota vdd 0 sumn sump outp outn vcr ibias vbnc vbpc trimp trimn vcm vcm ota
-xcip outp sump sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-xcin outn sumn sky130_fd_pr__cap_mim_m3_1 w=44.72 l=44.72
-xcsp outp vcr  sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
-xcsn outn vcr  sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18
+xcip outp sump sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci1_pf)} l={sqrt(500*ci1_pf)}
+xcin outn sumn sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci1_pf)} l={sqrt(500*ci1_pf)}
+xcsp outp vcr  sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs2_pf)} l={sqrt(500*cs2_pf)}
+xcsn outn vcr  sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs2_pf)} l={sqrt(500*cs2_pf)}
 
 * Bench-only DC servo through a 1e9 s low-pass, closed at DC and open at 4 Hz,
 * with the noise input vin in series

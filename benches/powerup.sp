@@ -5,6 +5,7 @@ Argetta power-up, OTA1 output common mode after the supply ramp
 * Each common mode is read against the Vcr pin just before each clock edge,
 * and the time is counted from VDD reaching 1.62 V. Nothing fast is
 * measured, so the time step is coarse.
+.include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/modulator.spice

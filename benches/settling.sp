@@ -2,16 +2,22 @@ Argetta first integrator settling, real phase-2 step with the real switches
 * ---------------------------------------------------------------------------
 * settling.sp  first integrator output step of 0.3 V, 0.1 % settling
 * ---------------------------------------------------------------------------
-* A full-scale input (+0.6 V) sampled in phase 1 meets the opposite reference
-* in phase 2, so each left plate of Cs1 steps by 0.6 V and the differential
-* output moves by Cs1/Ci1 x 1.2 V = 0.3 V. RESET is released on the rising
-* CLK edge at 13 T, after the power-up time, and the step is the phase 2
-* from 13.5 T to 14 T.
+* An input of 1.5 times full scale (+0.9 V, the overload of the datasheet)
+* sampled in phase 1 meets the opposite reference in phase 2, so each left
+* plate of Cs1 steps by 0.75 V and the differential output moves by
+* Cs1/Ci1 x 1.5 V = 0.3 V. A full-scale input gives only 0.24 V with
+* Ci1 = 5 pF. RESET is released on the rising CLK edge at 13 T, after the
+* power-up time, and the step is the phase 2 from 13.5 T to 14 T.
+.include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
 .include ../circuits/loop_filter.spice
 
 .param period = 3.90625u
 .param ramp   = 2u
+.param drive  = 0.45
+
+* differential plate step of phase 2, for the model bench
+.csparam step_drive = {2*drive + 0.6}
 
 * ---------------------------------------------------------------------------
 * Supplies and references
@@ -25,9 +31,9 @@ vrefps vrefps 0 pwl(0 0 {ramp} {vcr+0.3})
 rrefp  vrefps vrefp 100
 vrefns vrefns 0 pwl(0 0 {ramp} {vcr-0.3})
 rrefn  vrefns vrefn 100
-vinps  inps   0 pwl(0 0 {ramp} {vcr+0.3})
+vinps  inps   0 pwl(0 0 {ramp} {vcr+drive})
 rinp   inps   inp 5k
-vinns  inns   0 pwl(0 0 {ramp} {vcr-0.3})
+vinns  inns   0 pwl(0 0 {ramp} {vcr-drive})
 rinn   inns   inn 5k
 
 * ---------------------------------------------------------------------------

@@ -7,6 +7,7 @@ Argetta integrator loop gains in both phases, Middlebrook probes
 * that an SC integrator lacks; it is an open circuit above a few hertz, so
 * the sweep starts at 100 Hz. Probes sit between each summing node and the
 * OTA gate it feeds. Only the probed integrator of a copy is driven.
+.include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
 .include ../circuits/loop_filter.spice
 

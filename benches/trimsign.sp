@@ -7,6 +7,7 @@ Argetta modulator with the input shorted, trim codes 00000 and 11111
 * are counted. At 128 T the code steps to 11111 with RESET high for two
 * cycles; after release at 130 T, cycles 150 to 249 are counted. DOUT is
 * sampled a quarter period after each rising CLK edge.
+.include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/modulator.spice

@@ -9,7 +9,7 @@
 * MIM top plate (c0) faces the summing node, so the bottom-plate parasitic
 * hangs on a driven node.
 .subckt integrator VDD VSS SP SN XP XN SUMP SUMN GATEP GATEN OUTP OUTN VCR P1 P1B P2 P2B RESET RESETB
-+ VBN VBNC VBPC TRIMP TRIMN CMO CMI cs=1 ci=4 cl=0.5 wright=2 wsumn=7 wsump=8 wreset=8
++ VBN VBNC VBPC TRIMP TRIMN CMO CMI cs=1 ci=5 cl=0.5 wright=2 wsumn=7 wsump=8 wreset=10
 
 * ---------------------------------------------------------------------------
 * Capacitors
