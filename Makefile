@@ -16,7 +16,10 @@ CROSSING_CORNERS := ff_low_hot ss_cold_low_rc ff_hot_high_rc
 CROSSING_RUNS    := $(addprefix crossings-,$(CROSSING_BENCHES))
 CROSSING_VALUES  := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).csv))
 
-.PHONY: all modulator bench noise mismatch crossings $(CROSSING_RUNS) logic flow netlists layout plot plot-curves sndr-sweep test check signoff clean
+SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
+SWEEP_RUNS    := $(addprefix sweep-,$(SWEEP_CORNERS))
+
+.PHONY: all modulator bench noise mismatch overload crossings $(CROSSING_RUNS) logic flow netlists layout plot plot-curves sndr-sweep $(SWEEP_RUNS) test check signoff clean
 
 # ---------------------------------------------------------------------------
 # Modulator at typical
@@ -37,6 +40,10 @@ noise: layout
 # 200 fixed-seed mismatch samples of OTA1 at ss_cold, for the common-mode sigma
 mismatch: layout
 	$(SIGNOFF) sim $(CONFIG) integrator --corner ss_cold --samples 200 -j 8
+
+# transistor recovery from 1000 cycles at 1.5 times full scale, at tt
+overload: layout
+	$(SIGNOFF) sim signoff/overload/overload.toml overload --corner tt --out build/overload
 
 # ---------------------------------------------------------------------------
 # Short benches at crossings of the supply, temperature and passives
@@ -109,16 +116,24 @@ PLOT_BENCHES := sndr settling stability
 
 plot: doc/ota_layout.png plot-curves
 
-plot-curves: layout sndr-sweep
+plot-curves: layout sweep-tt
 	@for bench in $(PLOT_BENCHES); do \
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out $(PLOT_RUNS)/$$bench || exit 1; \
 	done
 	$(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 0 --out $(PLOT_RUNS)/calibration
 	$(TCLSH) scripts/datasheet_plots.tcl $(PLOT_RUNS) doc
 
-# model SNDR against input level at tt, printed and kept in build/plot/sweep
-sndr-sweep: layout
-	$(SIGNOFF) sim signoff/sweep/sweep.toml sweep --corner tt --out $(PLOT_RUNS)/sweep
+# Model SNDR against input level and the maximum stable input at each corner,
+# kept in build/plot/sweep.CORNER. The corners may run alongside with make -j.
+sndr-sweep: $(SWEEP_RUNS)
+	@echo "== maximum stable input (dBFS) by corner"
+	@for corner in $(SWEEP_CORNERS); do \
+		printf '%s ' $$corner; \
+		grep -h '^stable_input_dbfs = ' $(PLOT_RUNS)/sweep.$$corner/spec/sweep/$$corner/command.log || exit 1; \
+	done
+
+$(SWEEP_RUNS): sweep-%: layout
+	$(SIGNOFF) sim signoff/sweep/sweep.toml sweep --corner $* --out $(PLOT_RUNS)/sweep.$*
 
 doc/ota_layout.png: build/layout/ota.gds scripts/layout_plot.py
 	$(PYTHON) scripts/layout_plot.py $< ota $@ 600

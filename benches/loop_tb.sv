@@ -3,8 +3,9 @@
 // ---------------------------------------------------------------------------
 // The input is a DC level (+dc=V) or a sine (+amplitude=V +bin=K, coherent
 // over the counted cycles). The model starts from the state in its parameter
-// file, runs +skip=N cycles, then counts +cycles=N cycles. Every counted bit
-// goes to +bits=FILE when it is given.
+// file, runs +skip=N cycles, then counts +cycles=N cycles. The skipped
+// cycles take +overload=V in place of the DC level where it is given. Every
+// counted bit goes to +bits=FILE when it is given.
 `timescale 1ns / 1ps
 module loop_tb;
 
@@ -26,7 +27,7 @@ module loop_tb;
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
-    real    dc, amplitude, x1_peak, x2_peak;
+    real    dc, overload, amplitude, x1_peak, x2_peak;
     int     bin, skip, cycles, ones, bits_fd;
     string  bits_path;
 
@@ -35,6 +36,7 @@ module loop_tb;
             $fatal(1, "loop_tb: +cycles=N is required");
         if (!$value$plusargs("skip=%d", skip)) skip = 0;
         if (!$value$plusargs("dc=%f", dc)) dc = 0.0;
+        if (!$value$plusargs("overload=%f", overload)) overload = dc;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0.0;
         if (!$value$plusargs("bin=%d", bin)) bin = 0;
         bits_fd = 0;
@@ -52,7 +54,7 @@ module loop_tb;
         for (int n = 0; n < skip + cycles; n++) begin
             int counted;
             counted = n - skip;
-            vin = dc + ((counted >= 0) ? amplitude * $sin(2.0 * PI * bin * counted / cycles) : 0.0);
+            vin = (counted >= 0) ? dc + amplitude * $sin(2.0 * PI * bin * counted / cycles) : overload;
             @(posedge clk);
             #1;
             if (counted >= 0) begin

@@ -13,12 +13,8 @@ module argetta_model (
 );
 
     // -----------------------------------------------------------------------
-    // Loop coefficients and constants
+    // Constants
     // -----------------------------------------------------------------------
-    localparam real A1        = 0.25;       // Cs1/Ci1, input
-    localparam real B1        = 0.25;       // Cs1/Ci1, reference
-    localparam real A2        = 0.5;        // Cs2/Ci2
-    localparam real B2        = 0.25;       // Cd2/Ci2
     localparam real VREF      = 0.6;        // differential reference
     localparam real FS        = 256.0e3;
     localparam real BOLTZMANN = 1.380649e-23;
@@ -29,10 +25,19 @@ module argetta_model (
     localparam real FLICKER_LOW        = 0.1;
     localparam int  FLICKER_POLES      = 19;    // 0.1 Hz to 215 kHz / 10^(1/3)
 
+    // gain against output swing, one grid of points from zero swing
+    localparam int  SWING_POINTS_MAX   = 256;
+
     // -----------------------------------------------------------------------
     // Parameters from the block runs
     // -----------------------------------------------------------------------
-    real gain1, gain2;              // OTA DC gains, V/V
+    real cs1_f, ci1_f, cs2_f, cd2_f, ci2_f;
+    real a1, b1, a2, b2;            // Cs1/Ci1 for input and reference, Cs2/Ci2, Cd2/Ci2
+    real swing_step_v;              // grid of the gain tables
+    int  swing1_points, swing2_points;
+    real gain1_table [SWING_POINTS_MAX];  // OTA1 DC gain, output over input, at k swing steps
+    real gain2_table [SWING_POINTS_MAX];
+    real limit1_v, limit2_v;        // largest differential output of each OTA
     real scale1;                    // first integrator's transfer over its nominal
     real offset_v;                  // input-referred offset at code 10000
     real shift_v [5];               // offset change as each code bit goes 0 to 1
@@ -44,7 +49,6 @@ module argetta_model (
     real kick1;                     // jump against the step at its start, share of the step
     real settle_time_s;             // phase-2 window
     real temperature_k;
-    real cs1_f, ci1_f, cs2_f, cd2_f, ci2_f;
     real ota1_white_v;              // input-referred thermal density, V/sqrt(Hz)
     real noise_tau1_s;              // 1/(2 pi fc) of the phase-2 loop, band of the white noise
     real ota1_flicker_v2;           // S(f) = ota1_flicker_v2 / f, V^2/Hz
@@ -102,8 +106,37 @@ module argetta_model (
         if (!$value$plusargs("model_params=%s", path))
             $fatal(1, "argetta_model: +model_params=FILE is required");
 
-        gain1               = param_value("gain1", 1);
-        gain2               = param_value("gain2", 1);
+        cs1_f = param_value("cs1_f", 1);
+        ci1_f = param_value("ci1_f", 1);
+        cs2_f = param_value("cs2_f", 1);
+        cd2_f = param_value("cd2_f", 1);
+        ci2_f = param_value("ci2_f", 1);
+        if (cs1_f <= 0 || ci1_f <= 0 || cs2_f <= 0 || cd2_f <= 0 || ci2_f <= 0)
+            $fatal(1, "argetta_model: every loop capacitor must be positive");
+        a1 = cs1_f / ci1_f;
+        b1 = a1;
+        a2 = cs2_f / ci2_f;
+        b2 = cd2_f / ci2_f;
+
+        swing_step_v  = param_value("swing_step_v", 1);
+        swing1_points = int'(param_value("swing1_points", 1));
+        swing2_points = int'(param_value("swing2_points", 1));
+        if (swing_step_v <= 0 || swing1_points < 2 || swing1_points > SWING_POINTS_MAX
+            || swing2_points < 2 || swing2_points > SWING_POINTS_MAX)
+            $fatal(1, "argetta_model: swing_step_v must be positive and the swing points 2 to %0d", SWING_POINTS_MAX);
+        for (int k = 0; k < swing1_points; k++) begin
+            gain1_table[k] = param_value($sformatf("gain1_swing%03d", k), 1);
+            if (gain1_table[k] <= 0) $fatal(1, "argetta_model: gains must be positive");
+        end
+        for (int k = 0; k < swing2_points; k++) begin
+            gain2_table[k] = param_value($sformatf("gain2_swing%03d", k), 1);
+            if (gain2_table[k] <= 0) $fatal(1, "argetta_model: gains must be positive");
+        end
+        limit1_v = param_value("limit1_v", 1);
+        limit2_v = param_value("limit2_v", 1);
+        if (limit1_v <= 0 || limit2_v <= 0)
+            $fatal(1, "argetta_model: output limits must be positive");
+
         scale1              = param_value("scale1", 1);
         // A table of every code's offset, where given, stands for the
         // per-bit shifts, because the shifts do not add exactly.
@@ -122,18 +155,13 @@ module argetta_model (
         slew1_vps           = param_value("slew1_vps", 1);
         kick1               = param_value("kick1", 1);
         settle_time_s       = param_value("settle_time_s", 1);
-        if (gain1 <= 0 || gain2 <= 0 || scale1 <= 0 || tau1_s <= 0 || slew1_vps <= 0 || settle_time_s <= 0 || kick1 < 0)
-            $fatal(1, "argetta_model: gain, tau, slew and settle time must be positive, the kick not negative");
+        if (scale1 <= 0 || tau1_s <= 0 || slew1_vps <= 0 || settle_time_s <= 0 || kick1 < 0)
+            $fatal(1, "argetta_model: transfer, tau, slew and settle time must be positive, the kick not negative");
 
         // noise only where every one of its parameters is given
         noise_on = has_param("temperature_k");
         if (noise_on) begin
             temperature_k   = param_value("temperature_k", 1);
-            cs1_f           = param_value("cs1_f", 1);
-            ci1_f           = param_value("ci1_f", 1);
-            cs2_f           = param_value("cs2_f", 1);
-            cd2_f           = param_value("cd2_f", 1);
-            ci2_f           = param_value("ci2_f", 1);
             ota1_white_v    = param_value("ota1_white_v", 1);
             noise_tau1_s    = param_value("noise_tau1_s", 1);
             ota1_flicker_v2 = param_value("ota1_flicker_v2", 1);
@@ -197,6 +225,27 @@ module argetta_model (
         return direction * (size - left);
     endfunction
 
+    // DC gain of OTA1 (stage 1) or OTA2 (stage 2) at an output swing,
+    // interpolated in its table and flat past the table's end
+    function automatic real ota_gain(input int stage, input real x);
+        real position, low, high;
+        int  k, points;
+        points   = (stage == 1) ? swing1_points : swing2_points;
+        position = ((x < 0) ? -x : x) / swing_step_v;
+        k = int'($floor(position));
+        if (k >= points - 1) k = points - 2;
+        low  = (stage == 1) ? gain1_table[k]     : gain2_table[k];
+        high = (stage == 1) ? gain1_table[k + 1] : gain2_table[k + 1];
+        if (position > points - 1) return high;
+        return low + (position - k) * (high - low);
+    endfunction
+
+    function automatic real limited(input real x, input real limit);
+        if (x > limit) return limit;
+        if (x < -limit) return -limit;
+        return x;
+    endfunction
+
     function automatic real flicker();
         real total;
         total = 0.0;
@@ -212,7 +261,18 @@ module argetta_model (
     // -----------------------------------------------------------------------
     // Phase 1: the comparator decides on x2, Cs1 samples the input and Cs2
     // samples x1. Phase 2: both DACs and both integrators take the bit.
-    real u, bit_value, noise1, noise2, target1, leak1, leak2, gain_error1, gain_error2, x1_sampled;
+    //
+    // With the summing node at -x/A(x), charge on it gives
+    //   x' (1 + (1 + a)/A(x')) = x (1 + 1/A(x)) + a v
+    // for an input branch a v. A(x') is taken at a first estimate of x'.
+    real u, bit_value, noise1, noise2, drive1, drive2, target1, target2, x1_sampled;
+
+    function automatic real integrate(input int stage, input real x, input real drive, input real branch);
+        real held, next;
+        held = x * (1.0 + 1.0 / ota_gain(stage, x));
+        next = (held + drive) / (1.0 + (1.0 + branch) / ota_gain(stage, x));
+        return (held + drive) / (1.0 + (1.0 + branch) / ota_gain(stage, next));
+    endfunction
 
     always @(posedge clk) begin
         bit_value = (x2 + comparator_offset_v > 0.0) ? 1.0 : -1.0;
@@ -231,21 +291,17 @@ module argetta_model (
             noise2 = gaussian() * $sqrt(4.0 * BOLTZMANN * temperature_k * (cs2_f + cd2_f)) / ci2_f;
         end
 
-        // finite gain: leak of the held charge and loss of the transferred one
-        leak1       = 1.0 - A1 / gain1;
-        leak2       = 1.0 - A2 / gain2;
-        gain_error1 = 1.0 / (1.0 + (1.0 + A1) / gain1);
-        gain_error2 = 1.0 / (1.0 + (1.0 + A2 + B2) / gain2);
-
         x1_sampled = x1;
         if (loop_reset) begin
             x1 = 0.0;
             x2 = 0.0;
         end else begin
-            target1 = leak1 * x1 + gain_error1 * scale1 * (A1 * (u + noise1) - B1 * bit_value * VREF);
-            x1      = x1 + settled(target1 - x1);
-            x2      = leak2 * x2 + gain_error2 * (A2 * (x1_sampled + offset2_v) - B2 * bit_value * VREF)
-                    + noise2;
+            drive1  = scale1 * (a1 * (u + noise1) - b1 * bit_value * VREF);
+            target1 = integrate(1, x1, drive1, a1);
+            x1      = limited(x1 + settled(target1 - x1), limit1_v);
+            drive2  = a2 * (x1_sampled + offset2_v) - b2 * bit_value * VREF + noise2;
+            target2 = integrate(2, x2, drive2, a2 + b2);
+            x2      = limited(target2, limit2_v);
         end
         cycle++;
     end

@@ -7,8 +7,11 @@
 set script_folder [file dirname [file normalize [info script]]]
 source [file join $script_folder measure.tcl]
 
-proc run_file {runs bench name} {
-    set path [file join $runs $bench spec $bench tt $name]
+proc run_file {runs bench name {folder ""}} {
+    if {$folder eq ""} {
+        set folder $bench
+    }
+    set path [file join $runs $folder spec $bench tt $name]
     if {![file isfile $path]} {
         error "no $path; run make plot"
     }
@@ -49,7 +52,7 @@ plot [list --out [file join $doc spectrum.png] --logx --xrange 1 128000 --yrange
 plot [list --out [file join $doc sndr_level.png] --xrange -80 0 --yrange 0 90 --legend bottomright \
     --title "SNDR in 4 to 500 Hz against input level, model at tt (estimate)" \
     --xlabel "Input level (dBFS)" --ylabel "SNDR (dB)" \
-    [run_file $runs sweep sweep.txt]:1:2:]
+    [run_file $runs sweep sweep.txt sweep.tt]:1:2:]
 
 # ---------------------------------------------------------------------------
 # Trim transfer, schematic with the extracted OTA

@@ -9,11 +9,19 @@ Runs in $SIGNOFF_DIR when it is set, in build/logic otherwise.}
 
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Loop parameters of the model, near the typical corner. Noise parameters
+    # Loop parameters of the model, near the typical corner, with a flat
+    # gain and the capacitors of circuits/loop_sizes.spice. Noise parameters
     # are left out, so the model runs without noise and every run repeats.
     variable loop_parameters {
-        gain1               5000
-        gain2               5000
+        swing_step_v        0.02
+        swing1_points       2
+        gain1_swing000      5000
+        gain1_swing001      5000
+        swing2_points       2
+        gain2_swing000      5000
+        gain2_swing001      5000
+        limit1_v            1.5
+        limit2_v            1.5
         scale1              1
         offset2_v           1e-3
         comparator_offset_v 5e-3
@@ -24,6 +32,7 @@ Runs in $SIGNOFF_DIR when it is set, in build/logic otherwise.}
     }
 
     variable shift_names {shift4_v shift3_v shift2_v shift1_v shift0_v}
+    variable capacitor_names {cs1 ci1 cs2 cd2 ci2}
 }
 
 # ---------------------------------------------------------------------------
@@ -88,14 +97,41 @@ proc logic::read_cases {path} {
     return $cases
 }
 
+# Loop capacitors in F, from the ".param NAME_pf = VALUE" lines of a
+# netlist of global parameters
+proc logic::loop_capacitors {path} {
+    variable capacitor_names
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set capacitors {}
+    foreach name $capacitor_names {
+        set found [regexp -all -inline -line -- "^\\.param\\s+${name}_pf\\s*=\\s*(\\S+)" $text]
+        if {[llength $found] != 2} {
+            error "$path: ${name}_pf given [expr {[llength $found] / 2}] times, once expected"
+        }
+        set value [number [lindex $found 1] "$path ${name}_pf"]
+        if {$value <= 0} {
+            error "$path: ${name}_pf must be positive"
+        }
+        lappend capacitors ${name}_f [expr {1e-12 * $value}]
+    }
+    return $capacitors
+}
+
 # Model parameters in volts, as the model reads them.
 proc logic::parameter_text {case} {
     variable loop_parameters
     variable shift_names
+    variable root
 
     set text ""
     dict for {name value} $loop_parameters {
         append text "$name $value\n"
+    }
+    foreach {name value} [loop_capacitors [file join $root circuits loop_sizes.spice]] {
+        append text [format "%s %.9g\n" $name $value]
     }
     append text [format "offset_v %.9g\n" [expr {1e-3*[dict get $case offset_mv]}]]
     foreach name $shift_names shift [dict get $case shifts_mv] {

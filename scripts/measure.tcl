@@ -9,6 +9,8 @@ namespace eval measure {
   settle  NAME FILE T0 TEND TOL                 FILE rows: t v (one transient vector)
   powerup NAME FILE LEVEL BAND PERIOD           FILE rows: t vdd t error (two transient vectors)
   bitmean NAME FILE TFIRST PERIOD COUNT VTH     FILE rows: t dout (one transient vector)
+  overload NAME FILE TFIRST PERIOD COUNT VTH WINDOW BAND
+                                                FILE rows: t dout, from the end of an overload
   worst   NAME V1 [V2 ...]                      values, or @FILE for the values in FILE
   trim    FILE                                  FILE rows: code offset_mv (5-bit codes)
 Subcommands may be joined by a lone +. Times are in seconds, voltages in volts. Relative file names are taken
@@ -487,19 +489,25 @@ proc measure::check_guard {path settled start end guard span} {
 
 # bitmean NAME FILE TFIRST PERIOD COUNT VTH: FILE holds wrdata of one transient vector, rows "t dout"
 proc measure::bitmean {name path first period count threshold} {
-    variable bit_guard
     figure_name $name
+    set bits [sample_bits $path $first $period $count $threshold]
+    return [list $name [expr {double([tcl::mathop::+ {*}$bits]) / [llength $bits]}]]
+}
+
+# DOUT as +1 or -1 at TFIRST and every PERIOD after it, COUNT samples
+proc measure::sample_bits {path first period count threshold} {
+    variable bit_guard
     set first     [number $first "TFIRST"]
     set period    [number $period "PERIOD"]
     set threshold [number $threshold "VTH"]
     if {![regexp {^[0-9]+$} $count] || [scan $count %d count] != 1 || $count < 1} {
-        error "bitmean: COUNT \"$count\" is not a positive integer"
+        error "sampling: COUNT \"$count\" is not a positive integer"
     }
     if {$period <= 0} {
-        error "bitmean: PERIOD $period must be positive"
+        error "sampling: PERIOD $period must be positive"
     }
     if {$threshold <= 0} {
-        error "bitmean: VTH $threshold must be positive"
+        error "sampling: VTH $threshold must be positive"
     }
 
     set rows [read_rows $path 2]
@@ -509,16 +517,16 @@ proc measure::bitmean {name path first period count threshold} {
 
     # The supply is taken as twice the threshold.
     set guard [expr {$bit_guard * 2 * $threshold}]
-    set sum 0
+    set bits {}
     for {set index 0} {$index < $count} {incr index} {
         set time  [expr {$first + $index * $period}]
         set value [interpolate $rows $time]
         if {abs($value - $threshold) <= $guard} {
             error "$path: sample $index at [format %.6g $time] s reads [format %.4g $value] V, too close to VTH $threshold V to decide"
         }
-        incr sum [expr {$value > $threshold ? 1 : -1}]
+        lappend bits [expr {$value > $threshold ? 1 : -1}]
     }
-    return [list $name [expr {double($sum) / $count}]]
+    return $bits
 }
 
 # ---------------------------------------------------------------------------
@@ -835,6 +843,149 @@ proc measure::loop_states {path first period count threshold} {
 }
 
 # ---------------------------------------------------------------------------
+# Gain against swing
+# ---------------------------------------------------------------------------
+
+# swing_table FILE STEP: FILE rows "target vod target vin" of a DC sweep of
+# the servo's target, vod the OTA's differential output and vin its input.
+# Returns the output limit and the DC gain at each multiple of STEP from zero
+# up to the limit. A gain is the output swing over the input change from
+# balance, the smaller of the two signs. The limit is the smaller swing, of
+# the two signs, at which the gain dvod/dvin first falls to one going out.
+proc measure::swing_table {path step} {
+    set step [number $step "STEP"]
+    if {$step <= 0} {
+        error "swing_table: STEP $step must be positive"
+    }
+
+    set points {}
+    foreach row [read_rows $path 4] {
+        lassign $row target vod target_again vin
+        if {$target != $target_again} {
+            error "$path: the two vectors are not on one sweep"
+        }
+        lappend points [list $vod $vin]
+    }
+    set points [lsort -real -index 0 $points]
+    set previous [lindex $points 0 0]
+    foreach point [lrange $points 1 end] {
+        if {[lindex $point 0] <= $previous} {
+            error "$path: the output does not rise steadily along the sweep"
+        }
+        set previous [lindex $point 0]
+    }
+    if {[lindex $points 0 0] >= 0 || [lindex $points end 0] <= 0} {
+        error "$path: the sweep does not cross balance"
+    }
+
+    # limit, from balance out on each side
+    set limit {}
+    set count [llength $points]
+    set middle 0
+    while {[lindex $points $middle+1 0] <= 0} {
+        incr middle
+    }
+    foreach direction {1 -1} start [list $middle [expr {$middle + 1}]] {
+        set found {}
+        for {set index $start} {$index + $direction >= 0 && $index + $direction < $count} {incr index $direction} {
+            lassign [lindex $points $index] vod vin
+            lassign [lindex $points $index+$direction] vod_next vin_next
+            if {$vin_next == $vin || abs(($vod_next - $vod) / ($vin_next - $vin)) <= 1.0} {
+                set found [expr {abs($vod)}]
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "$path: the gain stays above one to the end of the sweep, no output limit"
+        }
+        if {$limit eq "" || $found < $limit} {
+            set limit $found
+        }
+    }
+    if {$limit < 2 * $step} {
+        error "$path: output limit [format %.4g $limit] V is under two steps of [format %.4g $step] V"
+    }
+
+    set balance [interpolate $points 0.0]
+    set gains {}
+    set last [expr {int(floor($limit / $step + 1e-9))}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set swing [expr {max($k, 1) * $step}]
+        set gain {}
+        foreach sign {1 -1} {
+            set change [expr {abs([interpolate $points [expr {$sign * $swing}]] - $balance)}]
+            if {$change == 0} {
+                error "$path: no input change for [format %.4g $swing] V of output"
+            }
+            set side [expr {$swing / $change}]
+            if {$gain eq "" || $side < $gain} {
+                set gain $side
+            }
+        }
+        lappend gains $gain
+    }
+    return [list $limit $gains]
+}
+
+# ---------------------------------------------------------------------------
+# Overload recovery
+# ---------------------------------------------------------------------------
+
+# recovery FILE WINDOW BAND: FILE holds one bit (0 or 1) a line, from the
+# first cycle after an overload is removed.
+proc measure::recovery {path window band} {
+    set bits {}
+    foreach {line_number fields} [read_lines $path] {
+        if {[llength $fields] != 1 || [lindex $fields 0] ni {0 1}} {
+            error "$path line $line_number: one bit, 0 or 1, expected"
+        }
+        lappend bits [expr {2 * [lindex $fields 0] - 1}]
+    }
+    return [recovery_cycles $path $bits $window $band]
+}
+
+# overload NAME FILE TFIRST PERIOD COUNT VTH WINDOW BAND: DOUT sampled as
+# bitmean samples it, from the first cycle after the overload is removed
+proc measure::overload {name path first period count threshold window band} {
+    figure_name $name
+    set bits [sample_bits $path $first $period $count $threshold]
+    return [list $name [recovery_cycles $path $bits $window $band]]
+}
+
+# Bits as +1 and -1. Returns the cycles until the running mean of WINDOW
+# bits enters the band of +-BAND around zero and stays in it to the end of
+# the record, counted to the end of that first window.
+proc measure::recovery_cycles {path bits window band} {
+    if {![regexp {^[0-9]+$} $window] || [scan $window %d window] != 1 || $window < 2} {
+        error "recovery: WINDOW \"$window\" is not an integer of 2 or more"
+    }
+    set band [number $band "BAND"]
+    if {$band <= 0} {
+        error "recovery: BAND $band must be positive"
+    }
+    if {[llength $bits] < 2 * $window} {
+        error "$path: [llength $bits] cycles, at least [expr {2 * $window}] needed"
+    }
+
+    # last window outside the band
+    set sum [tcl::mathop::+ {*}[lrange $bits 0 $window-1]]
+    set outside 0
+    if {abs(double($sum) / $window) > $band} {
+        set outside $window
+    }
+    for {set end $window} {$end < [llength $bits]} {incr end} {
+        incr sum [expr {[lindex $bits $end] - [lindex $bits $end-$window]}]
+        if {abs(double($sum) / $window) > $band} {
+            set outside [expr {$end + 1}]
+        }
+    }
+    if {$outside == [llength $bits]} {
+        error "$path: the running mean is outside +-$band at the end of the record, not recovered"
+    }
+    return [expr {max($outside + 1, $window)}]
+}
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
@@ -882,6 +1033,7 @@ proc measure::run_command {arguments} {
         settle  { set valid [expr {$count == 5}]; set files {1 1} }
         powerup { set valid [expr {$count == 5}]; set files {1 1} }
         bitmean { set valid [expr {$count == 6}]; set files {1 1} }
+        overload { set valid [expr {$count == 8}]; set files {1 1} }
         worst   {
             set valid [expr {$count >= 1}]
             set files {}

@@ -6,9 +6,10 @@ source [file join $script_folder measure.tcl]
 
 namespace eval model_bench {
     variable usage {usage: tclsh scripts/model_bench.tcl BENCH
-  agreement     transistor modulator and model over the same 200 counted cycles
-  sndr          model over 65,536 cycles, -6 dBFS sine, SNDR in 4 to 500 Hz
-  sweep         model SNDR against input level, one line a level
+  modulator     transistor modulator, mean and power, and the model over the same 200 counted cycles
+  sndr          model over 65,536 cycles, -6 dBFS sine and the maximum stable input, SNDR in
+                4 to 500 Hz; recovery from an overload
+  sweep         model SNDR against input level, one line a level, and the maximum stable input
   calibration   this sample's offset at every trim code, calibration logic around the model
 Run by signoff in the run folder's environment (SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD).}
@@ -21,11 +22,31 @@ SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD).}
     variable counted       200
     variable dc_input      0.3
 
-    # SNDR record
+    # SNDR record, levels in dBFS of the 0.6 V differential full scale
+    variable full_scale    0.6
     variable record_cycles 65536
     variable record_skip   1024
     variable record_bin    23
-    variable sweep_levels  {-80 -60 -40 -30 -20 -12 -6 -3 -1}
+    variable sweep_levels  {-80 -60 -40 -30 -20 -12}
+
+    # The datasheet's maximum stable input, which the sndr bench checks at
+    # every corner. The sweep finds it on a grid from -6 dBFS.
+    variable stable_input_dbfs -1.0
+    variable stable_grid_db    0.5
+    variable stable_top_dbfs   1.0
+    variable stable_sndr_db    80.0
+
+    # Overload of 1.5 times full scale, then the input at zero
+    variable overload_v      0.9
+    variable overload_cycles 1000
+    variable recovery_cycles 1000
+    variable recovery_window 64
+    variable recovery_band   0.05
+
+    # DC sweep of the OTAs for their gain against swing, the target to a
+    # little past VDD, where the gain has fallen under one
+    variable swing_step   0.02
+    variable swing_beyond 0.15
 }
 
 # ---------------------------------------------------------------------------
@@ -154,39 +175,42 @@ proc model_bench::printed {text names deck} {
 # Block runs
 # ---------------------------------------------------------------------------
 
-# OTA1 and OTA2 gain and offset, DC with the integrator bench's servos
+# OTA2's offset, and each OTA's gain against swing and output limit, from
+# DC sweeps of the integrator bench's servo targets. Each sweep runs out from
+# balance, because one that starts deep in saturation needs gmin stepping at
+# every point.
 proc model_bench::gains {} {
-    set control {set num_threads=1
+    variable swing_step
+    variable swing_beyond
+    set target [format %.2f [expr {[setting SIGNOFF_VDD] + $swing_beyond}]]
+    set control "set num_threads=1
+set appendwrite
 op
 let offset2_v = v(sweep2)
-print offset2_v
-alter vtarget dc = -0.4
-alter vtarget2 dc = -0.32
-op
-let vod1_plus = v(outp) - v(outn)
-let sweep1_plus = v(sweep)
-let vod2_plus = v(outp2) - v(outn2)
-let sweep2_plus = v(sweep2)
-print vod1_plus sweep1_plus vod2_plus sweep2_plus
-alter vtarget dc = 0.4
-alter vtarget2 dc = 0.32
-op
-let vod1_minus = v(outp) - v(outn)
-let sweep1_minus = v(sweep)
-let vod2_minus = v(outp2) - v(outn2)
-let sweep2_minus = v(sweep2)
-print vod1_minus sweep1_minus vod2_minus sweep2_minus}
-    write_deck gains integrator.sp -control $control
-    set text [run_deck gains {}]
-    lassign [printed $text {offset2_v vod1_plus sweep1_plus vod2_plus sweep2_plus
-                            vod1_minus sweep1_minus vod2_minus sweep2_minus} gains.sp] \
-        offset2 vod1_plus sweep1_plus vod2_plus sweep2_plus vod1_minus sweep1_minus vod2_minus sweep2_minus
-    if {$sweep1_plus == $sweep1_minus || $sweep2_plus == $sweep2_minus} {
-        error "gains.sp: an OTA's input did not move between its two output levels"
+print offset2_v"
+    foreach stage {1 2} source {vtarget vtarget2} output {{outp outn sweep} {outp2 outn2 sweep2}} {
+        lassign $output plus minus input
+        foreach range [list "0 $target $swing_step" "-$swing_step -$target -$swing_step"] {
+            append control "
+dc $source $range
+let vod = v($plus) - v($minus)
+wrdata swing$stage.txt vod v($input)"
+        }
     }
-    set gain1 [expr {abs(($vod1_plus - $vod1_minus) / ($sweep1_plus - $sweep1_minus))}]
-    set gain2 [expr {abs(($vod2_plus - $vod2_minus) / ($sweep2_plus - $sweep2_minus))}]
-    return [list gain1 $gain1 gain2 $gain2 offset2_v $offset2]
+    write_deck gains integrator.sp -control $control
+    lassign [printed [run_deck gains {swing1.txt swing2.txt}] offset2_v gains.sp] offset2
+
+    set parameters [list offset2_v $offset2 swing_step_v $swing_step]
+    foreach stage {1 2} {
+        lassign [measure::swing_table [path swing$stage.txt] $swing_step] limit gains
+        lappend parameters limit${stage}_v $limit swing${stage}_points [llength $gains]
+        set k 0
+        foreach gain $gains {
+            lappend parameters [format gain%d_swing%03d $stage $k] $gain
+            incr k
+        }
+    }
+    return $parameters
 }
 
 # Offset at every trim code, with the trim bench's own DC loop
@@ -207,12 +231,13 @@ proc model_bench::trim {} {
     return [list $parameters $step_max]
 }
 
-# The settling bench's phase-2 step, with the phase-2 drives saved
-proc model_bench::settling {} {
+# The settling bench's phase-2 step, with the phase-2 drives saved. The
+# transfer is taken against the ratio of the capacitors at the corner.
+proc model_bench::settling {capacitors} {
     variable period
     write_deck step settling.sp -top "save v(p2) v(p2d)" \
-        -bottom "wrdata phase.txt v(p2)\nwrdata phased.txt v(p2d)"
-    run_deck step {settle.txt phase.txt phased.txt}
+        -bottom "wrdata phase.txt v(p2)\nwrdata phased.txt v(p2d)\nprint step_drive"
+    lassign [printed [run_deck step {settle.txt phase.txt phased.txt}] step_drive settling.sp] drive
 
     # The step's phase 2 follows the phase 1 that starts at 13 T.
     set level [expr {[setting SIGNOFF_VDD] / 2.0}]
@@ -220,11 +245,10 @@ proc model_bench::settling {} {
     lassign [measure::phase_window [path phased.txt] $level [expr {13.25 * $period}]] rise_delayed fall_delayed
     set start [expr {max($rise, $rise_delayed)}]
     set end   [expr {min($fall, $fall_delayed)}]
-    # The step of a full-scale input against the opposite reference is
-    # Cs1/Ci1 times 1.2 V, 0.3 V with the nominal ratio.
     lassign [measure::step_response [path settle.txt] $start $end] tau slew kick size
+    set nominal [expr {[dict get $capacitors cs1_f] / [dict get $capacitors ci1_f] * $drive}]
     return [list tau1_s $tau slew1_vps $slew kick1 $kick settle_time_s [expr {$end - $start}] \
-        scale1 [expr {$size / 0.3}]]
+        scale1 [expr {$size / $nominal}]]
 }
 
 proc model_bench::comparator {} {
@@ -324,33 +348,31 @@ proc model_bench::temperature {} {
 # Benches
 # ---------------------------------------------------------------------------
 
-# Both runs count the same 200 cycles, and the model starts from the
-# transistor run's integrator states at the first of them. The model is
-# noiseless here, as the transient is.
-proc model_bench::agreement {} {
+# The transistor modulator from its supply ramp: mean of the 200 counted
+# cycles, supply power and pin current as the deck prints them. The model
+# then counts the same 200 cycles from the transistor run's integrator states
+# at the first of them, noiseless as the transient is.
+proc model_bench::modulator {} {
     variable period
     variable first_counted
     variable counted
     variable dc_input
 
-    set parameters [concat [gains] [lindex [trim] 0] [settling] [comparator]]
+    set capacitors [capacitors]
+    set parameters [concat [gains] [lindex [trim] 0] [settling $capacitors] [comparator] $capacitors]
 
     write_deck loop modulator.sp \
         -top "save v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)" \
         -bottom "let x1 = v(xmod.o1p) - v(xmod.o1n)\nlet x2 = v(xmod.o2p) - v(xmod.o2n)\nwrdata states.txt dout_share x1 x2"
-    run_deck loop {dout.txt states.txt}
+    set text [run_deck loop {dout.txt states.txt}]
+    lassign [printed $text {supply_uw pin_current_ua} modulator.sp] supply_uw pin_current_ua
     set first [expr {($first_counted + 0.25) * $period}]
+    lassign [measure::bitmean mean [path dout.txt] $first $period $counted 0.5] - mean
     set states [measure::loop_states [path states.txt] $first $period $counted 0.5]
 
-    set sum 0
-    foreach state $states {
-        incr sum [lindex $state 0]
-    }
-    set mean_transistor [expr {double($sum) / $counted}]
-
-    # With +0.3 V in, the first integrator falls by 75 mV on a +1 and rises
-    # by 225 mV on a -1, so a step of the wrong sign is a bit that the DAC
-    # took against the stored one.
+    # With +0.3 V in, the first integrator falls by a1 times 0.3 V on a +1
+    # and rises by a1 times 0.9 V on a -1, so a step of the wrong sign is a
+    # bit that the DAC took against the stored one.
     set bit_errors 0
     foreach state [lrange $states 0 end-1] next [lrange $states 1 end] {
         set step [expr {[lindex $next 1] - [lindex $state 1]}]
@@ -360,20 +382,28 @@ proc model_bench::agreement {} {
     }
     lassign [lindex $states 0] - x1 x2
     lappend parameters x1_start $x1 x2_start $x2
-    write_parameters agreement.params $parameters
+    write_parameters modulator.params $parameters
 
     compile loop_tb {benches/loop_tb.sv model/argetta_model.sv}
-    lassign [simulate loop_tb [list +model_params=[path agreement.params] +cycles=$counted +dc=$dc_input] mean] mean_model
+    lassign [simulate loop_tb [list +model_params=[path modulator.params] +cycles=$counted +dc=$dc_input] mean] mean_model
 
-    emit loop_bit_errors $bit_errors
-    emit mean_transistor $mean_transistor
+    emit mean $mean
+    emit supply_uw $supply_uw
+    emit pin_current_ua $pin_current_ua
     emit mean_model $mean_model
-    emit mean_error [expr {$mean_model - $mean_transistor}]
+    emit mean_error [expr {$mean_model - $mean}]
+    emit loop_bit_errors $bit_errors
 }
 
 proc model_bench::noisy_parameters {} {
-    return [concat [gains] [lindex [trim] 0] [settling] [comparator] [noise] [bandwidth] [capacitors] \
+    set capacitors [capacitors]
+    return [concat [gains] [lindex [trim] 0] [settling $capacitors] [comparator] [noise] [bandwidth] $capacitors \
         [list temperature_k [temperature] seed 1]]
+}
+
+proc model_bench::amplitude {level} {
+    variable full_scale
+    return [expr {$full_scale * pow(10.0, $level / 20.0)}]
 }
 
 # One record at one level. Returns the SNDR, the tone's level and the swings.
@@ -383,9 +413,8 @@ proc model_bench::record {name level parameters} {
     variable record_bin
     variable root
     write_parameters $name.params $parameters
-    set amplitude [expr {0.6 * pow(10.0, $level / 20.0)}]
     set arguments [list +model_params=[path $name.params] +cycles=$record_cycles +skip=$record_skip \
-        +amplitude=$amplitude +bin=$record_bin +bits=[path $name.bits]]
+        +amplitude=[amplitude $level] +bin=$record_bin +bits=[path $name.bits]]
     lassign [simulate loop_tb $arguments {x1_peak_v x2_peak_v}] x1_peak x2_peak
 
     set spectrum [file join $root scripts spectrum.tcl]
@@ -396,14 +425,48 @@ proc model_bench::record {name level parameters} {
     return [list $sndr $signal $x1_peak $x2_peak]
 }
 
+# Whether a record counts as stable: SNDR at the specification's 80 dB and
+# neither integrator at its output limit. Past that level the SNDR falls
+# away as the second integrator's swing grows.
+proc model_bench::stable {result parameters} {
+    variable stable_sndr_db
+    lassign $result sndr - x1_peak x2_peak
+    set p [dict create {*}$parameters]
+    return [expr {$sndr >= $stable_sndr_db && $x1_peak < [dict get $p limit1_v] && $x2_peak < [dict get $p limit2_v]}]
+}
+
+# Cycles for the bitstream's running mean to return to zero after the
+# overload is removed, with the input at zero
+proc model_bench::overload {parameters} {
+    variable overload_v
+    variable overload_cycles
+    variable recovery_cycles
+    variable recovery_window
+    variable recovery_band
+    write_parameters overload.params $parameters
+    simulate loop_tb [list +model_params=[path overload.params] +skip=$overload_cycles +overload=$overload_v \
+        +cycles=$recovery_cycles +dc=0 +bits=[path overload.bits]] mean
+    return [measure::recovery [path overload.bits] $recovery_window $recovery_band]
+}
+
 proc model_bench::sndr {} {
+    variable stable_input_dbfs
     set parameters [noisy_parameters]
     compile loop_tb {benches/loop_tb.sv model/argetta_model.sv}
-    lassign [record record -6.0206 $parameters] sndr signal x1_peak x2_peak
+    set result [record record -6.0206 $parameters]
+    lassign $result sndr signal x1_peak x2_peak
     emit sndr_db $sndr
     emit signal_dbfs $signal
     emit x1_peak_v $x1_peak
     emit x2_peak_v $x2_peak
+
+    # the datasheet's maximum stable input
+    set top [record stable $stable_input_dbfs $parameters]
+    lassign $top stable_sndr - stable_x1 stable_x2
+    emit stable_sndr_db $stable_sndr
+    emit stable_x1_peak_v $stable_x1
+    emit stable_x2_peak_v $stable_x2
+    emit recovery_cycles [overload $parameters]
 
     # In-band noise by source at the input, from the same parameters, and the
     # record again without noise for quantization and distortion alone
@@ -415,7 +478,7 @@ proc model_bench::sndr {} {
     emit flicker_uv [expr {1e6 * sqrt([dict get $p ota1_flicker_v2] * log(500.0 / 4.0))}]
     set quiet {}
     foreach {key value} $parameters {
-        if {$key ni {temperature_k cs1_f ci1_f cs2_f cd2_f ci2_f ota1_white_v noise_tau1_s ota1_flicker_v2 seed}} {
+        if {$key ni {temperature_k ota1_white_v noise_tau1_s ota1_flicker_v2 seed}} {
             lappend quiet $key $value
         }
     }
@@ -423,21 +486,47 @@ proc model_bench::sndr {} {
     emit noiseless_sndr_db $noiseless
 }
 
-# SNDR against level for the datasheet, written to sweep.txt as "dBFS dB".
+# SNDR against level for the datasheet, then up from -6 dBFS on the stable
+# grid until a record is not stable. The last stable level is the maximum
+# stable input at this corner. sweep.txt holds "dBFS dB" up to it, and the
+# grid's lines also the peak swings of both integrators.
 proc model_bench::sweep {} {
     variable sweep_levels
+    variable stable_grid_db
+    variable stable_top_dbfs
     set parameters [noisy_parameters]
     compile loop_tb {benches/loop_tb.sv model/argetta_model.sv}
     set text ""
-    set best 0.0
     foreach level $sweep_levels {
-        lassign [record level$level $level $parameters] sndr signal
+        lassign [record level$level $level $parameters] sndr
         append text [format "%g %.2f\n" $level $sndr]
+    }
+
+    set reference [record level-6 -6.0 $parameters]
+    lassign $reference reference_sndr - x1_peak x2_peak
+    append text [format "%g %.2f %.4f %.4f\n" -6 $reference_sndr $x1_peak $x2_peak]
+    set stable_level {}
+    set best $reference_sndr
+    for {set step 1} {-6.0 + $step * $stable_grid_db <= $stable_top_dbfs + 1e-9} {incr step} {
+        set level [expr {-6.0 + $step * $stable_grid_db}]
+        set result [record level$level $level $parameters]
+        lassign $result sndr - x1_peak x2_peak
+        set line [format "%g %.2f %.4f %.4f\n" $level $sndr $x1_peak $x2_peak]
+        if {![stable $result $parameters]} {
+            puts -nonewline "not stable: $line"
+            break
+        }
+        append text $line
+        set stable_level $level
         set best [expr {max($best, $sndr)}]
+    }
+    if {$stable_level eq ""} {
+        error "no level above -6 dBFS is stable"
     }
     write_file [path sweep.txt] $text
     puts -nonewline $text
     emit peak_sndr_db $best
+    emit stable_input_dbfs $stable_level
 }
 
 # This sample's offset at every code from DC runs, then the calibration logic
@@ -477,7 +566,7 @@ proc model_bench::calibration {} {
 
 proc model_bench::main {arguments} {
     variable usage
-    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {agreement sndr sweep calibration}} {
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {modulator sndr sweep calibration}} {
         error $usage
     }
     [lindex $arguments 0]

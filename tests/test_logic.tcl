@@ -46,8 +46,27 @@ test cases-1.2 {a miss keeps its reason} -body {
 test cases-1.3 {parameter file in volts with the shifts' sign} -body {
     set text [logic::parameter_text [lindex [logic::read_cases $good_cases] 0]]
     list [regexp -line {^offset_v 0.0015$} $text] [regexp -line {^shift4_v -0.0208$} $text] \
-         [regexp -line {^shift0_v -0.0013$} $text] [regexp -line {^gain1 } $text]
+         [regexp -line {^shift0_v -0.0013$} $text] [regexp -line {^gain1_swing000 } $text]
 } -result {1 1 1 1}
+
+test cases-1.3a {capacitors in farads from the loop sizes} -body {
+    set path [write_text sizes.spice ".param cs1_pf = 1  \$ note\n.param ci1_pf = 5\n.param cs2_pf = 0.3125\n.param cd2_pf = 0.125\n.param ci2_pf = 1\n"]
+    set capacitors [logic::loop_capacitors $path]
+    list [dict get $capacitors cs1_f] [dict get $capacitors ci1_f] [dict get $capacitors cs2_f]
+} -result {1e-12 5e-12 3.125e-13}
+
+test cases-1.3b {a missing capacitor fails} -body {
+    logic::loop_capacitors [write_text short_sizes.spice ".param cs1_pf = 1\n.param ci1_pf = 5\n"]
+} -returnCodes error -match glob -result {*cs2_pf given 0 times*}
+
+test cases-1.3c {a garbled capacitor fails} -body {
+    logic::loop_capacitors [write_text bad_sizes.spice ".param cs1_pf = 1\n.param ci1_pf = five\n.param cs2_pf = 0.3125\n.param cd2_pf = 0.125\n.param ci2_pf = 1\n"]
+} -returnCodes error -match glob -result {*not a number*}
+
+test cases-1.3d {the parameter file carries the netlist's capacitors} -body {
+    set text [logic::parameter_text [lindex [logic::read_cases $good_cases] 0]]
+    list [regexp -line {^ci1_f 5e-12$} $text] [regexp -line {^cd2_f 1.25e-13$} $text]
+} -result {1 1}
 
 test cases-1.4 {a miss without its reason fails} -body {
     logic::read_cases [write_text miss.txt "a 1 -1 -1 -1 -1 -1 miss\n"]

@@ -1035,6 +1035,138 @@ test model-5.3 {loop states past the run fails} -body {
 } -returnCodes error -match glob -result {*covers*}
 
 # ---------------------------------------------------------------------------
+# Gain against swing
+# ---------------------------------------------------------------------------
+
+# A DC sweep of a servo target: gain 1000 (and NEGATIVE_GAIN below balance)
+# out to the limit on each side, then a gain of 0.5. The output falls as the
+# target rises.
+proc sweep_rows {negative_gain positive_limit negative_limit} {
+    set offset 2e-4
+    set rows {}
+    for {set k -150} {$k <= 150} {incr k} {
+        set vod [expr {-0.01 * $k}]
+        if {$vod >= 0} {
+            set gain 1000.0
+            set limit $positive_limit
+        } else {
+            set gain $negative_gain
+            set limit $negative_limit
+        }
+        set size [expr {abs($vod)}]
+        set vin [expr {min($size, $limit) / $gain + max($size - $limit, 0.0) / 0.5}]
+        if {$vod < 0} {
+            set vin [expr {-$vin}]
+        }
+        lappend rows [list [expr {0.01 * $k}] $vod [expr {0.01 * $k}] [expr {$offset + $vin}]]
+    }
+    return $rows
+}
+
+test swing-1.1 {flat gain, limit where the gain falls to one} -body {
+    lassign [measure::swing_table [write_rows swing_flat.txt [sweep_rows 1000.0 1.0 1.0]] 0.1] limit gains
+    list [near $limit 1.0 1e-9] [llength $gains] [near [lindex $gains 0] 1000 1e-6] [near [lindex $gains end] 1000 1e-6]
+} -result {ok 11 ok ok}
+
+test swing-1.2 {the smaller gain of the two signs, below balance} -body {
+    lassign [measure::swing_table [write_rows swing_low.txt [sweep_rows 500.0 1.0 1.0]] 0.1] limit gains
+    near [lindex $gains 5] 500 1e-6
+} -result ok
+
+test swing-1.3 {the smaller gain of the two signs, above balance} -body {
+    set rows [lmap row [sweep_rows 500.0 1.0 1.0] {
+        lassign $row target vod - vin
+        list $target [expr {-$vod}] $target [expr {4e-4 - $vin}]
+    }]
+    lassign [measure::swing_table [write_rows swing_high.txt $rows] 0.1] limit gains
+    near [lindex $gains 5] 500 1e-6
+} -result ok
+
+test swing-1.4 {the smaller limit of the two signs, in both orders} -body {
+    lassign [measure::swing_table [write_rows swing_limit_a.txt [sweep_rows 1000.0 1.2 0.8]] 0.1] limit_a
+    lassign [measure::swing_table [write_rows swing_limit_b.txt [sweep_rows 1000.0 0.7 1.3]] 0.1] limit_b
+    list [near $limit_a 0.8 1e-9] [near $limit_b 0.7 1e-9]
+} -result {ok ok}
+
+test swing-1.5 {a sweep that never leaves its gain has no limit and fails} -body {
+    measure::swing_table [write_rows swing_open.txt [sweep_rows 1000.0 5.0 5.0]] 0.1
+} -returnCodes error -match glob -result {*no output limit*}
+
+test swing-1.6 {two vectors on different sweeps fail} -body {
+    measure::swing_table [write_rows swing_skew.txt {{0 0.1 0 0} {0.1 0 0.2 1e-4} {0.2 -0.1 0.2 2e-4}}] 0.1
+} -returnCodes error -match glob -result {*one sweep*}
+
+test swing-1.7 {a missing file fails} -body {
+    measure::swing_table [file join $work no_swing.txt] 0.1
+} -returnCodes error -match glob -result {*no such file*}
+
+test swing-1.8 {a garbled value fails} -body {
+    measure::swing_table [write_text swing_garbled.txt " 0 0.1 0 0\n 0.1 x 0.1 1e-4\n"] 0.1
+} -returnCodes error -match glob -result {*not a number*}
+
+# ---------------------------------------------------------------------------
+# Overload recovery
+# ---------------------------------------------------------------------------
+
+proc write_bits {name bits} {
+    return [write_text $name "[join $bits \n]\n"]
+}
+
+proc alternating {count} {
+    set bits {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend bits [expr {($k + 1) % 2}]
+    }
+    return $bits
+}
+
+test recovery-1.1 {a stream already at zero recovers in one window} -body {
+    measure::recovery [write_bits bits_zero.txt [alternating 400]] 64 0.05
+} -result 64
+
+test recovery-1.2 {100 cycles of ones, then zero mean} -body {
+    set bits [concat [lrepeat 100 1] [alternating 300]]
+    measure::recovery [write_bits bits_ones.txt $bits] 64 0.05
+} -result 162
+
+test recovery-1.3 {zeros recover as ones do} -body {
+    set bits [concat [lrepeat 100 0] [lmap bit [alternating 300] {expr {1 - $bit}}]]
+    measure::recovery [write_bits bits_zeros.txt $bits] 64 0.05
+} -result 162
+
+test recovery-1.4 {a late excursion counts} -body {
+    set bits [concat [alternating 200] [lrepeat 10 1] [alternating 200]]
+    measure::recovery [write_bits bits_late.txt $bits] 64 0.05
+} -result 272
+
+test recovery-1.5 {a stream that never returns fails} -body {
+    measure::recovery [write_bits bits_stuck.txt [concat [alternating 100] [lrepeat 200 1]]] 64 0.05
+} -returnCodes error -match glob -result {*not recovered*}
+
+test recovery-1.6 {a garbled bit fails} -body {
+    measure::recovery [write_bits bits_garbled.txt [concat [alternating 200] 2]] 64 0.05
+} -returnCodes error -match glob -result {*one bit*}
+
+test recovery-1.7 {a missing file fails} -body {
+    measure::recovery [file join $work no_bits.txt] 64 0.05
+} -returnCodes error -match glob -result {*no such file*}
+
+test recovery-2.1 {DOUT of a transient, 10 high cycles sampled, then zero mean} -body {
+    set rows {}
+    set period 1e-6
+    for {set k 0} {$k < 400} {incr k} {
+        set level [expr {($k < 100 || $k % 2 == 0) ? 1.8 : 0.0}]
+        lappend rows [list [expr {$k * $period}] $level] [list [expr {($k + 0.9) * $period}] $level]
+    }
+    set path [write_rows dout_overload.txt $rows]
+    measure::overload recovery $path [expr {90.5 * $period}] $period 300 0.9 64 0.05
+} -result {recovery 72}
+
+test recovery-1.8 {a record shorter than two windows fails} -body {
+    measure::recovery [write_bits bits_short.txt [alternating 100]] 64 0.05
+} -returnCodes error -match glob -result {*at least 128*}
+
+# ---------------------------------------------------------------------------
 # Summary
 # ---------------------------------------------------------------------------
 
