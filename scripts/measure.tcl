@@ -10,6 +10,7 @@ namespace eval measure {
   powerup NAME FILE LEVEL BAND PERIOD           FILE rows: t vdd t error (two transient vectors)
   bitmean NAME FILE TFIRST PERIOD COUNT VTH     FILE rows: t dout (one transient vector)
   worst   NAME V1 [V2 ...]                      values, or @FILE for the values in FILE
+  least   NAME V1 [V2 ...]                      smallest of the values, given as for worst
   trim    FILE                                  FILE rows: code offset_mv (5-bit codes)
 Subcommands may be joined by a lone +. Times are in seconds, voltages in volts. Relative file names are taken
 in $SIGNOFF_DIR when it is set.}
@@ -528,23 +529,7 @@ proc measure::bitmean {name path first period count threshold} {
 # worst NAME V1 V2...: values, each either a number or @FILE for every field of FILE
 proc measure::worst {name args} {
     figure_name $name
-    if {![llength $args]} {
-        error "worst: no value"
-    }
-
-    set values {}
-    foreach text $args {
-        if {[string index $text 0] eq "@"} {
-            set path [string range $text 1 end]
-            foreach {line_number fields} [read_lines $path] {
-                foreach field $fields {
-                    lappend values [number $field "$path line $line_number"]
-                }
-            }
-        } else {
-            lappend values [number $text "value"]
-        }
-    }
+    set values [value_list worst $args]
 
     # Equal magnitudes of opposite sign leave the sign of the figure undecided.
     set worst [lindex $values 0]
@@ -561,6 +546,35 @@ proc measure::worst {name args} {
         error "worst: $worst and $rival share the largest magnitude"
     }
     return [list $name $worst]
+}
+
+# least NAME V1 V2...: the smallest value, for figures where less is worse (gain)
+proc measure::least {name args} {
+    figure_name $name
+    set values [value_list least $args]
+    return [list $name [tcl::mathfunc::min {*}$values]]
+}
+
+# Numbers, and every field of FILE for each @FILE
+proc measure::value_list {command texts} {
+    if {![llength $texts]} {
+        error "$command: no value"
+    }
+
+    set values {}
+    foreach text $texts {
+        if {[string index $text 0] eq "@"} {
+            set path [string range $text 1 end]
+            foreach {line_number fields} [read_lines $path] {
+                foreach field $fields {
+                    lappend values [number $field "$path line $line_number"]
+                }
+            }
+        } else {
+            lappend values [number $text "value"]
+        }
+    }
+    return $values
 }
 
 # ---------------------------------------------------------------------------
@@ -882,7 +896,8 @@ proc measure::run_command {arguments} {
         settle  { set valid [expr {$count == 5}]; set files {1 1} }
         powerup { set valid [expr {$count == 5}]; set files {1 1} }
         bitmean { set valid [expr {$count == 6}]; set files {1 1} }
-        worst   {
+        worst   -
+        least   {
             set valid [expr {$count >= 1}]
             set files {}
             set arguments [lmap text $arguments {

@@ -666,6 +666,49 @@ test worst-2.3 {equal magnitudes of opposite sign fail} -body {
 } -returnCodes error -match glob -result {*share the largest magnitude*}
 
 # ---------------------------------------------------------------------------
+# Least value
+# ---------------------------------------------------------------------------
+
+test least-1.1 {smaller gain in both orders} -body {
+    list [measure::least gain 72.5 61.25] [measure::least gain 61.25 72.5]
+} -result {{gain 61.25} {gain 61.25}}
+
+test least-1.2 {signed, not by magnitude} -body {
+    list [measure::least gain 1.5 -3 -2] [measure::least gain -2 -3 1.5]
+} -result {{gain -3.0} {gain -3.0}}
+
+test least-1.3 {values from files and the command line together} -body {
+    list [measure::least gain @[write_text gain_first.txt "60.5\n75\n"] 68] \
+         [measure::least gain 68 @[write_text gain_last.txt "75\n60.5\n"]]
+} -result {{gain 60.5} {gain 60.5}}
+
+test least-1.4 {front end prints the figure} -body {
+    write_text gain_run.txt "74.25\n\n63.5\n"
+    front_end {least gain_db @gain_run.txt 70} $work
+} -result [list 0 "gain_db = 63.5\n" ""]
+
+test least-2.1 {no value fails} -body {
+    measure::least gain
+} -returnCodes error -result {least: no value}
+
+test least-2.2 {non-numeric value fails} -body {
+    measure::least gain 75 -inf 60
+} -returnCodes error -match glob -result {*not a number*}
+
+test least-2.3 {missing value file fails} -body {
+    front_end_fails {least gain_db @gain_absent.txt 70} $work "no such file"
+} -result ok
+
+test least-2.4 {garbled value file fails} -body {
+    write_text gain_garbled.txt "75\n6O.5\n"
+    front_end_fails {least gain_db @gain_garbled.txt} $work "not a number"
+} -result ok
+
+test least-2.5 {empty value file fails} -body {
+    measure::least gain @[write_text gain_empty.txt ""]
+} -returnCodes error -match glob -result {*empty file*}
+
+# ---------------------------------------------------------------------------
 # Trim
 # ---------------------------------------------------------------------------
 
