@@ -243,10 +243,13 @@ proc model_bench::bandwidth {} {
     return [list noise_tau1_s [expr {1.0 / (2.0 * acos(-1) * $crossing)}]]
 }
 
-# OTA1 densities from the noise bench, flicker as S(f) = K/f over 4 to 500 Hz
+# OTA1 densities from the noise bench at its worse end code, as its post
+# command picks them, flicker as S(f) = K/f over 4 to 500 Hz
 proc model_bench::noise {} {
     write_deck density noise.sp
-    lassign [printed [run_deck density {}] {thermal_nv flicker_uv} density.sp] thermal_nv flicker_uv
+    run_deck density {thermal.txt flicker.txt}
+    set thermal_nv [lindex [measure::worst thermal_nv @[path thermal.txt]] 1]
+    set flicker_uv [lindex [measure::worst flicker_uv @[path flicker.txt]] 1]
     set white   [expr {1e-9 * $thermal_nv}]
     set in_band [expr {pow(1e-6 * $flicker_uv, 2) - $white * $white * (500.0 - 4.0)}]
     if {$in_band <= 0} {
