@@ -12,6 +12,7 @@ namespace eval measure {
   overload NAME FILE TFIRST PERIOD COUNT VTH WINDOW BAND
                                                 FILE rows: t dout, from the end of an overload
   worst   NAME V1 [V2 ...]                      values, or @FILE for the values in FILE
+  least   NAME V1 [V2 ...]                      smallest of the values, given as for worst
   trim    FILE                                  FILE rows: code offset_mv (5-bit codes)
 Subcommands may be joined by a lone +. Times are in seconds, voltages in volts. Relative file names are taken
 in $SIGNOFF_DIR when it is set.}
@@ -536,23 +537,7 @@ proc measure::sample_bits {path first period count threshold} {
 # worst NAME V1 V2...: values, each either a number or @FILE for every field of FILE
 proc measure::worst {name args} {
     figure_name $name
-    if {![llength $args]} {
-        error "worst: no value"
-    }
-
-    set values {}
-    foreach text $args {
-        if {[string index $text 0] eq "@"} {
-            set path [string range $text 1 end]
-            foreach {line_number fields} [read_lines $path] {
-                foreach field $fields {
-                    lappend values [number $field "$path line $line_number"]
-                }
-            }
-        } else {
-            lappend values [number $text "value"]
-        }
-    }
+    set values [value_list worst $args]
 
     # Equal magnitudes of opposite sign leave the sign of the figure undecided.
     set worst [lindex $values 0]
@@ -569,6 +554,35 @@ proc measure::worst {name args} {
         error "worst: $worst and $rival share the largest magnitude"
     }
     return [list $name $worst]
+}
+
+# least NAME V1 V2...: the smallest value, for figures where less is worse (gain)
+proc measure::least {name args} {
+    figure_name $name
+    set values [value_list least $args]
+    return [list $name [tcl::mathfunc::min {*}$values]]
+}
+
+# Numbers, and every field of FILE for each @FILE
+proc measure::value_list {command texts} {
+    if {![llength $texts]} {
+        error "$command: no value"
+    }
+
+    set values {}
+    foreach text $texts {
+        if {[string index $text 0] eq "@"} {
+            set path [string range $text 1 end]
+            foreach {line_number fields} [read_lines $path] {
+                foreach field $fields {
+                    lappend values [number $field "$path line $line_number"]
+                }
+            }
+        } else {
+            lappend values [number $text "value"]
+        }
+    }
+    return $values
 }
 
 # ---------------------------------------------------------------------------
@@ -1034,7 +1048,8 @@ proc measure::run_command {arguments} {
         powerup { set valid [expr {$count == 5}]; set files {1 1} }
         bitmean { set valid [expr {$count == 6}]; set files {1 1} }
         overload { set valid [expr {$count == 8}]; set files {1 1} }
-        worst   {
+        worst   -
+        least   {
             set valid [expr {$count >= 1}]
             set files {}
             set arguments [lmap text $arguments {
