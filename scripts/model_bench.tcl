@@ -85,11 +85,12 @@ proc model_bench::write_file {path text} {
 # ---------------------------------------------------------------------------
 
 # A bench deck is split into its netlist and its control block. The netlist
-# is kept, with the run folder's header and cells in front, and the control
-# block is kept, replaced, or has lines put at its top and bottom.
+# is kept, with the run folder's header and cells in front, or has lines
+# replaced, and the control block is kept, replaced, or has lines put at its
+# top and bottom.
 proc model_bench::write_deck {name template args} {
     variable root
-    array set option {-control "" -top "" -bottom "" -replace {}}
+    array set option {-control "" -top "" -bottom "" -replace {} -netlist {}}
     array set option $args
 
     set lines [split [read_file [file join $root benches $template]] \n]
@@ -103,6 +104,13 @@ proc model_bench::write_deck {name template args} {
     foreach line [lrange $lines 1 $start-1] {
         regsub {^\.include\s+\.\./} $line ".include $root/" line
         lappend body $line
+    }
+    foreach {pattern replacement} $option(-netlist) {
+        set index [lsearch -regexp $body $pattern]
+        if {$index < 0} {
+            error "$template: no line of its netlist matches \"$pattern\""
+        }
+        lset body $index [regsub -- $pattern [lindex $body $index] $replacement]
     }
     set control [join [lrange $lines $start+1 $stop-1] \n]
     if {$option(-control) ne ""} {
@@ -158,6 +166,17 @@ proc model_bench::run_deck {name outputs} {
     return $text
 }
 
+# A ".param NAME = VALUE" line of a bench deck, the one place that gives it
+proc model_bench::deck_parameter {template name} {
+    variable root
+    set text [read_file [file join $root benches $template]]
+    set found [regexp -all -inline -line -- "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $text]
+    if {[llength $found] != 2} {
+        error "$template: .param $name given [expr {[llength $found] / 2}] times, once expected"
+    }
+    return [measure::number [lindex $found 1] "$template $name"]
+}
+
 # "name = value" lines that ngspice printed, for the names asked for.
 proc model_bench::printed {text names deck} {
     set values {}
@@ -175,10 +194,11 @@ proc model_bench::printed {text names deck} {
 # Block runs
 # ---------------------------------------------------------------------------
 
-# OTA2's offset, and each OTA's gain against swing and output limit, from
-# DC sweeps of the integrator bench's servo targets. Each sweep runs out from
-# balance, because one that starts deep in saturation needs gmin stepping at
-# every point.
+# OTA2's offset, and each OTA's gain against swing and output limit. Each
+# servo target is ramped out from balance over 4 s in a transient, a DC
+# sweep in effect, since the outputs move at 0.5 V/s and the OTA's input
+# lags by about 0.05 uV. A DC sweep needs gmin stepping at every point under
+# the run folder's HSPICE-compatible setting, about 170 s a run against 7 s.
 proc model_bench::gains {} {
     variable swing_step
     variable swing_beyond
@@ -190,14 +210,18 @@ let offset2_v = v(sweep2)
 print offset2_v"
     foreach stage {1 2} source {vtarget vtarget2} output {{outp outn sweep} {outp2 outn2 sweep2}} {
         lassign $output plus minus input
-        foreach range [list "0 $target $swing_step" "-$swing_step -$target -$swing_step"] {
+        foreach end [list $target -$target] {
             append control "
-dc $source $range
+alter @$source\[pwl\] = \[ 0 0 4 $end \]
+tran 20m 4 20m 20m
 let vod = v($plus) - v($minus)
 wrdata swing$stage.txt vod v($input)"
         }
     }
-    write_deck gains integrator.sp -control $control
+    write_deck gains integrator.sp -control $control -netlist {
+        {^vtarget\s+target\s+0\s+0$}    {vtarget target 0 dc 0 pwl(0 0 4 0)}
+        {^vtarget2\s+target2\s+0\s+0$}  {vtarget2 target2 0 dc 0 pwl(0 0 4 0)}
+    }
     lassign [printed [run_deck gains {swing1.txt swing2.txt}] offset2_v gains.sp] offset2
 
     set parameters [list offset2_v $offset2 swing_step_v $swing_step]
@@ -463,12 +487,15 @@ proc model_bench::sndr {} {
     emit x1_peak_v $x1_peak
     emit x2_peak_v $x2_peak
 
-    # the datasheet's maximum stable input
+    # The datasheet's maximum stable input, and the margin of its peak swings
+    # to the swings at which the integrator bench checks both OTAs
     set top [record stable $stable_input_dbfs $parameters]
     lassign $top stable_sndr - stable_x1 stable_x2
     emit stable_sndr_db $stable_sndr
     emit stable_x1_peak_v $stable_x1
     emit stable_x2_peak_v $stable_x2
+    emit swing1_margin_v [expr {[deck_parameter integrator.sp swing1] - $stable_x1}]
+    emit swing2_margin_v [expr {[deck_parameter integrator.sp swing2] - $stable_x2}]
     emit recovery_cycles [overload $parameters]
 
     # In-band noise by source at the input, from the same parameters, and the
