@@ -12,7 +12,7 @@ BENCH   ?= modulator
 
 CROSSINGS        := signoff/crossings/crossings.toml
 CROSSING_BENCHES := integrator settling stability switches trim clockgen comparator
-CROSSING_CORNERS := ff_low_hot ss_cold_low_rc ff_hot_high_rc
+CROSSING_CORNERS := ff_low_hot ss_cold_low_rc ff_hot_high_rc ff_cold_high
 CROSSING_RUNS    := $(addprefix crossings-,$(CROSSING_BENCHES))
 CROSSING_VALUES  := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).csv))
 
