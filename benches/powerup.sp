@@ -52,7 +52,7 @@ vtrim0 trim0 0 0
 * Modulator and DOUT load
 * ---------------------------------------------------------------------------
 xmod vdd 0 clk inp inn vrefp vrefn vcr ibias trim4 trim3 trim2 trim1 trim0 short reset dout modulator
-cdout dout 0 10f
+cdout dout 0 1p
 
 .control
 set num_threads=1
