@@ -28,7 +28,7 @@ xloop VDD VSS INP INN VCR VREFP VREFN SHORT q qb
 * the DOUT pin cannot move the fed-back charge.
 xcomp       VDD    VSS o2p o2n pc q qb comparator
 xdout_first q      dout_b VDD VSS inv                $ minimum, light load on the latch
-xdout_pin   dout_b DOUT   VDD VSS inv wn=0.7 wp=2    $ edges of 4 to 8 ns into 1 pF, p three times n for equal edges
+xdout_pin   dout_b DOUT   VDD VSS inv wn=0.7 wp=2    $ edges of 4 to 9 ns into 1 pF, p three times n for equal edges
 
 * ---------------------------------------------------------------------------
 * Wire loads
