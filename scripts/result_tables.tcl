@@ -22,14 +22,14 @@ set sources {
     switches    "schematic"
     clockgen    "schematic"
     comparator  "schematic"
-    agreement   "model against the transistor run"
     sndr        "model, noise an estimate"
     logic       "logic simulation around the model"
     flow        "routed layout of the logic"
     ota_dc      "extracted layout"
 }
 set model_figures      {calibration.residual_mv}
-set transistor_figures {agreement.loop_bit_errors calibration.step_max_mv}
+set agreement_figures  {modulator.mean_error}
+set transistor_figures {calibration.step_max_mv}
 set cornerless         {logic flow}
 
 # ---------------------------------------------------------------------------
@@ -155,6 +155,8 @@ foreach {configuration files} {
             set unit  [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
             if {[dict get $row figure] in $model_figures} {
                 set source "model"
+            } elseif {[dict get $row figure] in $agreement_figures} {
+                set source "model against the transistor run"
             } elseif {[dict get $row figure] in $transistor_figures} {
                 set source "extracted OTA, schematic elsewhere"
             } elseif {[dict exists $sources $bench]} {
