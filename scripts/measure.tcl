@@ -11,6 +11,8 @@ namespace eval measure {
   bitmean NAME FILE TFIRST PERIOD COUNT VTH     FILE rows: t dout (one transient vector)
   worst   NAME V1 [V2 ...]                      values, or @FILE for the values in FILE
   trim    FILE                                  FILE rows: code offset_mv (5-bit codes)
+  offset  NAME FILE LOOPFILE TFIRST PERIOD COUNT VTH
+                                                FILE rows: t dout t x1 t x2, LOOPFILE row: a1 b1 vref
 Subcommands may be joined by a lone +. Times are in seconds, voltages in volts. Relative file names are taken
 in $SIGNOFF_DIR when it is set.}
 
@@ -834,6 +836,44 @@ proc measure::loop_states {path first period count threshold} {
     return $states
 }
 
+# offset NAME FILE LOOPFILE TFIRST PERIOD COUNT VTH: FILE rows "t dout t x1 t x2",
+# LOOPFILE one row "a1 b1 vref". Input-referred offset in mV with the input
+# shorted, (x1[N] - x1[0] + b1 vref sum(bit)) / (a1 N) over N = COUNT bits.
+# x1 read with bit k already holds the DAC step of bit k-1, so the window
+# ends on the x1 sample one period after its last bit.
+proc measure::offset {name path loop_path first period count threshold} {
+    figure_name $name
+    if {![regexp {^[0-9]+$} $count] || [scan $count %d count] != 1 || $count < 1} {
+        error "offset: COUNT \"$count\" is not a positive integer"
+    }
+    set coefficients [read_lines $loop_path]
+    if {[llength $coefficients] != 2 || [llength [lindex $coefficients 1]] != 3} {
+        error "$loop_path: one row \"a1 b1 vref\" expected"
+    }
+    lassign $coefficients line_number fields
+    lassign [lmap field $fields {number $field "$loop_path line $line_number"}] a1 b1 reference
+    if {$a1 <= 0 || $b1 <= 0 || $reference <= 0} {
+        error "$loop_path: a1, b1 and vref must be positive"
+    }
+
+    # A step along its own bit means the DAC took another bit than DOUT shows.
+    set states [loop_states $path $first $period [expr {$count + 1}] $threshold]
+    set sum 0
+    set index 0
+    foreach state [lrange $states 0 end-1] next [lrange $states 1 end] {
+        lassign $state bit x1
+        set step [expr {[lindex $next 1] - $x1}]
+        if {$step * $bit >= 0} {
+            set time [expr {$first + $index * $period}]
+            error "$path: cycle $index at [format %.6g $time] s, the first integrator stepped [format %.4g $step] V on a bit of $bit"
+        }
+        incr sum $bit
+        incr index
+    }
+    set change [expr {[lindex $states end 1] - [lindex $states 0 1]}]
+    return [list $name [expr {1e3 * ($change + $b1 * $reference * $sum) / ($a1 * $count)}]]
+}
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -894,6 +934,7 @@ proc measure::run_command {arguments} {
             }]
         }
         trim    { set valid [expr {$count == 1}]; set files {0 0} }
+        offset  { set valid [expr {$count == 7}]; set files {1 2} }
         default { error "unknown subcommand \"$command\"\n$usage" }
     }
     if {!$valid} {

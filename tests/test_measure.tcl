@@ -1035,6 +1035,128 @@ test model-5.3 {loop states past the run fails} -body {
 } -returnCodes error -match glob -result {*covers*}
 
 # ---------------------------------------------------------------------------
+# Offset from the bits and the first integrator
+# ---------------------------------------------------------------------------
+
+# A first-order loop with the input shorted: DOUT is decided at each rising
+# edge from the sign of x1, and x1 takes its DAC step in the second half of
+# the period. Rows "t dout t x1 t x2", with x2 a copy of x1 of no use here.
+proc window_rows {offset a1 b1 reference cycles {x1 0.031}} {
+    set rows {}
+    set level 0.0
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set start [expr {$cycle * $::period}]
+        set bit [expr {$x1 >= 0 ? 1 : -1}]
+        set next [expr {$x1 + $a1 * $offset - $b1 * $reference * $bit}]
+        set high [expr {$bit > 0 ? 1.0 : 0.0}]
+        foreach time [list $start [expr {$start + 5e-9}] [expr {$start + 0.45 * $::period}] [expr {$start + 0.55 * $::period}]] \
+                dout [list $level $high $high $high] value [list $x1 $x1 $x1 $next] {
+            lappend rows [list $time $dout $time $value $time $value]
+        }
+        set level $high
+        set x1 $next
+    }
+    return $rows
+}
+
+# The plain DOUT mean of a window in volts at the input
+proc window_mean {path first count reference} {
+    set sum 0
+    foreach state [measure::loop_states $path $first $::period $count 0.5] {
+        incr sum [lindex $state 0]
+    }
+    expr {$reference * $sum / double($count)}
+}
+
+set quarter [expr {0.25 * $period}]
+set loop_file [write_text loop.txt " 2.0148e-01 2.0148e-01 0.6\n"]
+
+test offset-1.1 {known offsets of both signs} -body {
+    set low  [write_rows window_low.txt  [window_rows 0.018 0.20148 0.20148 0.6 40]]
+    set high [write_rows window_high.txt [window_rows -0.021 0.20148 0.20148 0.6 40]]
+    lassign [measure::offset offset_low_mv $low $loop_file [expr {3 * $period + $quarter}] $period 30 0.5] - low_mv
+    lassign [measure::offset offset_high_mv $high $loop_file [expr {3 * $period + $quarter}] $period 30 0.5] - high_mv
+    list [near $low_mv 18.0 1e-5] [near $high_mv -21.0 1e-5]
+} -result {ok ok}
+
+test offset-1.2 {a short window is exact where the DOUT mean alone is not} -body {
+    set path [write_rows window_short.txt [window_rows 0.018 0.20148 0.20148 0.6 12]]
+    set mean_mv [expr {1e3 * [window_mean $path $quarter 10 0.6]}]
+    lassign [measure::offset offset_mv $path $loop_file $quarter $period 10 0.5] - offset_mv
+    list [near $offset_mv 18.0 1e-5] [expr {abs($mean_mv - 18.0) > 5}]
+} -result {ok 1}
+
+test offset-1.3 {input and DAC gains kept apart} -body {
+    set path [write_rows window_gains.txt [window_rows 0.012 0.25 0.2 0.6 40]]
+    set gains [write_text loop_gains.txt "0.25 0.2 0.6\n"]
+    lassign [measure::offset offset_mv $path $gains $quarter $period 39 0.5] - offset_mv
+    near $offset_mv 12.0 1e-5
+} -result ok
+
+test offset-2.1 {a step along its own bit fails} -body {
+    set rows [window_rows 0.018 0.20148 0.20148 0.6 20]
+    # DOUT of cycle 7 inverted from its decision to the next edge
+    set rows [lmap row $rows {
+        lassign $row time dout
+        if {$time > 7 * $period + 1e-9 && $time < 8 * $period - 1e-9} {
+            lset row 1 [expr {1.0 - $dout}]
+        }
+        set row
+    }]
+    measure::offset offset_mv [write_rows window_flipped.txt $rows] $loop_file $quarter $period 15 0.5
+} -returnCodes error -match glob -result {*cycle 7 * stepped * on a bit of*}
+
+test offset-2.2 {state after the last bit past the data fails} -body {
+    set path [write_rows window_end.txt [window_rows 0.018 0.20148 0.20148 0.6 20]]
+    measure::offset offset_mv $path $loop_file $quarter $period 20 0.5
+} -returnCodes error -match glob -result {*covers*}
+
+test offset-2.3 {missing state file fails} -body {
+    measure::offset offset_mv [file join $work window_absent.txt] $loop_file $quarter $period 10 0.5
+} -returnCodes error -match glob -result {*no such file*}
+
+test offset-2.4 {missing coefficient file fails} -body {
+    set path [write_rows window_plain.txt [window_rows 0.018 0.20148 0.20148 0.6 20]]
+    measure::offset offset_mv $path [file join $work loop_absent.txt] $quarter $period 10 0.5
+} -returnCodes error -match glob -result {*no such file*}
+
+test offset-2.5 {garbled coefficient fails} -body {
+    set path [write_rows window_plain.txt [window_rows 0.018 0.20148 0.20148 0.6 20]]
+    measure::offset offset_mv $path [write_text loop_garbled.txt "0.2 x 0.6\n"] $quarter $period 10 0.5
+} -returnCodes error -match glob -result {*not a number*}
+
+test offset-2.6 {coefficient file without vref fails} -body {
+    set path [write_rows window_plain.txt [window_rows 0.018 0.20148 0.20148 0.6 20]]
+    measure::offset offset_mv $path [write_text loop_short.txt "0.2 0.2\n"] $quarter $period 10 0.5
+} -returnCodes error -match glob -result {*one row "a1 b1 vref" expected*}
+
+test offset-2.7 {zero gain fails} -body {
+    set path [write_rows window_plain.txt [window_rows 0.018 0.20148 0.20148 0.6 20]]
+    measure::offset offset_mv $path [write_text loop_zero.txt "0 0.2 0.6\n"] $quarter $period 10 0.5
+} -returnCodes error -match glob -result {*must be positive*}
+
+test offset-2.8 {state file without x1 fails} -body {
+    set path [write_rows window_dout.txt [bit_rows {1 0 1 1 0} 1.8 0]]
+    measure::offset offset_mv $path $loop_file $middle $period 4 0.9
+} -returnCodes error -match glob -result {*6 columns expected, 2 found*}
+
+test offset-3.1 {front end prints both windows in mV} -body {
+    write_rows window_run.txt [window_rows -0.021 0.20148 0.20148 0.6 40]
+    write_text loop_run.txt "0.20148 0.20148 0.6\n"
+    lassign [front_end [list offset offset_high_mv window_run.txt loop_run.txt $quarter $period 30 0.5 \
+        + offset offset_early_mv window_run.txt loop_run.txt $quarter $period 10 0.5] $work] status output errors
+    if {![regexp "^offset_high_mv = ($number)\noffset_early_mv = ($number)\n\$" $output -> high - early]} {
+        return "unexpected output \"$output\""
+    }
+    list $status $errors [near $high -21.0 1e-4] [near $early -21.0 1e-4]
+} -result {0 {} ok ok}
+
+test offset-3.2 {front end with a missing coefficient file fails} -body {
+    write_rows window_run.txt [window_rows -0.021 0.20148 0.20148 0.6 40]
+    front_end_fails [list offset offset_mv window_run.txt loop_absent.txt $quarter $period 30 0.5] $work "no such file"
+} -result ok
+
+# ---------------------------------------------------------------------------
 # Summary
 # ---------------------------------------------------------------------------
 
