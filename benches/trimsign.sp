@@ -1,20 +1,26 @@
 Argetta modulator with the input shorted, trim codes 00000 and 11111
 * ---------------------------------------------------------------------------
-* trimsign.sp  DOUT mean falls as the trim code rises, transistors
+* trimsign.sp  offset falls as the trim code rises, transistors
 * ---------------------------------------------------------------------------
-* SHORT is high throughout, so only the offset and the trim reach DOUT.
-* Code 00000 runs from the ramp; RESET is released at 8 T, cycles 28 to 127
-* are counted. At 128 T the code steps to 11111 with RESET high for two
-* cycles; after release at 130 T, cycles 150 to 249 are counted. DOUT is
-* sampled a quarter period after each rising CLK edge.
+* SHORT is high throughout, so only the offset and the trim reach the loop.
+* Code 00000 runs from the ramp; RESET is released at 8 T and cycles 12 to
+* 31 are counted. At 33 T the code steps to 11111 with RESET high for two
+* cycles; after release at 35 T, cycles 39 to 58 are counted. DOUT and the
+* first integrator are sampled a quarter period after each rising CLK edge,
+* and each window's offset is taken from its bits and the integrator's
+* change from its first sample to the one after its last bit. Cycle 32 is
+* only that last sample, because RESET clears the integrator at 33 T.
 .include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/modulator.spice
 
-.param period = 3.90625u
-.param ramp   = 10u
-.param start  = {8*period}
+.param period    = 3.90625u
+.param ramp      = 10u
+.param start     = {8*period}
+.param code_step = {33*period}
+.param reference = 0.6
+.csparam reference = {reference}
 
 * ---------------------------------------------------------------------------
 * Supplies and bench references
@@ -26,9 +32,9 @@ vbench bench  0 pwl(0 0 {ramp} {vdd})
 ibias  bench  ibias 5u
 vcrs   vcrs   0 pwl(0 0 {ramp} {vcr})
 rcr    vcrs   vcr   1k
-vrefps vrefps 0 pwl(0 0 {ramp} {vcr+0.3})
+vrefps vrefps 0 pwl(0 0 {ramp} {vcr+reference/2})
 rrefp  vrefps vrefp 100
-vrefns vrefns 0 pwl(0 0 {ramp} {vcr-0.3})
+vrefns vrefns 0 pwl(0 0 {ramp} {vcr-reference/2})
 rrefn  vrefns vrefn 100
 
 * ---------------------------------------------------------------------------
@@ -44,10 +50,10 @@ rinn  inns inn 5k
 * ---------------------------------------------------------------------------
 vclks  clks  0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 rclk   clks  clk 1k
-vrsts  rsts  0 pwl(0 {vdd} {start} {vdd} {start+5n} 0 {128*period} 0 {128*period+5n} {vdd} {130*period} {vdd} {130*period+5n} 0)
+vrsts  rsts  0 pwl(0 {vdd} {start} {vdd} {start+5n} 0 {code_step} 0 {code_step+5n} {vdd} {code_step+2*period} {vdd} {code_step+2*period+5n} 0)
 rrst   rsts  reset 1k
 vshort short 0 {vdd}
-vcode  code  0 pwl(0 0 {128*period} 0 {128*period+5n} {vdd})
+vcode  code  0 pwl(0 0 {code_step} 0 {code_step+5n} {vdd})
 rtrim4 code  trim4 1k
 rtrim3 code  trim3 1k
 rtrim2 code  trim2 1k
@@ -58,7 +64,18 @@ rtrim0 code  trim0 1k
 * Modulator and DOUT load
 * ---------------------------------------------------------------------------
 xmod vdd 0 clk inp inn vrefp vrefn vcr ibias trim4 trim3 trim2 trim1 trim0 short reset dout modulator
-cdout dout 0 10f
+cdout dout 0 1p
+
+* ---------------------------------------------------------------------------
+* Copies of Cs1 and Ci1 for a1 = b1
+* ---------------------------------------------------------------------------
+* Same geometry as in circuits/integrator.spice. The MIM perimeter term puts
+* the ratio 0.7 to 1.2 % above cs1_pf/ci1_pf, which a 20-cycle window would
+* carry into the offset as up to 1.2 mV.
+vcs1 cs1 0 dc 0 ac 1
+vci1 ci1 0 dc 0 ac 1
+xcs1 cs1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs1_pf)} l={sqrt(500*cs1_pf)}
+xci1 ci1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci1_pf)} l={sqrt(500*ci1_pf)}
 
 * ---------------------------------------------------------------------------
 * Solver
@@ -73,12 +90,20 @@ cdout dout 0 10f
 
 .control
 set num_threads=1
-save v(dout) v(vdd)
-* 50 ns steps as in the modulator deck
-tran 2n 976.5625u 0 50n
 
-* DOUT as a share of VDD for the post-processing
+* loop coefficients, a1 b1 vref
+ac lin 1 1k 1k
+let gain = real(i(vcs1)/i(vci1))
+echo "$&gain $&gain $&reference" > coefficients.txt
+
+save v(dout) v(vdd) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)
+* 50 ns steps as in the modulator deck
+tran 2n 234.375u 0 50n
+
+* DOUT as a share of VDD with both integrators for the post-processing
 let dout_share = v(dout)/vecmax(v(vdd))
-wrdata dout.txt dout_share
+let x1 = v(xmod.o1p) - v(xmod.o1n)
+let x2 = v(xmod.o2p) - v(xmod.o2n)
+wrdata states.txt dout_share x1 x2
 .endc
 .end
