@@ -69,9 +69,9 @@ cdout dout 0 1p
 * ---------------------------------------------------------------------------
 * Copies of Cs1 and Ci1 for a1 = b1
 * ---------------------------------------------------------------------------
-* Same geometry as in circuits/integrator.spice. The MIM perimeter term puts
-* the ratio 0.7 to 1.2 % above cs1_pf/ci1_pf, which a 20-cycle window would
-* carry into the offset as up to 1.2 mV.
+* Same geometry as in circuits/integrator.spice. The kit's MIM model puts
+* the ratio 0.3 to 1.2 % above cs1_pf/ci1_pf, which would move a 20-cycle
+* window's offset by up to 1 mV.
 vcs1 cs1 0 dc 0 ac 1
 vci1 ci1 0 dc 0 ac 1
 xcs1 cs1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs1_pf)} l={sqrt(500*cs1_pf)}
