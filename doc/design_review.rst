@@ -375,3 +375,133 @@ PMOS cascodes and split tails at ss_cold and ff_hot, start-up of the PMOS
 gate line and the dummy node (neither is inside a loop), the differential
 cancellation of the feedforward capacitors, and power against the 120 uW
 stretch row.
+
+5. Review after the specification was met
+=========================================
+
+Every row was met at the four corners and under mismatch with the OTA drawn
+and extracted. That version was read as a design review, short decks were
+run on copies of it, and the planned changes were then read once more by a
+reviewer outside the design. Measured cases come from simulations, and the
+reviewer's cases are hand calculations. The table below keeps each case and
+the row or run of this version that covers it. No limit of the
+specification was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 30
+     - serious
+     - Measured: the loop's peak swings at -3 and -1 dBFS were 0.44 and
+       0.48 V for OTA1 and 0.39 and 0.64 V for OTA2, against common-mode
+       checks at +-0.4 and +-0.32 V. OTA2 held at +-0.71 V was 34.8 mV off
+       at ss_cold. The model's integrators had no limit, and the datasheet
+       quoted SNDR at -3 and -1 dBFS.
+     - The model takes each OTA's DC gain against swing and its output
+       limit from a sweep of the integrator bench at the corner. The
+       datasheet states full scale and the maximum stable input, -1 dBFS,
+       and claims SNDR only up to it. Both OTAs are checked at 0.42 V, which
+       covers the model's peak swings up to that input at every corner.
+     - ``integrator`` (rows ota_swing_gain_db, ota_swing_ocm_mv,
+       ota2_swing_gain_db, ota2_swing_ocm_mv, and mismatch_swing_gain_db and
+       mismatch_swing_ocm_mv over 30 samples at ss_cold and ss_hot).
+       ``sndr`` at the maximum stable input (rows stable_input_sndr_db,
+       stable_swing1_margin_v, stable_swing2_margin_v). ``make sndr-sweep``
+       at the four corners.
+   * - 31
+     - serious
+     - OTA1 binds first: at 0.44 V its CMFB tail has no headroom at
+       ss_cold, and at 0.48 V the sense node needs 0.54 V against 0.45 V.
+       Rescaling only Ci2 leaves -3 and -1 dBFS unchecked.
+     - Both integrators scaled together: Ci1 = 5 pF (a1 = b1 = 0.2),
+       Cs2 = 0.3125 pF, Cd2 = 0.125 pF and Ci2 = 1 pF, which keep
+       a2 b1/b2 = 0.5 and a signal gain of one, Cs1 and the count window.
+       The locked +-0.4 V point stays.
+     - The rows of case 30, and mismatch_ocm_mv at +-0.4 V unchanged.
+   * - 32
+     - serious
+     - With Ci2 at 1 pF, its reset switch at 1 um would give about 250 ns
+       against T/20, and the switches and capacitors benches, which
+       hard-coded 0.5 pF, would not see it. The model's coefficients were
+       constants.
+     - Every switch across a resized capacitor is resized with it
+       (Ci1 reset 10 um, Ci2 reset 2 um, Cs2 switches 0.75 um, Cs2 and Cd2
+       right-plate and summing switches 0.94 um). The sizes are global
+       parameters in circuits/loop_sizes.spice, read by the loop filter and
+       by every bench that copies a capacitor or a switch, and the model
+       takes a1, b1, a2 and b2 from the capacitors bench at the corner.
+     - ``switches`` (row switch_rc_ns, now also the Cd2 and second summing
+       switches). ``modulator`` (row model_agreement).
+   * - 33
+     - moderate
+     - Measured: the input common mode passes one to one to OTA1's input in
+       phase 2. At ss_cold a summing-node shift of -0.25 V left OTA1's tail
+       at 0.09 V and the output common mode 15.6 mV off. No bench moved the
+       input common mode.
+     - The datasheet states an input common-mode range of Vcr +- 0.1 V,
+       and OTA1 is checked with both summing nodes moved by -+0.1 V at the
+       checked swing.
+     - ``integrator`` (rows icm_gain_db and icm_ocm_mv).
+   * - 34
+     - moderate
+     - The comparator's SR latch drove the reference DACs and the DOUT pin
+       on one net, so a load or a glitch on the pin changed the fed-back
+       charge, which is not noise-shaped.
+     - The latch drives the DACs on its own net, and two inverters drive
+       the pin. The benches load DOUT with 1 pF.
+     - ``modulator`` (rows mean, model_agreement, loop_bit_errors),
+       ``trimsign``, ``powerup``.
+   * - 35
+     - moderate
+     - Measured: at ff, 1.98 V and 0 C the non-overlap gap was 11.8 ns and
+       the lead 9.0 ns, against 10 and 5 ns. No configuration named that
+       corner.
+     - The crossing ff_cold_high joins ``make crossings``, the clock rows
+       keep 20 % margin (gap at least 12 ns, lead at least 6 ns), and the
+       gap stages of the clock generator are longer (``doc/failures.rst``
+       22).
+     - ``clockgen`` (rows clock_gap_min_ns and clock_lead_ns) at the four
+       corners, and ``make crossings``.
+   * - 36
+     - moderate
+     - Measured: the noise deck ran at code 10000, where the trim DAC's
+       halves cancel. Codes 00000 and 11111 gave 11.8 and 11.7 uV of
+       flicker at ff_hot against 10.75 uV.
+     - The noise deck runs both end codes, and its figures and the model's
+       noise take the worse.
+     - ``noise`` (row ota1_flicker_uv), ``sndr`` (row sndr_db).
+   * - 37
+     - serious
+     - One CI run took 180 to 220 CPU minutes, 95 to 110 minutes on a
+       2-core machine against CI's 120, and the transistor modulator ran
+       twice at each corner.
+     - The modulator bench runs the transistor deck once and the model over
+       the same cycles, and the lock's agreement figure is
+       modulator.mean_error. The trim-sign windows are 20 cycles. The
+       README keeps each bench's CPU minutes against a budget.
+     - README section 4, from the clean-clone ``.ci/run`` of this version.
+   * - 38
+     - serious
+     - Merging and shortening as first written would have dropped
+       pin_current_ua and loop_bit_errors and put the trim-sign means
+       below their resolution.
+     - The merged bench prints mean, supply_uw, pin_current_ua, mean_error
+       and loop_bit_errors. The trim-sign rows keep their bar as 12 mV at
+       the input, taken from the bits and the first integrator's change,
+       resolved to better than 0.1 mV.
+     - ``modulator`` (rows mean_typical, mean, power_uw, pin_current_ua,
+       model_agreement, loop_bit_errors), ``trimsign`` (rows trim_sign_low
+       and trim_sign_high).
+
+The reviewer also found these closed on the former version, and they were
+not repeated here: the closed common-mode loop of the extracted OTA1 under a
+1 uA, 50 ns kick in the hold phase, the input switches' tracking error at
+500 Hz, the signal-dependent reference load through 100 ohm, the
+comparator's kickback, which lands while OTA2's summing node is isolated,
+and reset-switch leakage under 1 pA.

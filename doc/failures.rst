@@ -463,3 +463,71 @@ sampled thermal noise at ff_hot fell from 10.8 to 6.1 uV (``sndr`` at
 ff_hot, extracted OTA), within the 6.8 uV of the noise budget. The step's
 tau still sets the model's settling, where it makes no difference within
 the 1.9 us of phase 2.
+
+21. Gain sweep under the run folder's simulator setting
+========================================================
+
+The model's gain against swing came first from DC sweeps of the integrator
+bench's servo targets. Alone, the sweep of both OTAs took 4 s. Under
+``signoff``, whose run folders set ngspice's HSPICE-compatible behaviour
+(``ngbehavior=hsa``), every point of a DC sweep needed dynamic gmin stepping
+(196 of 194 points for one OTA), and the gains deck took about 3 minutes at
+tt. A calibration sample went from 17 s to 184 s, which over its 60 samples
+alone would have cost three CPU hours. Sweeping out from balance did not
+help. Each target is now ramped from balance in a transient over 4 s, which
+moves the outputs at 0.5 V/s, so the table is a DC sweep in effect. Against
+the DC sweep, the input at each output level agreed within 0.3 % from 0.2 to
+1.6 V, and both OTAs take 4 s again.
+
+22. Clock gap under its margin at ff, 1.98 V and 0 C
+=====================================================
+
+The non-overlap gap comes from two long-channel inverter stages a phase,
+fastest with fast devices, a high supply and a low temperature, a
+combination that none of the four corners holds. At ff, 1.98 V and 0 C the
+gap was 11.8 ns on the clock bench (11.3 ns with the real loads of entry 23),
+inside the 10 ns row but not its 20 % margin. The gap stages went from
+L = 5 to L = 6 um. The gap is now 15.2 ns there and 32.5 ns at ss_hot, the
+longest anywhere (``clockgen`` and ``make crossings``, schematic).
+
+23. Clock bench loads four to seven times too heavy
+===================================================
+
+The clock bench loaded each phase line with 150 fF. The gates that each line
+really drives at the new switch widths, with 20 fF of wire, come to 21 to
+35 fF. The heavy load overstated the gap at ff, 1.98 V and 0 C by 0.5 ns and
+the edges about four times. The bench now loads each line with the gates it
+drives in the loop and the top level's wire estimate.
+
+24. Trim-sign rows on their quantum
+===================================
+
+The trim-sign rows judged 100-cycle DOUT means, whose quantum of 0.02 was
+the rows' bar, so the sign of the trim was resolved by two to four bits. The
+rows now take each window's input-referred offset from its bits and the
+first integrator's change, (x1[N] - x1[0] + b1 Vref sum(bit))/(a1 N), which
+20-cycle windows resolve to better than 0.1 mV. With the nominal Cs1/Ci1 of
+0.2, the MIM model's ratio error of 0.3 to 1.2 % carried up to 1 mV into a
+20-cycle window, so the deck takes the ratio from an AC run of copies of the
+two capacitors.
+
+25. Control-block variables in a signoff run
+============================================
+
+A file name built from a loop variable (``icm_$end.txt``) worked in a plain
+ngspice run and failed under ``signoff sim`` with "end.txt: no such
+variable", and ngspice expands neither a nested variable nor a string
+comparison. The integrator and noise decks now hold whole file names in
+variables and write each value inside its loop.
+
+26. A stability test inside the scatter of its figure
+=====================================================
+
+The first test of a stable input was an SNDR not under that at -6 dBFS.
+-1 dBFS passed it by 0.5 dB at tt and ff_hot (84.32 against 83.85 dB, and
+83.77 against 83.25 dB), about the scatter of one noise seed, so the
+datasheet's figure could have moved with a seed. A level now counts as
+stable where the SNDR meets the specification's 80 dB and neither integrator
+reaches its output limit. The SNDR falls to 78.2 to 78.4 dB at -0.5 dBFS at
+every corner, with OTA2's peak swing at 0.48 to 0.57 V, so -1 dBFS holds
+with 4 dB to spare (``make sndr-sweep``, model).
