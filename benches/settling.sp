@@ -6,8 +6,9 @@ Argetta first integrator settling, real phase-2 step with the real switches
 * sampled in phase 1 meets the opposite reference in phase 2, so each left
 * plate of Cs1 steps by 0.75 V and the differential output moves by
 * Cs1/Ci1 x 1.5 V = 0.3 V. A full-scale input gives only 0.24 V with
-* Ci1 = 5 pF. RESET is released on the rising CLK edge at 13 T, after the
-* power-up time, and the step is the phase 2 from 13.5 T to 14 T.
+* Ci1 = 5 pF. RESET is released on the rising CLK edge at 7 T, 25 us after
+* the 2 us ramp and past every power-up figure (the trim reference settles
+* last, within 19.1 us), and the step is the phase 2 from 7.5 T to 8 T.
 .include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
 .include ../circuits/loop_filter.spice
@@ -41,7 +42,7 @@ rinn   inns   inn 5k
 * ---------------------------------------------------------------------------
 vclks clks 0 pulse(0 {vdd} 0 5n 5n {period/2-5n} {period})
 rclk  clks clk 1k
-vrsts rsts 0 pwl(0 {vdd} {13*period} {vdd} {13*period+5n} 0)
+vrsts rsts 0 pwl(0 {vdd} {7*period} {vdd} {7*period+5n} 0)
 rrst  rsts reset 1k
 xrstb reset resetb vdd 0 inv wn=1 wp=2
 eq    q  0 vdd 0 0
@@ -70,13 +71,13 @@ xcomp vdd 0 o2p o2n pc dout doutb comparator
 * The run before the step is taken at a coarse time step. This source sets a
 * breakpoint every 2 ns from 10 ns before the step, which resolves the 0.1 %
 * band as a 1 ns step over the whole run did, in a quarter of the time.
-vhold hold 0 pulse(0 1 {13.5*period-10n} 2n 2n 2n 8n)
+vhold hold 0 pulse(0 1 {7.5*period-10n} 2n 2n 2n 8n)
 rhold hold 0 1k
 
 .control
 set num_threads=1
 save v(o1p) v(o1n)
-tran 0.5n 54.8u 0 100n
+tran 0.5n 31.3u 0 100n
 let output = v(o1p) - v(o1n)
 wrdata settle.txt output
 .endc

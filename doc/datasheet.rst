@@ -10,10 +10,13 @@ delta-sigma modulator for the biopotential front end of a wearable patch
 chip. It samples at 256 kHz with an oversampling ratio of 256, so its signal
 band is 500 Hz, and it runs from 1.62 to 1.98 V over 0 to 70 C on the SKY130
 process. Full scale is the 0.6 V differential reference, so -6 dBFS is a
-0.3 V peak differential sine.
+0.3 V peak differential sine. The maximum stable input is -1 dBFS
+(section 4).
 
 The loop is a cascade of two delaying integrators with feedback to both
-(a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25). Each integrator uses one fully
+(a1 = b1 = 0.2, a2 = 0.3125, b2 = 0.125), which keeps a2 b1/b2 = 0.5 and a
+signal gain of one with both OTAs within 0.42 V of differential swing up to
+the maximum stable input. Each integrator uses one fully
 differential cascode-current-mirror OTA with low-voltage cascode mirrors and
 an NMOS input pair. The OTA's common-mode feedback is two NMOS differential
 pairs that compare each output with Vcr in one stage, Is = 2gm(Vocm - Vcr),
@@ -38,13 +41,15 @@ an OTA simulates.
  INP/INN --[input switches]--+--Cs1--+    +--Cs2--+--Cd2--[reference DAC]
  (SHORT: Vcr)  [reference DAC]+      |    |       |
                                 [integrator 1]  [integrator 2]--> comparator --> DOUT
-                                 OTA1 + CMFB     OTA2 + CMFB      (StrongARM,     |
+                                 OTA1 + CMFB     OTA2 + CMFB      (StrongARM,   buffer
                                    ^   ^                           SR latch)      |
                      TRIM4..0 -> trim DAC  bias <- IBIAS     clock generator <- CLK
                         ^                                                         |
                         +-- calibration logic (SHORT, RESET, TRIM) <-- DOUT ------+
 
-The capacitors are listed below.
+The capacitors are listed below. They and the switch widths are global
+parameters in circuits/loop_sizes.spice, which every bench and the model
+read.
 
 .. list-table::
    :header-rows: 1
@@ -57,13 +62,13 @@ The capacitors are listed below.
    * - 1
      - Cs1 = 1 pF, shared with the DAC
      - Cs1
-     - Ci1 = 4 pF
+     - Ci1 = 5 pF
      - Cs2 and 0.5 pF
    * - 2
-     - Cs2 = 0.25 pF
+     - Cs2 = 0.3125 pF
      - Cd2 = 0.125 pF
-     - Ci2 = 0.5 pF
-     - comparator and 0.5 pF
+     - Ci2 = 1 pF
+     - comparator and 0.25 pF
 
 3. Pins
 =======
@@ -107,7 +112,7 @@ is driven from outside the IP.
    * - DOUT
      - output
      - bitstream, high for +1, valid a quarter period after the rising CLK
-       edge until the next one
+       edge until the next one, from its own buffer, 1 pF load
 
 The calibration logic (rtl/calibration.sv) drives TRIM, SHORT and RESET from
 DOUT. Its ports are listed below.
@@ -168,7 +173,7 @@ The benches drive the pins through the source impedances of the last column.
      - VCR + 0.3 V, VCR - 0.3 V
      - 100 ohm each
    * - INP, INN
-     - common mode VCR
+     - +-0.6 V differential full scale, common mode VCR +- 0.1 V
      - 5 kohm each
    * - IBIAS
      - 5 uA
@@ -177,8 +182,28 @@ The benches drive the pins through the source impedances of the last column.
      - 256 kHz, 5 ns edges
      - 1 kohm
    * - DOUT load
-     - 10 fF
+     - 1 pF
      -
+
+Input range. Full scale is +-0.6 V differential (0 dBFS). The maximum
+stable input is -1 dBFS, a 0.535 V peak differential sine. It is the largest
+level, on a 0.5 dB grid from -6 dBFS, at which the model with each corner's
+block figures still reaches the specification's 80 dB in 4 to 500 Hz and
+neither integrator reaches its output limit. ``make sndr-sweep`` found
+-1 dBFS at all four corners, with 83.9 to 84.2 dB there. At -0.5 dBFS the
+SNDR falls to 78.2 to 78.4 dB, as OTA2's peak swing grows to 0.48 to 0.57 V.
+Up to -1 dBFS the model's peak differential swings stay within 0.40 V for
+OTA1 and 0.36 V for OTA2, and both OTAs are checked at 0.42 V at every
+corner (section 6). SNDR is claimed only up to the maximum stable input.
+
+An input beyond it does not latch the loop. After 1,000 cycles of a DC input
+of 1.5 times full scale, the bitstream's 64-cycle running mean returns within
++-0.05 of zero @@RECOVERY@@.
+
+The input common-mode range is at least Vcr +- 0.1 V. Only the output common
+mode is controlled, so in phase 2 the summing nodes sit at Vcr minus the
+input's common-mode shift, and OTA1's gain and output common mode are
+checked with both summing nodes moved by 0.1 V either way.
 
 Power-up. The references, VCR and the inputs must not lead VDD: they ramp
 with it or after it. Applied ahead of the supply, a reference drives the
@@ -296,8 +321,8 @@ first, then the rows of the project's own.
      - Definition
    * - mean_typical, mean
      - DOUT mean over the 200 cycles from 28 T to 227 T, with RESET
-       released on the rising CLK edge at 8 T, +0.3 V differential DC input
-       and code 10000, transistor level
+       released on the rising CLK edge at 8 T, +0.3 V differential DC input,
+       code 10000 and DOUT loaded with 1 pF, transistor level
    * - power_uw, power_stretch_uw
      - supply power over the same 200 cycles, the 5 uA master current
        included
@@ -306,7 +331,10 @@ first, then the rows of the project's own.
        Vod = +-0.4 V
    * - settle_us
      - time from the start of phase 2 to 0.1 % of a 0.3 V output step of
-       the first integrator, with the real switches and references
+       the first integrator, with the real switches and references; the
+       step is that of an input of 1.5 times full scale against the
+       opposite reference, since full scale gives only 0.24 V with
+       Ci1 = 5 pF
    * - pm_dm_deg, pm_cm_deg, pm2_dm_deg, pm2_cm_deg
      - differential and common-mode phase margins of each integrator by
        double injection, the worse of its two phases
@@ -329,8 +357,9 @@ first, then the rows of the project's own.
      - model over 65,536 cycles with a -6 dBFS sine at 89.8 Hz, Hann window,
        SNDR in 4 to 500 Hz, with the noise estimate of section 7
    * - model_agreement
-     - model mean minus transistor mean over the same 200 cycles, the model
-       started from the transistor run's integrator states at 28 T
+     - model mean minus transistor mean over the same 200 cycles of the
+       modulator bench's own transistor run, the model started from its
+       integrator states at 28 T
    * - logic_failures, logic_unknowns
      - failed cases of the calibration bench around the model, and output
        bits that are X or Z after reset in Icarus
@@ -342,9 +371,30 @@ first, then the rows of the project's own.
      - each summing node against Vcr in the stability deck
    * - ota2_ocm_mv
      - OTA2 output common mode minus Vcr at balance and Vod = +-0.32 V
+   * - ota_swing_gain_db, ota2_swing_gain_db, mismatch_swing_gain_db
+     - each OTA's DC gain averaged over Vod = +-0.42 V, the checked swing
+       of the maximum stable input
+   * - ota_swing_ocm_mv, ota2_swing_ocm_mv, mismatch_swing_ocm_mv
+     - each OTA's output common mode minus Vcr, the worst of balance and
+       Vod = +-0.42 V
+   * - icm_gain_db, icm_ocm_mv
+     - OTA1's gain over +-0.42 V and its output common mode, the worst of
+       balance and +-0.42 V, with both summing nodes at Vcr - 0.1 V and at
+       Vcr + 0.1 V, the worse end
+   * - stable_input_sndr_db
+     - model SNDR in 4 to 500 Hz at the maximum stable input, -1 dBFS, as
+       for sndr_db
+   * - stable_swing1_margin_v, stable_swing2_margin_v
+     - the swing at which the integrator bench checks each OTA, 0.42 V,
+       less the model's peak differential swing at -1 dBFS
+   * - overload_recovery_cycles
+     - cycles, after 1,000 cycles at +0.9 V DC are removed, until the
+       64-cycle running mean of the bitstream enters +-0.05 and stays there
+       to the end of a 1,000-cycle record, model with noise
    * - ota1_flicker_uv
-     - OTA1 input-referred flicker noise in 4 to 500 Hz at ff_hot, an
-       estimate from .noise of the OTA in its DC operating point
+     - OTA1 input-referred flicker noise in 4 to 500 Hz at ff_hot, the
+       worse of codes 00000 and 11111, an estimate from .noise of the OTA in
+       its DC operating point
    * - powerup_us, ota2_powerup_us
      - time from VDD reaching 1.62 V on a 2 us ramp, RESET high, until each
        OTA's output common mode stays within 25 mV of Vcr, read before each
@@ -358,14 +408,17 @@ first, then the rows of the project's own.
      - largest step between adjacent trim codes of a sample, from its
        offsets at all 32 codes
    * - loop_bit_errors
-     - counted cycles of the agreement's transistor run in which the first
-       integrator moved against the bit that DOUT stored
+     - counted cycles of the modulator bench's transistor run in which the
+       first integrator moved against the bit that DOUT stored
    * - trim_sign_low, trim_sign_high
-     - 100-cycle DOUT means with the input shorted at codes 00000 and
-       11111, so their quantum is 0.02
+     - input-referred offset with the input shorted at codes 00000 and
+       11111, each from the bits and the first integrator's change over 20
+       cycles, (x1[N] - x1[0] + b1 Vref sum(bit))/(a1 N), resolved to
+       better than 0.1 mV; the bar of 12 mV is 0.02 of full scale
    * - clock_gap_min_ns, clock_lead_ns
      - smaller non-overlap gap of the two phases, and the lead of the
-       bottom-plate phases
+       bottom-plate phases, with 20 % margin on the 10 and 5 ns that the
+       switches need
    * - comparator_decide_ns, comparator_sign
      - comparator decision time after its clock for 1 mV, and 1 when both
        signs decide correctly

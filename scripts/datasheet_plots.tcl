@@ -73,7 +73,7 @@ plot [list --out [file join $doc trim_transfer.png] --xrange 0 31 --legend topri
 # First-integrator settling, phase-2 step of 0.3 V
 # ---------------------------------------------------------------------------
 set period 3.90625e-6
-set start [expr {13.5 * $period}]
+set start [expr {7.5 * $period}]
 set rows {}
 foreach row [measure::read_rows [run_file $runs settling settle.txt] 2] {
     lassign $row time value

@@ -905,7 +905,8 @@ proc measure::offset {name path loop_path first period count threshold} {
 # Returns the output limit and the DC gain at each multiple of STEP from zero
 # up to the limit. A gain is the output swing over the input change from
 # balance, the smaller of the two signs. The limit is the smaller swing, of
-# the two signs, at which the gain dvod/dvin first falls to one going out.
+# the two signs, at which the gain dvod/dvin first falls to one going out
+# from balance, or the output first stands still.
 proc measure::swing_table {path step} {
     set step [number $step "STEP"]
     if {$step <= 0} {
@@ -920,14 +921,9 @@ proc measure::swing_table {path step} {
         }
         lappend points [list $vod $vin]
     }
+    # Deep in saturation the output stands still to a few nV while the
+    # input moves, so points past the limit may come in any order.
     set points [lsort -real -index 0 $points]
-    set previous [lindex $points 0 0]
-    foreach point [lrange $points 1 end] {
-        if {[lindex $point 0] <= $previous} {
-            error "$path: the output does not rise steadily along the sweep"
-        }
-        set previous [lindex $point 0]
-    }
     if {[lindex $points 0 0] >= 0 || [lindex $points end 0] <= 0} {
         error "$path: the sweep does not cross balance"
     }

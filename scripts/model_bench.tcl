@@ -213,7 +213,7 @@ print offset2_v"
         foreach end [list $target -$target] {
             append control "
 alter @$source\[pwl\] = \[ 0 0 4 $end \]
-tran 20m 4 20m 20m
+tran 40m 4 40m 40m
 let vod = v($plus) - v($minus)
 wrdata swing$stage.txt vod v($input)"
         }
@@ -263,10 +263,10 @@ proc model_bench::settling {capacitors} {
         -bottom "wrdata phase.txt v(p2)\nwrdata phased.txt v(p2d)\nprint step_drive"
     lassign [printed [run_deck step {settle.txt phase.txt phased.txt}] step_drive settling.sp] drive
 
-    # The step's phase 2 follows the phase 1 that starts at 13 T.
+    # The step's phase 2 follows the phase 1 that starts at 7 T.
     set level [expr {[setting SIGNOFF_VDD] / 2.0}]
-    lassign [measure::phase_window [path phase.txt]  $level [expr {13.25 * $period}]] rise fall
-    lassign [measure::phase_window [path phased.txt] $level [expr {13.25 * $period}]] rise_delayed fall_delayed
+    lassign [measure::phase_window [path phase.txt]  $level [expr {7.25 * $period}]] rise fall
+    lassign [measure::phase_window [path phased.txt] $level [expr {7.25 * $period}]] rise_delayed fall_delayed
     set start [expr {max($rise, $rise_delayed)}]
     set end   [expr {min($fall, $fall_delayed)}]
     lassign [measure::step_response [path settle.txt] $start $end] tau slew kick size
@@ -281,11 +281,29 @@ proc model_bench::comparator {} {
     return [list comparator_offset_v [measure::comparator_offset [path comparator.txt]]]
 }
 
-# OTA1's phase-2 loop from the stability deck (copy b). Its sampled white
-# noise has the band of that loop, pi/2 times the crossover, which the
-# step's tail does not give where the step overshoots the 0.3 % band.
+# OTA1's phase-2 loop from the stability deck (copy b), its differential
+# probes alone. Its sampled white noise has the band of that loop, pi/2
+# times the crossover, which the step's tail does not give where the step
+# overshoots the 0.3 % band.
 proc model_bench::bandwidth {} {
-    write_deck bandwidth stability.sp
+    set control {set num_threads=1
+op
+alter vzpb acmag = 1
+alter vznb acmag = 1
+alter vznb acphase = 180
+ac dec 20 100 1g
+let tv_b = -(v(s1pb) - v(s1nb))/(v(g1pb) - v(g1nb))
+wrdata dm_tv_b.txt tv_b
+alter vzpb acmag = 0
+alter vznb acmag = 0
+alter izpb acmag = 1
+alter iznb acmag = 1
+alter iznb acphase = 180
+ac dec 20 100 1g
+let forward = (i(vznb) - i(vzpb))/2
+let ti_b = (1 - forward)/forward
+wrdata dm_ti_b.txt ti_b}
+    write_deck bandwidth stability.sp -control $control
     run_deck bandwidth {dm_tv_b.txt dm_ti_b.txt}
     set crossing [lindex [measure::loop phase2_dm [path dm_tv_b.txt] [path dm_ti_b.txt]] 3]
     return [list noise_tau1_s [expr {1.0 / (2.0 * acos(-1) * $crossing)}]]

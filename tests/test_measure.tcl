@@ -1131,6 +1131,13 @@ test swing-1.4 {the smaller limit of the two signs, in both orders} -body {
     list [near $limit_a 0.8 1e-9] [near $limit_b 0.7 1e-9]
 } -result {ok ok}
 
+test swing-1.4a {an output standing still in saturation, points in any order} -body {
+    set rows [sweep_rows 1000.0 1.0 1.0]
+    lappend rows {1.6 -1.49999999 1.6 -0.3} {1.61 -1.50000001 1.61 -0.31} {1.62 -1.5 1.62 -0.32}
+    lassign [measure::swing_table [write_rows swing_stuck.txt $rows] 0.1] limit gains
+    list [near $limit 1.0 1e-9] [llength $gains]
+} -result {ok 11}
+
 test swing-1.5 {a sweep that never leaves its gain has no limit and fails} -body {
     measure::swing_table [write_rows swing_open.txt [sweep_rows 1000.0 5.0 5.0]] 0.1
 } -returnCodes error -match glob -result {*no output limit*}

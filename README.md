@@ -32,7 +32,8 @@ layout.
                                    ^   ^                           NAND latch)  |
                      TRIM4..0 -> trim_dac  bias <- IBIAS     clockgen <- CLK    |
                                                                                 |
-                         DOUT and its complement drive both reference DACs <----+
+             the latch output and its complement drive both reference DACs <----+
+             on their own net, and two inverters drive the DOUT pin
 ```
 
 The blocks and their files are listed below.
@@ -48,12 +49,13 @@ The blocks and their files are listed below.
 | Reference DAC | circuits/refdac.spice | One-bit reference switches |
 | Integrator | circuits/integrator.spice | Capacitors, bottom-plate switches, reset switches and one OTA |
 | Loop filter | circuits/loop_filter.spice | Both integrators with the input switches, Cs2 and Cd2 switches and both reference DACs |
+| Loop sizes | circuits/loop_sizes.spice | Loop capacitors and switch widths, global parameters that the benches and the model read |
 | Comparator | circuits/comparator.spice | StrongARM latch with NAND SR latch |
 | Clock generator | circuits/clockgen.spice | Non-overlapping and delayed phases with complementary drives |
 | Gates | circuits/gates.spice | Inverter, NAND and NOR used by the logic of the blocks |
-| Modulator | circuits/modulator.spice | Top level |
+| Modulator | circuits/modulator.spice | Top level, with the DOUT pin's own buffer |
 | Calibration logic | rtl/calibration.sv | Start-up offset search on the trim code, synthesisable, stock OpenROAD flow in flow/ |
-| Model | model/argetta_model.sv | Real-number model of the loop, for the SNDR, agreement and calibration benches |
+| Model | model/argetta_model.sv | Real-number model of the loop, for the modulator, SNDR and calibration benches |
 
 ## 2. Results
 
@@ -123,14 +125,20 @@ the noise estimate by source in its section 7. RESET may be released 10 us
 after VDD reaches 1.62 V, with the references, Vcr and the inputs ramped
 together with VDD.
 
-trim_sign_low at ss_cold and trim_sign_high at tt sit on their bars. An
-end code moves the input-referred offset by about 20 mV, a DOUT mean of
-about 0.03, so a 100-cycle window counts only two to four more bits of one
-sign, and these rows check the sign of the trim with no more resolution
-than that. A copy of the trimsign deck at ss_cold with the first
-integrator saved gave +17.8 and -21.3 mV for the two windows, from the bits
-and the integrator's change over each window, with no bit against the
-integrator's step.
+The trim-sign rows take each window's input-referred offset from its bits
+and the first integrator's change, (x1[N] - x1[0] + b1 Vref sum(bit))/(a1 N),
+over 20 counted cycles at each end code, with a1 = b1 from an AC run of
+copies of Cs1 and Ci1 in the deck (0.2005 to 0.2024 over the corners). Each
+offset is resolved to better than 0.1 mV. Single runs of a copy of the deck
+with 239-cycle windows at the four corners showed it: every 20-cycle window,
+at any start, came within 0.066 mV of its 239-cycle offset, and the bench's
+own windows within 0.04 mV, where the DOUT mean alone reads only 0 or 60 mV
+over 20 cycles. The terms of that error, worst over the corners at the
+input, are the finite OTA1 gain (0.008 mV), settling (0.006 mV), the real
+transfer against the capacitor ratio (0.04 mV) and where x1 is read
+(0.003 mV). Each window starts four cycles after RESET is released, because
+the per-cycle offsets scatter by up to 0.65 mV while the second integrator
+builds up.
 
 The further figures below were made by the make targets and runs named in
 each line, on this version.
@@ -201,17 +209,21 @@ make
 make check
 ```
 
-`make` builds the OTA layout and runs the modulator at typical, and `make
-check` runs the tests and `signoff run` on each configuration in `signoff/`.
-`make bench BENCH=stability CORNER=ss_cold` runs one bench at one corner.
-`make layout` builds build/layout/ota.gds, which every simulation of the OTA
-needs. `make mismatch` runs 200 fixed-seed mismatch samples of OTA1 at
-ss_cold, and `make noise` the OTA1 noise deck at ff_hot. `make logic` runs
-the calibration logic's bench and reset test, and `make flow` its stock
-OpenROAD flow. `make sndr-sweep` runs the model's SNDR against input level
-at tt, and `make plot` runs the datasheet's curves at tt and redraws every
-PNG in doc/ (scripts/datasheet_plots.tcl and scripts/layout_plot.py generate
-them). `.ci/run` installs Tcl and make, checks that the simulators, the
+`make` builds the OTA layout and runs the modulator bench at typical (the
+transistor deck benches/modulator.sp and the model over the same cycles),
+and `make check` runs the tests and `signoff run` on each configuration in
+`signoff/`. `make bench BENCH=stability CORNER=ss_cold` runs one bench at
+one corner. `make layout` builds build/layout/ota.gds, which every
+simulation of the OTA needs. `make mismatch` runs 200 fixed-seed mismatch
+samples of OTA1 at ss_cold, and `make noise` the OTA1 noise deck at ff_hot.
+`make logic` runs the calibration logic's bench and reset test, and `make
+flow` its stock OpenROAD flow. `make sndr-sweep` runs the model's SNDR
+against input level at the four corners (`make -j4 sndr-sweep` runs them
+alongside) and prints the maximum stable input of each. `make overload`
+runs the transistor modulator at tt through 1,000 cycles at 1.5 times full
+scale and counts the cycles to recover, which takes about an hour. `make
+plot` runs the datasheet's curves at tt and redraws every PNG in doc/
+(scripts/datasheet_plots.tcl and scripts/layout_plot.py generate them). `.ci/run` installs Tcl and make, checks that the simulators, the
 layout tools, the stock flow, the kit and `signoff` are present, and calls
 `make check`.
 
