@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// loop_tb.sv  model run for the agreement, SNDR and sweep benches
+// loop_tb.sv  model run for the modulator, SNDR and sweep benches
 // ---------------------------------------------------------------------------
 // The input is a DC level (+dc=V) or a sine (+amplitude=V +bin=K, coherent
 // over the counted cycles). The model starts from the state in its parameter

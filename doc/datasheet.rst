@@ -258,7 +258,9 @@ and start.
      - SHORT and RESET low, done high, code held
 
 The residual offset is at most half the largest step between adjacent codes
-plus the count's window error, 0.68 Vref/(b1 4096), about 0.4 mV.
+plus the count's window error, 0.54 Vref/(b1 4096), about 0.4 mV, where
+0.54 Vref bounds the first integrator's swing (its peak at -6 dBFS in an
+ideal run of the loop).
 
 The logic runs at the modulator's clock. The figures below come from its
 benches in one ``make check`` of this version (``logic`` and ``flow``); they

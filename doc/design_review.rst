@@ -90,9 +90,8 @@ covers it. Runs are named by their bench in ``signoff/argetta.toml``.
      - The 200-cycle mean depends on the start state, so model and
        transistors can differ by 0.03 with perfect parameters.
      - RESET held through power-up and released on a rising clock edge.
-     - ``modulator``, and ``agreement``, which starts the model from the
-       transistor run's integrator states at the first counted cycle (row
-       model_agreement).
+     - ``modulator``, which starts the model from its own transistor run's
+       integrator states at the first counted cycle (row model_agreement).
 
 2. Review after the first transistor run
 =========================================
@@ -230,11 +229,13 @@ the row or run of this project that covers it.
      - Twelve whole-loop runs at the measured 965 to 1139 s, with the other
        benches, take about 34 minutes on 8 cores.
      - A whole-loop deck of about 450 s.
-     - The run time of ``modulator``, ``trimsign`` and ``agreement``, and
+     - The run time of ``modulator``, ``trimsign`` and the former
+       ``agreement`` bench (merged into ``modulator``, case 37), and
        the run-time table of the README. KLU and device bypass took the
        deck to 440 s at tt on its own, with the same mean and power, while
        looser tolerances lost bits (``doc/failures.rst`` 16). The clean-clone
-       ``make check`` took 29.6 minutes.
+       ``make check`` of that version took 29.6 minutes, and the README
+       gives this version's.
    * - 20
      - moderate
      - A calibration started from its own reset can run before the bias has

@@ -498,8 +498,7 @@ proc model_bench::sndr {} {
     variable stable_input_dbfs
     set parameters [noisy_parameters]
     compile loop_tb {benches/loop_tb.sv model/argetta_model.sv}
-    set result [record record -6.0206 $parameters]
-    lassign $result sndr signal x1_peak x2_peak
+    lassign [record record -6.0206 $parameters] sndr signal x1_peak x2_peak
     emit sndr_db $sndr
     emit signal_dbfs $signal
     emit x1_peak_v $x1_peak
@@ -536,8 +535,8 @@ proc model_bench::sndr {} {
 
 # SNDR against level for the datasheet, then up from -6 dBFS on the stable
 # grid until a record is not stable. The last stable level is the maximum
-# stable input at this corner. sweep.txt holds "dBFS dB" up to it, and the
-# grid's lines also the peak swings of both integrators.
+# stable input at this corner. sweep.txt holds "dBFS dB" up to it, and
+# swings.txt "dBFS V V", the peak swings of both integrators on the grid.
 proc model_bench::sweep {} {
     variable sweep_levels
     variable stable_grid_db
@@ -550,29 +549,30 @@ proc model_bench::sweep {} {
         append text [format "%g %.2f\n" $level $sndr]
     }
 
-    set reference [record level-6 -6.0 $parameters]
-    lassign $reference reference_sndr - x1_peak x2_peak
-    append text [format "%g %.2f %.4f %.4f\n" -6 $reference_sndr $x1_peak $x2_peak]
     set stable_level {}
-    set best $reference_sndr
-    for {set step 1} {-6.0 + $step * $stable_grid_db <= $stable_top_dbfs + 1e-9} {incr step} {
+    set best 0.0
+    set swings ""
+    for {set step 0} {-6.0 + $step * $stable_grid_db <= $stable_top_dbfs + 1e-9} {incr step} {
         set level [expr {-6.0 + $step * $stable_grid_db}]
         set result [record level$level $level $parameters]
         lassign $result sndr - x1_peak x2_peak
-        set line [format "%g %.2f %.4f %.4f\n" $level $sndr $x1_peak $x2_peak]
+        set line [format "%g %.2f\n" $level $sndr]
         if {![stable $result $parameters]} {
             puts -nonewline "not stable: $line"
             break
         }
         append text $line
+        append swings [format "%g %.4f %.4f\n" $level $x1_peak $x2_peak]
         set stable_level $level
         set best [expr {max($best, $sndr)}]
     }
-    if {$stable_level eq ""} {
+    if {$stable_level eq "" || $stable_level <= -6.0} {
         error "no level above -6 dBFS is stable"
     }
     write_file [path sweep.txt] $text
+    write_file [path swings.txt] $swings
     puts -nonewline $text
+    puts -nonewline $swings
     emit peak_sndr_db $best
     emit stable_input_dbfs $stable_level
 }

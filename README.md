@@ -140,16 +140,27 @@ transfer against the capacitor ratio (0.04 mV) and where x1 is read
 the per-cycle offsets scatter by up to 0.65 mV while the second integrator
 builds up.
 
+The operating range is stated in the datasheet (section 4). Full scale is
++-0.6 V differential, and the maximum stable input is -1 dBFS, the largest
+level on a 0.5 dB grid at which the model still reaches 80 dB and neither
+integrator reaches its output limit. Up to it the model's peak differential
+swings stay within 0.40 V for OTA1 and 0.36 V for OTA2, both OTAs are
+checked at 0.42 V (rows ota_swing_gain_db to mismatch_swing_ocm_mv), and the
+sndr bench checks the swing margins at -1 dBFS at every corner. The input
+common-mode range is Vcr +- 0.1 V (rows icm_gain_db and icm_ocm_mv).
+
 The further figures below were made by the make targets and runs named in
 each line, on this version.
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| Output common-mode sigma, 200 samples at ss_cold | 4.99 mV, from -13.7 to 10.4 mV | `make mismatch` on this version | extracted |
-| The same, before the CMFB resize of `doc/failures.rst` 19 | 5.70 mV, from -14.3 to 11.4 mV | `make mismatch` on the former CMFB | extracted |
-| Trim reference settling within 0.5 mV, ITRIM | 18.5 to 19.1 us | powerup bench in the `make check` above, four corners | extracted |
+| Maximum stable input | -1 dBFS at all four corners, 83.9 to 84.2 dB there, 78.2 to 78.4 dB at -0.5 dBFS | `make sndr-sweep` | model, noise an estimate |
+| Peak differential swings up to -1 dBFS, worst level and corner | OTA1 0.400 V (-2.5 dBFS, ss_hot), OTA2 0.355 V (-1 dBFS, ss_hot) | `make sndr-sweep` | model |
+| Model SNDR against input level, 4 to 500 Hz | peak 86.1 to 86.9 dB at -2 to -2.5 dBFS over the four corners, 83.5 dB at -6 dBFS at tt | `make sndr-sweep` | model, noise an estimate |
+| Recovery after 1,000 cycles at +0.9 V, transistors at tt | 126 cycles to a 64-cycle running mean within +-0.05 (at most 200), both integrators held at 1.76 V through the overload | `make overload` (59 CPU minutes) | extracted OTA, schematic elsewhere |
+| Output common-mode sigma, 200 samples at ss_cold | 4.99 mV, from -13.7 to 10.4 mV, at +-0.4 V; 5.19 mV, from -14.4 to 10.5 mV, at +-0.42 V | `make mismatch` on this version | extracted |
+| Trim reference settling within 0.5 mV, ITRIM | @@ITRIM@@ | powerup bench in the `make check` above, four corners | extracted |
 | OTA layout area | 64,334 um2, DRC clean, LVS match | `signoff run signoff/ota.toml` in the `make check` above | layout |
-| Model SNDR against input level at tt, 4 to 500 Hz | 84.1 dB at -6 dBFS, 86.8 dB at -3 dBFS (peak), 84.3 dB at -1 dBFS | `make sndr-sweep` | model, noise an estimate |
 
 The split of the OTA1 flicker estimate by device group is listed below. It
 comes from the noise deck at ff_hot on the schematic (`signoff sim
@@ -167,26 +178,32 @@ the extracted total at 10.75 uV.
 | Trim DAC | 1.6 % |
 | CMFB, tail and bias | under 0.1 % |
 
-`make crossings` ran the short benches at the three crossings of section 3
+`make crossings` ran the short benches at the four crossings of section 3
 on this version, with the extracted OTA and no mismatch samples. Every row
 held, as listed below.
 
-| Bench | Row | Unit | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc |
-|---|---|---|---|---|---|
-| integrator | ota_gain_db | dB | 71.11 | 78.48 | 71.84 |
-| integrator | ota2_ocm_mv | mV | -1.912 | -1.243 | -2.377 |
-| settling | settle_us | us | 0.3673 | 0.4777 | 0.418 |
-| stability | pm_dm_deg | deg | 68.27 | 64.56 | 69.83 |
-| stability | pm_cm_deg | deg | 66.04 | 68.21 | 77.98 |
-| stability | pm2_dm_deg | deg | 73.4 | 72.72 | 73.8 |
-| stability | pm2_cm_deg | deg | 69.2 | 71.89 | 79.48 |
-| stability | sum_error_mv | mV | -0.8799 | 0.7507 | -1.355 |
-| switches | switch_rc_ns | ns | 7.62 | 132.5 | 2.986 |
-| trim | trim_range_mv | mV | 25.77 | 21 | 26.82 |
-| clockgen | clock_gap_min_ns | ns | 19.56 | 23.16 | 14.09 |
-| clockgen | clock_lead_ns | ns | 15.23 | 18.39 | 9.926 |
-| comparator | comparator_decide_ns | ns | 1.575 | 2.51 | 1.396 |
-| comparator | comparator_sign |  | 1 | 1 | 1 |
+| Bench | Row | Unit | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | ff_cold_high |
+|---|---|---|---|---|---|---|
+| integrator | ota_gain_db | dB | 71.11 | 78.48 | 71.84 | 73.57 |
+| integrator | ota2_ocm_mv | mV | -1.912 | -1.243 | -2.377 | -2.186 |
+| integrator | ota_swing_gain_db | dB | 71.09 | 78.47 | 71.83 | 73.56 |
+| integrator | ota_swing_ocm_mv | mV | -1.737 | -1.295 | -2.112 | -2.312 |
+| integrator | ota2_swing_gain_db | dB | 71.32 | 78.86 | 71.74 | 73.56 |
+| integrator | ota2_swing_ocm_mv | mV | -2.821 | -2.555 | -3.246 | -3.413 |
+| integrator | icm_gain_db | dB | 71.06 | 78.39 | 71.82 | 73.52 |
+| integrator | icm_ocm_mv | mV | -2.642 | -2.711 | -3.05 | -3.48 |
+| settling | settle_us | us | 0.4398 | 0.5139 | 0.4346 | 0.3971 |
+| stability | pm_dm_deg | deg | 68.79 | 64.27 | 70.1 | 66.84 |
+| stability | pm_cm_deg | deg | 66.95 | 68.98 | 78.58 | 70.05 |
+| stability | pm2_dm_deg | deg | 68.34 | 67.43 | 69.47 | 67.86 |
+| stability | pm2_cm_deg | deg | 68.03 | 71 | 79.79 | 70.25 |
+| stability | sum_error_mv | mV | -0.8799 | 0.7507 | -1.355 | -0.9948 |
+| switches | switch_rc_ns | ns | 7.118 | 132.5 | 2.764 | 3.617 |
+| trim | trim_range_mv | mV | 25.77 | 21 | 26.82 | 22.09 |
+| clockgen | clock_gap_min_ns | ns | 25.42 | 28.98 | 18.25 | 15.17 |
+| clockgen | clock_lead_ns | ns | 15.27 | 18.34 | 9.921 | 9.13 |
+| comparator | comparator_decide_ns | ns | 1.575 | 2.51 | 1.396 | 1.239 |
+| comparator | comparator_sign |  | 1 | 1 | 1 | 1 |
 
 ## 3. Tools and set-up
 
@@ -254,20 +271,22 @@ is shown below (doc/ota_layout.png, made by `make plot`).
 ![OTA layout](doc/ota_layout.png)
 
 `make crossings` runs the integrator, settling, stability, switches, trim,
-clockgen and comparator benches at three corners that lie inside the
+clockgen and comparator benches at four corners that lie inside the
 specification's ranges but away from its four corners, and prints the figure
 of every row at each of them. The corners are defined in
 `signoff/crossings/crossings.toml`, which includes the sign-off configuration.
 It sits in a folder below `signoff/`, so `make check` does not run it. The
 target fails when a run fails or a row is missed. The corners are listed
 below. The first keeps the low passives of ff_hot, so that only the supply
-differs from that corner.
+differs from that corner, and the last only the temperature, which makes
+the clock generator's gap the shortest of the range.
 
 | Corner | Transistors | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
 | ff_low_hot | ff | 1.62 V | 70 C | low |
 | ss_cold_low_rc | ss | 1.62 V | 0 C | low |
 | ff_hot_high_rc | ff | 1.98 V | 70 C | high |
+| ff_cold_high | ff | 1.98 V | 0 C | low |
 
 ## 4. Bench run times
 
