@@ -8,7 +8,9 @@ Argetta first integrator settling, real phase-2 step with the real switches
 * Cs1/Ci1 x 1.5 V = 0.3 V. A full-scale input gives only 0.24 V with
 * Ci1 = 5 pF. RESET is released on the rising CLK edge at 7 T, 25 us after
 * the 2 us ramp and past every power-up figure (the trim reference settles
-* last, within 19.1 us), and the step is the phase 2 from 7.5 T to 8 T.
+* last, within 19.1 us), and the step is the phase 2 from 7.5 T to 8 T. The
+* run goes on 150 ns past 8 T, so that the delayed phase 2 has fallen at
+* ss_cold when the model bench takes the phase window from it.
 .include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
 .include ../circuits/loop_filter.spice
@@ -77,7 +79,7 @@ rhold hold 0 1k
 .control
 set num_threads=1
 save v(o1p) v(o1n)
-tran 0.5n 31.3u 0 100n
+tran 0.5n 31.4u 0 100n
 let output = v(o1p) - v(o1n)
 wrdata settle.txt output
 .endc

@@ -435,7 +435,9 @@ estimate. The model adds kT/C of the loop capacitors at the corner's
 temperature and capacitance, OTA1's thermal noise sampled in the band of
 its phase-2 loop (pi/2 times the loop-gain crossover of the stability deck),
 and OTA1's flicker noise as a 1/f source, both with densities from
-``.noise`` of OTA1 at the same corner. The
+``.noise`` of OTA1 at the same corner, at the worse of trim codes 00000 and
+11111. At code 10000 the trim DAC's halves cancel their reference's noise,
+so the calibrated code lies between the two. The
 table below gives each source in 4 to 500 Hz at the input, as the ``sndr``
 bench printed them in the ``make check`` of section 6, with the SNDR of the
 same record without noise, which holds quantization and distortion.
@@ -500,8 +502,9 @@ layout.
 
 .. figure:: sndr_level.png
 
-   SNDR in 4 to 500 Hz against input level (model, ``make sndr-sweep`` at
-   tt). It peaks at 86.8 dB at -3 dBFS and falls to 84.3 dB at -1 dBFS.
+   SNDR in 4 to 500 Hz against input level up to the maximum stable input
+   (model, ``make sndr-sweep`` at tt). It peaks at 86.6 dB at -2 dBFS and
+   is 84.1 dB at -1 dBFS, where the curve ends.
 
 .. figure:: trim_transfer.png
 
@@ -512,9 +515,10 @@ layout.
 
 .. figure:: settling.png
 
-   First-integrator differential output for a 0.3 V phase-2 step
-   (``settling`` at tt). Charge through Cs1 first kicks the output against
-   the step, then the OTA slews and settles.
+   First-integrator differential output for a 0.3 V phase-2 step, from an
+   input of 1.5 times full scale against the opposite reference
+   (``settling`` at tt). Charge through Cs1 first kicks the output about
+   0.45 V against the step, then the OTA slews and settles.
 
 .. figure:: loop_gain.png
 
