@@ -9,8 +9,8 @@ Argetta OTA1 with CMFB, DC sweep at trim code 10000
 
 * Peak differential swings at the maximum stable input, and the input
 * common-mode range as a shift of the summing nodes from Vcr
-.param swing1    = 0.42
-.param swing2    = 0.42
+.param swing1    = 0.45
+.param swing2    = 0.5
 .param icm_range = 0.1
 .csparam swing1    = {swing1}
 .csparam swing2    = {swing2}

@@ -15,8 +15,8 @@ process. Full scale is the 0.6 V differential reference, so -6 dBFS is a
 
 The loop is a cascade of two delaying integrators with feedback to both
 (a1 = b1 = 0.2, a2 = 0.3125, b2 = 0.125), which keeps a2 b1/b2 = 0.5 and a
-signal gain of one with both OTAs within 0.42 V of differential swing up to
-the maximum stable input. Each integrator uses one fully
+signal gain of one with both OTAs within about 0.41 V of differential swing
+up to the maximum stable input. Each integrator uses one fully
 differential cascode-current-mirror OTA with low-voltage cascode mirrors and
 an NMOS input pair. The OTA's common-mode feedback is two NMOS differential
 pairs that compare each output with Vcr in one stage, Is = 2gm(Vocm - Vcr),
@@ -190,11 +190,12 @@ stable input is -1 dBFS, a 0.535 V peak differential sine. It is the largest
 level, on a 0.5 dB grid from -6 dBFS, at which the model with each corner's
 block figures still reaches the specification's 80 dB in 4 to 500 Hz and
 neither integrator reaches its output limit. ``make sndr-sweep`` found
--1 dBFS at all four corners, with 83.9 to 84.2 dB there. At -0.5 dBFS the
-SNDR falls to 78.2 to 78.4 dB, as OTA2's peak swing grows to 0.48 to 0.57 V.
-Up to -1 dBFS the model's peak differential swings stay within 0.40 V for
-OTA1 and 0.36 V for OTA2, and both OTAs are checked at 0.42 V at every
-corner (section 6). SNDR is claimed only up to the maximum stable input.
+-1 dBFS at all four corners, with 83.9 to 84.3 dB there. At -0.5 dBFS the
+SNDR falls to 78.0 to 78.5 dB, as the second integrator's swing grows. Up
+to -1 dBFS the model's peak differential swings stay within 0.413 V for
+OTA1 and 0.407 V for OTA2. OTA1 is checked at 0.45 V and OTA2 at 0.5 V at
+every corner (section 6), and the sndr bench checks the model's swings at
+-1 dBFS against them. SNDR is claimed only up to the maximum stable input.
 
 An input beyond it does not latch the loop. After 1,000 cycles of a DC input
 of 1.5 times full scale, the bitstream's 64-cycle running mean returns within
@@ -374,21 +375,21 @@ first, then the rows of the project's own.
    * - ota2_ocm_mv
      - OTA2 output common mode minus Vcr at balance and Vod = +-0.32 V
    * - ota_swing_gain_db, ota2_swing_gain_db, mismatch_swing_gain_db
-     - each OTA's DC gain averaged over Vod = +-0.42 V, the checked swing
-       of the maximum stable input
+     - each OTA's DC gain averaged over its checked swing of the maximum
+       stable input, Vod = +-0.45 V for OTA1 and +-0.5 V for OTA2
    * - ota_swing_ocm_mv, ota2_swing_ocm_mv, mismatch_swing_ocm_mv
      - each OTA's output common mode minus Vcr, the worst of balance and
-       Vod = +-0.42 V
+       its checked swing
    * - icm_gain_db, icm_ocm_mv
-     - OTA1's gain over +-0.42 V and its output common mode, the worst of
-       balance and +-0.42 V, with both summing nodes at Vcr - 0.1 V and at
+     - OTA1's gain over +-0.45 V and its output common mode, the worst of
+       balance and +-0.45 V, with both summing nodes at Vcr - 0.1 V and at
        Vcr + 0.1 V, the worse end
    * - stable_input_sndr_db
      - model SNDR in 4 to 500 Hz at the maximum stable input, -1 dBFS, as
        for sndr_db
    * - stable_swing1_margin_v, stable_swing2_margin_v
-     - the swing at which the integrator bench checks each OTA, 0.42 V,
-       less the model's peak differential swing at -1 dBFS
+     - the swing at which the integrator bench checks each OTA, 0.45 V and
+       0.5 V, less the model's peak differential swing at -1 dBFS
    * - overload_recovery_cycles
      - cycles, after 1,000 cycles at +0.9 V DC are removed, until the
        64-cycle running mean of the bitstream enters +-0.05 and stays there

@@ -144,8 +144,8 @@ The operating range is stated in the datasheet (section 4). Full scale is
 +-0.6 V differential, and the maximum stable input is -1 dBFS, the largest
 level on a 0.5 dB grid at which the model still reaches 80 dB and neither
 integrator reaches its output limit. Up to it the model's peak differential
-swings stay within 0.40 V for OTA1 and 0.36 V for OTA2, both OTAs are
-checked at 0.42 V (rows ota_swing_gain_db to mismatch_swing_ocm_mv), and the
+swings stay within 0.413 V for OTA1 and 0.407 V for OTA2, OTA1 is checked at
+0.45 V and OTA2 at 0.5 V (rows ota_swing_gain_db to mismatch_swing_ocm_mv), and the
 sndr bench checks the swing margins at -1 dBFS at every corner. The input
 common-mode range is Vcr +- 0.1 V (rows icm_gain_db and icm_ocm_mv).
 
@@ -154,11 +154,11 @@ each line, on this version.
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| Maximum stable input | -1 dBFS at all four corners, 83.9 to 84.2 dB there, 78.2 to 78.4 dB at -0.5 dBFS | `make sndr-sweep` | model, noise an estimate |
-| Peak differential swings up to -1 dBFS, worst level and corner | OTA1 0.400 V (-2.5 dBFS, ss_hot), OTA2 0.355 V (-1 dBFS, ss_hot) | `make sndr-sweep` | model |
-| Model SNDR against input level, 4 to 500 Hz | peak 86.1 to 86.9 dB at -2 to -2.5 dBFS over the four corners, 83.5 dB at -6 dBFS at tt | `make sndr-sweep` | model, noise an estimate |
+| Maximum stable input | -1 dBFS at all four corners, 83.9 to 84.3 dB there, 78.0 to 78.5 dB at -0.5 dBFS | `make sndr-sweep` | model, noise an estimate |
+| Peak differential swings up to -1 dBFS, worst level and corner | OTA1 0.413 V (-1.5 dBFS, ss_cold), OTA2 0.407 V (-1 dBFS, ff_hot) | `make sndr-sweep` | model |
+| Model SNDR against input level, 4 to 500 Hz | peak 86.2 to 87.0 dB at -2 to -2.5 dBFS over the four corners, 83.5 dB at -6 dBFS at tt | `make sndr-sweep` | model, noise an estimate |
 | Recovery after 1,000 cycles at +0.9 V, transistors at tt | 126 cycles to a 64-cycle running mean within +-0.05 (at most 200), both integrators held at 1.76 V through the overload | `make overload` (59 CPU minutes) | extracted OTA, schematic elsewhere |
-| Output common-mode sigma, 200 samples at ss_cold | 4.99 mV, from -13.7 to 10.4 mV, at +-0.4 V; 5.19 mV, from -14.4 to 10.5 mV, at +-0.42 V | `make mismatch` on this version | extracted |
+| Output common-mode sigma, 200 samples at ss_cold | 4.99 mV, from -13.7 to 10.4 mV, at +-0.4 V; 5.56 mV, from -15.7 to 10.7 mV, at +-0.45 V | `make mismatch` on this version | extracted |
 | Trim reference settling within 0.5 mV, ITRIM | @@ITRIM@@ | powerup bench in the `make check` above, four corners | extracted |
 | OTA layout area | 64,334 um2, DRC clean, LVS match | `signoff run signoff/ota.toml` in the `make check` above | layout |
 
@@ -179,19 +179,21 @@ the extracted total at 10.75 uV.
 | CMFB, tail and bias | under 0.1 % |
 
 `make crossings` ran the short benches at the four crossings of section 3
-on this version, with the extracted OTA and no mismatch samples. Every row
-held, as listed below.
+on this version, with the extracted OTA and no mismatch samples, and
+`make crossings-integrator` ran the integrator bench again after its
+checked swings were raised to 0.45 and 0.5 V. Every row held, as listed
+below.
 
 | Bench | Row | Unit | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | ff_cold_high |
 |---|---|---|---|---|---|---|
 | integrator | ota_gain_db | dB | 71.11 | 78.48 | 71.84 | 73.57 |
 | integrator | ota2_ocm_mv | mV | -1.912 | -1.243 | -2.377 | -2.186 |
-| integrator | ota_swing_gain_db | dB | 71.09 | 78.47 | 71.83 | 73.56 |
-| integrator | ota_swing_ocm_mv | mV | -1.737 | -1.295 | -2.112 | -2.312 |
-| integrator | ota2_swing_gain_db | dB | 71.32 | 78.86 | 71.74 | 73.56 |
-| integrator | ota2_swing_ocm_mv | mV | -2.821 | -2.555 | -3.246 | -3.413 |
-| integrator | icm_gain_db | dB | 71.06 | 78.39 | 71.82 | 73.52 |
-| integrator | icm_ocm_mv | mV | -2.642 | -2.711 | -3.05 | -3.48 |
+| integrator | ota_swing_gain_db | dB | 71.06 | 78.44 | 71.81 | 73.54 |
+| integrator | ota_swing_ocm_mv | mV | -2.031 | -1.783 | -2.42 | -2.776 |
+| integrator | ota2_swing_gain_db | dB | 71.21 | 78.77 | 71.68 | 73.51 |
+| integrator | ota2_swing_ocm_mv | mV | -3.976 | -4.831 | -4.292 | -5.359 |
+| integrator | icm_gain_db | dB | 71.02 | 78.37 | 71.8 | 73.5 |
+| integrator | icm_ocm_mv | mV | -3.001 | -3.382 | -3.39 | -4.067 |
 | settling | settle_us | us | 0.4398 | 0.5139 | 0.4346 | 0.3971 |
 | stability | pm_dm_deg | deg | 68.79 | 64.27 | 70.1 | 66.84 |
 | stability | pm_cm_deg | deg | 66.95 | 68.98 | 78.58 | 70.05 |
