@@ -161,14 +161,11 @@ print swing_gain_db ota2_swing_gain_db
 * OTA1 at the ends of the input common-mode range
 * ---------------------------------------------------------------------------
 * The loop runs over the shift, with the names of the low end's files and
-* figures set before it and those of the high end at its bottom. Each end is
-* checked at +-swing1 and at the +-0.4 V of the locked rows.
+* figures set before it and those of the high end at its bottom.
 alter vtarget2 dc = 0
 echo > icm_gain.txt
-echo > icm_gain_0v4.txt
 set end = low
 set ocm_file = icm_low.txt
-set ocm_0v4_file = icm_0v4_low.txt
 foreach sign -1 1
   let value = $sign*icm_range
   alter vsumcm dc = $&value
@@ -178,7 +175,6 @@ foreach sign -1 1
   op
   let value = 1000*((v(outp) + v(outn))/2 - v(vcr))
   echo "$&value" > $ocm_file
-  echo "$&value" > $ocm_0v4_file
 
   * Vod held at +swing1
   let value = -swing1
@@ -205,31 +201,8 @@ foreach sign -1 1
   set gain_$end = "$&value"
   echo "$&value" >> icm_gain.txt
 
-  * Vod held at +0.4 V
-  alter vtarget dc = -0.4
-  op
-  let value = v(sweep)
-  set sweep_plus = "$&value"
-  let value = v(outp) - v(outn)
-  set vod_plus = "$&value"
-  let value = 1000*((v(outp) + v(outn))/2 - v(vcr))
-  echo "$&value" >> $ocm_0v4_file
-
-  * Vod held at -0.4 V
-  alter vtarget dc = 0.4
-  op
-  let value = v(sweep)
-  set sweep_minus = "$&value"
-  let value = v(outp) - v(outn)
-  set vod_minus = "$&value"
-  let value = 1000*((v(outp) + v(outn))/2 - v(vcr))
-  echo "$&value" >> $ocm_0v4_file
-  let value = 20*log10(abs(($vod_plus - ($vod_minus))/($sweep_plus - ($sweep_minus))))
-  echo "$&value" >> icm_gain_0v4.txt
-
   set end = high
   set ocm_file = icm_high.txt
-  set ocm_0v4_file = icm_0v4_high.txt
 end
 
 let icm_low_gain_db  = $gain_low

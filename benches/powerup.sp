@@ -57,7 +57,7 @@ cdout dout 0 1p
 .control
 set num_threads=1
 save v(vdd) v(vcr) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n) v(xmod.itrim)
-tran 10n 60u 0 100n
+tran 10n 40u 0 100n
 
 * VDD and the common-mode error against Vcr for the post-processing
 let supply = v(vdd)

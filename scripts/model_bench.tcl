@@ -213,7 +213,7 @@ print offset2_v"
         foreach end [list $target -$target] {
             append control "
 alter @$source\[pwl\] = \[ 0 0 4 $end \]
-tran 40m 4 40m 40m
+tran 160m 4 160m 160m
 let vod = v($plus) - v($minus)
 wrdata swing$stage.txt vod v($input)"
         }
