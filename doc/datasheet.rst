@@ -15,7 +15,7 @@ process. Full scale is the 0.6 V differential reference, so -6 dBFS is a
 
 The loop is a cascade of two delaying integrators with feedback to both
 (a1 = b1 = 0.2, a2 = 0.3125, b2 = 0.125), which keeps a2 b1/b2 = 0.5 and a
-signal gain of one with both OTAs within about 0.41 V of differential swing
+signal gain of one with both OTAs within about 0.42 V of differential swing
 up to the maximum stable input. Each integrator uses one fully
 differential cascode-current-mirror OTA with low-voltage cascode mirrors and
 an NMOS input pair. The OTA's common-mode feedback is two NMOS differential
@@ -192,14 +192,19 @@ block figures still reaches the specification's 80 dB in 4 to 500 Hz and
 neither integrator reaches its output limit. ``make sndr-sweep`` found
 -1 dBFS at all four corners, with 83.9 to 84.3 dB there. At -0.5 dBFS the
 SNDR falls to 78.0 to 78.5 dB, as the second integrator's swing grows. Up
-to -1 dBFS the model's peak differential swings stay within 0.413 V for
-OTA1 and 0.407 V for OTA2. OTA1 is checked at 0.45 V and OTA2 at 0.5 V at
-every corner (section 6), and the sndr bench checks the model's swings at
--1 dBFS against them. SNDR is claimed only up to the maximum stable input.
+to -1 dBFS the model's peak differential swings stay within about 0.42 V:
+0.413 V for OTA1 (at -1.5 dBFS) and 0.407 V for OTA2 in the sweep, and 0.38
+to 0.40 V and 0.35 to 0.42 V at -1 dBFS in the ``sndr`` bench of section 6.
+OTA1 is checked at 0.45 V and OTA2 at 0.5 V at every corner (section 6), and
+the ``sndr`` bench checks the model's swings at -1 dBFS against them. SNDR
+is claimed only up to the maximum stable input.
 
 An input beyond it does not latch the loop. After 1,000 cycles of a DC input
 of 1.5 times full scale, the bitstream's 64-cycle running mean returns within
-+-0.05 of zero @@RECOVERY@@.
++-0.05 of zero within 110 to 140 cycles in the model at the four corners
+(row overload_recovery_cycles, at most 200), and within 126 cycles in one
+transistor run at tt (``make overload``), where both integrators sat at
+1.76 V through the overload.
 
 The input common-mode range is at least Vcr +- 0.1 V. Only the output common
 mode is controlled, so in phase 2 the summing nodes sit at Vcr minus the
@@ -213,7 +218,7 @@ earlier bench). RESET is held high while VDD ramps. Both OTAs' output common
 modes are within 25 mV of Vcr no later than the power-up time of section 6
 (row powerup_us and ota2_powerup_us, at most 10 us after VDD reaches
 1.62 V), and RESET may then be released on a rising CLK edge. The trim
-reference settles within 0.5 mV after 18.5 to 19.1 us, which the calibration
+reference settles within 0.5 mV after 18.6 to 19.1 us, which the calibration
 allows for, because its first count begins 18 cycles (70 us) after start.
 
 5. Calibration
@@ -437,11 +442,11 @@ temperature and capacitance, OTA1's thermal noise sampled in the band of
 its phase-2 loop (pi/2 times the loop-gain crossover of the stability deck),
 and OTA1's flicker noise as a 1/f source, both with densities from
 ``.noise`` of OTA1 at the same corner, at the worse of trim codes 00000 and
-11111. At code 10000 the trim DAC's halves cancel their reference's noise,
-so the calibrated code lies between the two. The
-table below gives each source in 4 to 500 Hz at the input, as the ``sndr``
-bench printed them in the ``make check`` of section 6, with the SNDR of the
-same record without noise, which holds quantization and distortion.
+11111. At code 10000 the trim DAC's halves cancel the noise of their
+reference, and the end codes unbalance them most. The table below gives
+each source in 4 to 500 Hz at the input, as the ``sndr`` bench printed them
+in the ``make check`` of section 6, with the SNDR of the same record without
+noise, which holds quantization and distortion.
 
 .. list-table::
    :header-rows: 1
@@ -457,36 +462,38 @@ same record without noise, which holds quantization and distortion.
      - 8.06
      - 9.10
    * - OTA1 thermal, sampled
-     - 5.41
-     - 5.48
-     - 5.54
-     - 6.09
+     - 5.90
+     - 5.93
+     - 5.93
+     - 6.67
    * - OTA1 flicker, 4 to 500 Hz
-     - 10.08
-     - 9.71
-     - 10.80
-     - 10.71
+     - 11.04
+     - 10.58
+     - 11.81
+     - 11.80
    * - Quantization and distortion, from the SNDR without noise
-     - 2.3 (99.4 dB)
-     - 2.5 (98.7 dB)
-     - 2.5 (98.7 dB)
-     - 1.9 (100.8 dB)
+     - 2.6 (98.3 dB)
+     - 2.2 (99.5 dB)
+     - 2.1 (99.9 dB)
+     - 2.1 (100.0 dB)
    * - Sum of squares
-     - 14.1
-     - 13.5
-     - 14.8
-     - 15.4
+     - 15.1
+     - 14.3
+     - 15.6
+     - 16.5
    * - SNDR of the record, -6 dBFS
-     - 84.0 dB
-     - 84.4 dB
-     - 83.6 dB
-     - 83.3 dB
+     - 83.5 dB
+     - 83.9 dB
+     - 82.9 dB
+     - 82.6 dB
 
-The sum of squares at ff_hot stands for 82.8 dB, against 83.3 dB from the
-record itself. OTA1's sampled thermal noise is within the 6.8 uV that the
-noise budget gave it, and so are the flicker and kT/C lines. Flicker is the
-largest source at every corner. The 86 dB stretch row is not met at any
-corner.
+The sum of squares at ff_hot stands for 82.2 dB, against 82.6 dB from the
+record itself. The noise at the worse trim end code costs 0.4 to 0.6 dB
+against the former estimate at code 10000 (83.3 to 84.4 dB), because its
+flicker is about 10 % and its white density about 10 % higher. OTA1's
+sampled thermal noise is within the 6.8 uV that the noise budget gave it,
+and so are the flicker and kT/C lines. Flicker is the largest source at
+every corner. The 86 dB stretch row is not met at any corner.
 
 8. Typical characteristics
 ==========================
