@@ -190,10 +190,10 @@ stable input is -1 dBFS, a 0.535 V peak differential sine. It is the largest
 level, on a 0.5 dB grid from -6 dBFS, at which the model with each corner's
 block figures still reaches the specification's 80 dB in 4 to 500 Hz and
 neither integrator reaches its output limit. ``make sndr-sweep`` found
--1 dBFS at all four corners, with 83.9 to 84.3 dB there. At -0.5 dBFS the
-SNDR falls to 78.0 to 78.5 dB, as the second integrator's swing grows. Up
+-1 dBFS at all four corners, with 83.5 to 84.4 dB there. At -0.5 dBFS the
+SNDR falls to 78.0 to 78.3 dB, as the second integrator's swing grows. Up
 to -1 dBFS the model's peak differential swings stay within about 0.42 V:
-0.413 V for OTA1 (at -1.5 dBFS) and 0.407 V for OTA2 in the sweep, and 0.38
+0.399 V for OTA1 (at -2.5 dBFS) and 0.415 V for OTA2 in the sweep, and 0.38
 to 0.40 V and 0.35 to 0.42 V at -1 dBFS in the ``sndr`` bench of section 6.
 OTA1 is checked at 0.45 V and OTA2 at 0.5 V at every corner (section 6), and
 the ``sndr`` bench checks the model's swings at -1 dBFS against them. SNDR
@@ -511,7 +511,7 @@ layout.
 .. figure:: sndr_level.png
 
    SNDR in 4 to 500 Hz against input level up to the maximum stable input
-   (model, ``make sndr-sweep`` at tt). It peaks at 86.6 dB at -2 dBFS and
+   (model, ``make sndr-sweep`` at tt). It peaks at 86.7 dB at -2 dBFS and
    is 84.1 dB at -1 dBFS, where the curve ends.
 
 .. figure:: trim_transfer.png

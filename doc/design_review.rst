@@ -408,8 +408,8 @@ specification was changed.
        limit from a sweep of the integrator bench at the corner. The
        datasheet states full scale and the maximum stable input, -1 dBFS,
        and claims SNDR only up to it. OTA1 is checked at 0.45 V and OTA2 at
-       0.5 V, which cover the model's peak swings up to that input (0.41 V
-       at most) at every corner.
+       0.5 V, which cover the model's peak swings up to that input (about
+       0.42 V at most) at every corner.
      - ``integrator`` (rows ota_swing_gain_db, ota_swing_ocm_mv,
        ota2_swing_gain_db, ota2_swing_ocm_mv, and mismatch_swing_gain_db and
        mismatch_swing_ocm_mv over 30 samples at ss_cold and ss_hot).

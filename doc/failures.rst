@@ -528,6 +528,6 @@ The first test of a stable input was an SNDR not under that at -6 dBFS.
 83.77 against 83.25 dB), about the scatter of one noise seed, so the
 datasheet's figure could have moved with a seed. A level now counts as
 stable where the SNDR meets the specification's 80 dB and neither integrator
-reaches its output limit. The SNDR falls to 78.2 to 78.4 dB at -0.5 dBFS at
-every corner, with OTA2's peak swing at 0.48 to 0.57 V, so -1 dBFS holds
-with 4 dB to spare (``make sndr-sweep``, model).
+reaches its output limit. The SNDR falls to about 78 dB at -0.5 dBFS at
+every corner, where OTA2's peak swing reached 0.48 to 0.57 V in the first
+sweep, so -1 dBFS holds with 3.5 dB to spare (``make sndr-sweep``, model).

@@ -166,9 +166,9 @@ each line, on this version.
 
 | Figure | Value | Run | From |
 |---|---|---|---|
-| Maximum stable input | -1 dBFS at all four corners, 83.9 to 84.3 dB there, 78.0 to 78.5 dB at -0.5 dBFS | `make sndr-sweep` | model, noise an estimate |
-| Peak differential swings up to -1 dBFS, worst level and corner | OTA1 0.413 V (-1.5 dBFS, ss_cold), OTA2 0.407 V (-1 dBFS, ff_hot) | `make sndr-sweep` | model |
-| Model SNDR against input level, 4 to 500 Hz | peak 86.2 to 87.0 dB at -2 to -2.5 dBFS over the four corners, 83.5 dB at -6 dBFS at tt | `make sndr-sweep` | model, noise an estimate |
+| Maximum stable input | -1 dBFS at all four corners, 83.5 to 84.4 dB there, 78.0 to 78.3 dB at -0.5 dBFS | `make sndr-sweep` | model, noise an estimate |
+| Peak differential swings up to -1 dBFS, worst level and corner | OTA1 0.399 V (-2.5 dBFS, ss_hot), OTA2 0.415 V (-1 dBFS, ff_hot) | `make sndr-sweep` | model |
+| Model SNDR against input level, 4 to 500 Hz | peak 86.0 to 87.1 dB at -2 to -2.5 dBFS over the four corners, 83.5 dB at -6 dBFS at tt | `make sndr-sweep` | model, noise an estimate |
 | Recovery after 1,000 cycles at +0.9 V, transistors at tt | 126 cycles to a 64-cycle running mean within +-0.05 (at most 200), both integrators held at 1.76 V through the overload | `make overload` (59 CPU minutes) | extracted OTA, schematic elsewhere |
 | Output common-mode sigma, 200 samples at ss_cold | 4.99 mV, from -13.7 to 10.4 mV, at +-0.4 V; 5.56 mV, from -15.7 to 10.7 mV, at +-0.45 V | `make mismatch` on this version | extracted |
 | Trim reference settling within 0.5 mV, ITRIM | 18.6 to 19.1 us | powerup bench in the `make check` above, four corners | extracted |
