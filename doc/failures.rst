@@ -531,3 +531,33 @@ stable where the SNDR meets the specification's 80 dB and neither integrator
 reaches its output limit. The SNDR falls to about 78 dB at -0.5 dBFS at
 every corner, where OTA2's peak swing reached 0.48 to 0.57 V in the first
 sweep, so -1 dBFS holds with 3.5 dB to spare (``make sndr-sweep``, model).
+
+27. Settling deck cut short of the delayed phase 2
+==================================================
+
+The settling deck was shortened to release RESET at 7 T and stop at
+31.3 us, 50 ns after the step's phase 2 ends at 8 T. Its own row held, but
+at ss_cold and ss_hot the delayed phase 2 fell after the run ended, so the
+model benches, which take the phase window from it, found no whole pulse and
+stopped (clean-clone ``.ci/run``, ``modulator`` and ``sndr``). The deck now
+runs to 31.4 us, 150 ns past 8 T.
+
+28. Gain table from a sweep deep in saturation
+==============================================
+
+In one mismatch sample of a planted fault's calibration run, OTA1's output
+stood still to a few nV while the servo's input moved on, and the gain
+table's reader, which required the output to rise along the whole sweep,
+stopped the bench. Points past the output limit are now allowed in any
+order, and the limit is also taken where the output first stands still
+(``tests/test_measure.tcl``, swing-1.4a).
+
+29. Checked swing inside the scatter of the model's peak
+========================================================
+
+OTA2 was first checked at 0.42 V. Its peak swing at -1 dBFS came out
+between 0.35 and 0.42 V from one run to the next, because a record's peak
+near the maximum stable input moves with small changes of the model's
+parameters, and one clean-clone run left 13 mV of margin at ff_hot. OTA1
+is now checked at 0.45 V and OTA2 at 0.5 V, where both still hold with
+room (``integrator``, rows ota_swing_gain_db to mismatch_swing_ocm_mv).
