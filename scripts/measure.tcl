@@ -935,6 +935,9 @@ proc measure::swing_table {path step} {
     while {[lindex $points $middle+1 0] <= 0} {
         incr middle
     }
+    # Inside the limit the input must move one way only, so that a garbled
+    # sweep cannot pass for a gain.
+    set polarity {}
     foreach direction {1 -1} start [list $middle [expr {$middle + 1}]] {
         set found {}
         for {set index $start} {$index + $direction >= 0 && $index + $direction < $count} {incr index $direction} {
@@ -943,6 +946,12 @@ proc measure::swing_table {path step} {
             if {$vin_next == $vin || abs(($vod_next - $vod) / ($vin_next - $vin)) <= 1.0} {
                 set found [expr {abs($vod)}]
                 break
+            }
+            set sign [expr {($vod_next - $vod) / ($vin_next - $vin) > 0 ? 1 : -1}]
+            if {$polarity eq ""} {
+                set polarity $sign
+            } elseif {$sign != $polarity} {
+                error "$path: the input turns back at [format %.4g $vod] V of output, inside the output limit"
             }
         }
         if {$found eq ""} {

@@ -1138,6 +1138,17 @@ test swing-1.4a {an output standing still in saturation, points in any order} -b
     list [near $limit 1.0 1e-9] [llength $gains]
 } -result {ok 11}
 
+test swing-1.4b {an input that turns back inside the limit fails} -body {
+    set rows [lmap row [sweep_rows 1000.0 1.0 1.0] {
+        lassign $row target vod - vin
+        if {abs($vod - 0.5) < 1e-9} {
+            set vin [expr {$vin + 2e-3}]
+        }
+        list $target $vod $target $vin
+    }]
+    measure::swing_table [write_rows swing_turn.txt $rows] 0.1
+} -returnCodes error -match glob -result {*turns back*}
+
 test swing-1.5 {a sweep that never leaves its gain has no limit and fails} -body {
     measure::swing_table [write_rows swing_open.txt [sweep_rows 1000.0 5.0 5.0]] 0.1
 } -returnCodes error -match glob -result {*no output limit*}
