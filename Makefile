@@ -100,7 +100,7 @@ circuits/trim_dac.spice: scripts/trim_dac.tcl
 # ---------------------------------------------------------------------------
 layout: build/layout/ota.gds
 
-build/layout/ota.gds: scripts/ota_layout.tcl circuits/ota.spice circuits/cmfb.spice
+build/layout/ota.gds: scripts/ota_layout.tcl scripts/layout_rows.tcl circuits/ota.spice circuits/cmfb.spice
 	mkdir -p $(dir $@)
 	rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/ota_layout.log 2>&1 || (tail -20 build/layout/ota_layout.log; exit 1)

@@ -1,17 +1,40 @@
 Argetta loop capacitors at the corner, from their admittance
 * ---------------------------------------------------------------------------
-* capacitors.sp  MIM capacitance of Cs1, Ci1, Cs2, Cd2 and Ci2
+* capacitors.sp  Cs1 and Ci1 of the drawn array, and Cs2, Cd2 and Ci2
 * ---------------------------------------------------------------------------
-* Same geometry as in circuits/integrator.spice and loop_filter.spice.
+* Each copy of the array sits in phase 2 with every plate at Vcr. Copy a
+* drives Cs1 on the INP side and Ci1 on the INN side, copy b the others, and
+* each capacitor is read from the current into its summing node, so the
+* plates' parasitics to the substrate drop out. The second integrator's
+* capacitors have the geometry of loop_filter.spice.
 .include ../circuits/loop_sizes.spice
 
-vcs1 cs1 0 dc 0 ac 1
-vci1 ci1 0 dc 0 ac 1
+* ---------------------------------------------------------------------------
+* Array copies in phase 2
+* ---------------------------------------------------------------------------
+vdd   vdd   0 {vdd}
+vcr   vcr   0 {vcr}
+vspa  spa   vcr dc 0 ac 1
+vsna  sna   vcr dc 0
+vsuma suma  vcr dc 0
+vsuna suna  vcr dc 0
+vopa  opa   vcr dc 0
+vona  ona   vcr dc 0 ac 1
+vspb  spb   vcr dc 0
+vsnb  snb   vcr dc 0 ac 1
+vsumb sumb  vcr dc 0
+vsunb sunb  vcr dc 0
+vopb  opb   vcr dc 0 ac 1
+vonb  onb   vcr dc 0
+xa vdd 0 spa sna suma suna opa ona vcr 0 vdd vdd 0 0 vdd capacitor_array
+xb vdd 0 spb snb sumb sunb opb onb vcr 0 vdd vdd 0 0 vdd capacitor_array
+
+* ---------------------------------------------------------------------------
+* Second integrator
+* ---------------------------------------------------------------------------
 vcs2 cs2 0 dc 0 ac 1
 vcd2 cd2 0 dc 0 ac 1
 vci2 ci2 0 dc 0 ac 1
-xcs1 cs1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs1_pf)} l={sqrt(500*cs1_pf)}
-xci1 ci1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci1_pf)} l={sqrt(500*ci1_pf)}
 xcs2 cs2 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs2_pf)} l={sqrt(500*cs2_pf)}
 xcd2 cd2 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cd2_pf)} l={sqrt(500*cd2_pf)}
 xci2 ci2 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci2_pf)} l={sqrt(500*ci2_pf)}
@@ -19,11 +42,26 @@ xci2 ci2 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci2_pf)} l={sqrt(500*ci2_pf)}
 .control
 set num_threads=1
 ac lin 1 1k 1k
-let cs1_f = abs(imag(i(vcs1)))/(2*pi*1e3)
-let ci1_f = abs(imag(i(vci1)))/(2*pi*1e3)
-let cs2_f = abs(imag(i(vcs2)))/(2*pi*1e3)
-let cd2_f = abs(imag(i(vcd2)))/(2*pi*1e3)
-let ci2_f = abs(imag(i(vci2)))/(2*pi*1e3)
+let scale = 1/(2*pi*1e3)
+let cs1p = abs(imag(i(vsuma)))*scale
+let ci1n = abs(imag(i(vsuna)))*scale
+let cs1n = abs(imag(i(vsunb)))*scale
+let ci1p = abs(imag(i(vsumb)))*scale
+let cs1_f = (cs1p + cs1n)/2
+let ci1_f = (ci1p + ci1n)/2
+let cs2_f = abs(imag(i(vcs2)))*scale
+let cd2_f = abs(imag(i(vcd2)))*scale
+let ci2_f = abs(imag(i(vci2)))*scale
 print cs1_f ci1_f cs2_f cd2_f ci2_f
+
+* ratio error against the drawn 2/10, the side further off
+let error_p = 100*(5*cs1p/ci1p - 1)
+let error_n = 100*(5*cs1n/ci1n - 1)
+if abs(error_p) > abs(error_n)
+  let ratio_error_pct = error_p
+else
+  let ratio_error_pct = error_n
+end
+print ratio_error_pct
 .endc
 .end

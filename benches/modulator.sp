@@ -8,6 +8,7 @@ Argetta modulator, +0.3 V DC input, 200-cycle mean and supply power
 * comparator's latch has decided and holds.
 .include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
+.include ../circuits/first_integrator.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/modulator.spice
 

@@ -8,6 +8,7 @@ Argetta modulator recovery after an input of 1.5 times full scale
 * sampled a quarter period after each rising CLK edge.
 .include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
+.include ../circuits/first_integrator.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/modulator.spice
 

@@ -7,6 +7,7 @@ Argetta power-up, OTA1 output common mode after the supply ramp
 * measured, so the time step is coarse.
 .include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
+.include ../circuits/first_integrator.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/modulator.spice
 

@@ -13,6 +13,7 @@ Argetta first integrator settling, real phase-2 step with the real switches
 * ss_cold when the model bench takes the phase window from it.
 .include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
+.include ../circuits/first_integrator.spice
 .include ../circuits/loop_filter.spice
 
 .param period = 3.90625u

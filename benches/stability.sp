@@ -9,6 +9,7 @@ Argetta integrator loop gains in both phases, Middlebrook probes
 * OTA gate it feeds. Only the probed integrator of a copy is driven.
 .include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
+.include ../circuits/first_integrator.spice
 .include ../circuits/loop_filter.spice
 
 .subckt chain VDD VCR VREFP VREFN INP INN PHASE1 PHASE1B PHASE2 PHASE2B CLOCK Q QB

@@ -12,6 +12,7 @@ Argetta modulator with the input shorted, trim codes 00000 and 11111
 * only that last sample, because RESET clears the integrator at 33 T.
 .include ../circuits/loop_sizes.spice
 .include ../circuits/integrator.spice
+.include ../circuits/first_integrator.spice
 .include ../circuits/loop_filter.spice
 .include ../circuits/modulator.spice
 

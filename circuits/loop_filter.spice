@@ -4,7 +4,8 @@
 * Each integrator's summing nodes and the OTA gates they feed are separate
 * ports, as are its CMFB output and bottom-gate line. The top level ties each
 * pair, and the stability bench breaks them for its loop-gain probes.
-* Capacitors and switch widths are the parameters of loop_sizes.spice.
+* The first integrator's capacitors and switches are the drawn array, and
+* the second's are the parameters of loop_sizes.spice.
 .subckt loop_filter VDD VSS INP INN VCR VREFP VREFN SHORT Q QB
 + P1 P1B P1D P1DB P2 P2B P2D P2DB RESET RESETB
 + VBN1 VBN2 VBNC VBPC TRIMP TRIMN
@@ -16,9 +17,8 @@
 * ---------------------------------------------------------------------------
 xinput VDD VSS INP INN VCR SHORT P1D P1DB sp1 sn1 input_switch
 xdac1  VDD VSS Q QB P2D sp1 sn1 VREFP VREFN refdac wn={w_ref1n} wp={w_ref1p}
-xint1  VDD VSS sp1 sn1 xp1 xn1 SUM1P SUM1N GATE1P GATE1N OUT1P OUT1N VCR P1 P1B P2 P2B RESET RESETB
-+      VBN1 VBNC VBPC TRIMP TRIMN CMO1 CMI1 integrator
-+      cs={cs1_pf} ci={ci1_pf} cl={cl1_pf} wright={w_right1} wsumn={w_sum1n} wsump={w_sum1p} wreset={w_reset1}
+xint1  VDD VSS sp1 sn1 SUM1P SUM1N GATE1P GATE1N OUT1P OUT1N VCR P1 P1B P2 P2B RESET RESETB
++      VBN1 VBNC VBPC TRIMP TRIMN CMO1 CMI1 first_integrator
 
 * ---------------------------------------------------------------------------
 * Second integrator, Cs2 from the first integrator and Cd2 from the DAC
