@@ -68,15 +68,23 @@ xmod vdd 0 clk inp inn vrefp vrefn vcr ibias trim4 trim3 trim2 trim1 trim0 short
 cdout dout 0 1p
 
 * ---------------------------------------------------------------------------
-* Copies of Cs1 and Ci1 for a1 = b1
+* Copy of the array for a1 = b1
 * ---------------------------------------------------------------------------
-* Same geometry as in circuits/integrator.spice. The kit's MIM model puts
-* the ratio 0.3 to 1.2 % above cs1_pf/ci1_pf, which would move a 20-cycle
-* window's offset by up to 1 mV.
-vcs1 cs1 0 dc 0 ac 1
-vci1 ci1 0 dc 0 ac 1
-xcs1 cs1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*cs1_pf)} l={sqrt(500*cs1_pf)}
-xci1 ci1 0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(500*ci1_pf)} l={sqrt(500*ci1_pf)}
+* The copy sits in phase 2 with every plate at Vcr, and Cs1 and Ci1 are read
+* in turn from the current into the INP-side summing node. The kit's MIM
+* model and the plate wiring move the ratio off 2/10, which would move a
+* 20-cycle window's offset.
+* The copy has supplies of its own, because the loop's ramp from 0 V holds
+* every switch open at the operating point that the AC analysis takes.
+vcdd  cap_dd  0   {vdd}
+vccr  cap_cr  0   {vcr}
+vcsp  cap_sp  cap_cr dc 0 ac 1
+vcsn  cap_sn  cap_cr dc 0
+vcsum cap_sum cap_cr dc 0
+vcsun cap_sun cap_cr dc 0
+vcop  cap_op  cap_cr dc 0 ac 0
+vcon  cap_on  cap_cr dc 0
+xcopy cap_dd 0 cap_sp cap_sn cap_sum cap_sun cap_op cap_on cap_cr 0 cap_dd cap_dd 0 0 cap_dd capacitor_array
 
 * ---------------------------------------------------------------------------
 * Solver
@@ -94,7 +102,12 @@ set num_threads=1
 
 * loop coefficients, a1 b1 vref
 ac lin 1 1k 1k
-let gain = real(i(vcs1)/i(vci1))
+let sampling = imag(i(vcsum))
+set sampling = "$&sampling"
+alter @vcsp[acmag] = 0
+alter @vcop[acmag] = 1
+ac lin 1 1k 1k
+let gain = $sampling/imag(i(vcsum))
 echo "$&gain $&gain $&reference" > coefficients.txt
 
 save v(dout) v(vdd) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)
