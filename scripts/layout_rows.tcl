@@ -282,7 +282,7 @@ proc place_rows {} {uplevel #0 {
             lassign [dict get $devices [device_of $unit]] model nets w l
             if {[kind_of $model] ne $kind} {error "row $row mixes $kind with $model"}
             set count [lindex $unit 2]
-            if {$kind eq "res"} {set l [expr {$l / $count}]} else {set w [expr {$w / $count}]}
+            if {$kind eq "res"} {set l [expr {double($l) / $count}]} else {set w [expr {double($w) / $count}]}
             set cell [unit_cell $kind $w $l]
             lappend cells $cell
             set top [expr {max($top, [dict get $unit_cells $cell y2])}]
@@ -417,6 +417,16 @@ proc route {} {uplevel #0 {
             dict lappend spine_y $net $y
         }
         rect metal2 [expr {[lindex $xs 0] - $track_width / 2}] [expr {$y - $track_width / 2}] [expr {$x2 + $track_width / 2}] [expr {$y + $track_width / 2}]
+
+        # The two straps of a short dummy land closer than the metal
+        # spacing, so their via pads are joined.
+        foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+            if {$right - $left < $via1_size + 0.14} {
+                foreach layer {metal1 metal2} {
+                    rect $layer [expr {$left - $via1_size / 2}] [expr {$y - $via1_size / 2}] [expr {$right + $via1_size / 2}] [expr {$y + $via1_size / 2}]
+                }
+            }
+        }
     }
 
     foreach net $spine_nets {
