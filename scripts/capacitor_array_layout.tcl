@@ -8,15 +8,13 @@
 # Switch rows
 # ---------------------------------------------------------------------------
 # One block of rows for each side, drawn for the P side and mirrored for N.
-# A % in a pattern stands for the side letter.
-set fingers {
-    xsum?.xm?     2
-    xreset?.xm?   2
-}
+# A % in a pattern stands for the side letter. Each switch device is one
+# finger, which keeps it in the width bin that the schematic simulates.
+set fingers {}
 
 set switch_rows {
-    nswitches  {a xright%.xmn  b xsum%.xmn  c xreset%.xmn}  -abbcc-
-    pswitches  {a xright%.xmp  b xsum%.xmp  c xreset%.xmp}  -abbcc-
+    nswitches  {a xright%.xmn  b xsum%.xmn  c xreset%.xmn}  -abc-
+    pswitches  {a xright%.xmp  b xsum%.xmp  c xreset%.xmp}  -abc-
 }
 
 # Spines from the rows outwards. The summing node and the right plate sit
