@@ -1,32 +1,33 @@
 # ---------------------------------------------------------------------------
 # result_tables.tcl  generates the results tables of README and datasheet
 # ---------------------------------------------------------------------------
-# Usage: tclsh scripts/result_tables.tcl SIGNOFF_BUILD
+# Usage: tclsh scripts/result_tables.tcl SIGNOFF_BUILD [PREVIOUS_README]
 # SIGNOFF_BUILD is the build/signoff folder of one `make check`. The script
 # writes doc/characteristics.rst and the table between the results markers
-# of README.md, both from the same values.csv files.
+# of README.md, both from the same values.csv files. Given the README of an
+# earlier version, it also writes the change table between its markers.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Where each bench's figure comes from. The OTA is simulated from its
-# extracted layout in every bench that holds it.
-set sources {
-    modulator   "extracted OTA, schematic elsewhere"
-    trimsign    "extracted OTA, schematic elsewhere"
-    integrator  "extracted OTA, schematic elsewhere"
-    settling    "extracted OTA, schematic elsewhere"
-    stability   "extracted OTA, schematic elsewhere"
-    trim        "extracted OTA, schematic elsewhere"
-    noise       "extracted OTA, .noise estimate"
-    powerup     "extracted OTA, schematic elsewhere"
-    switches    "schematic"
-    clockgen    "schematic"
-    comparator  "schematic"
-    sndr        "model, noise an estimate"
-    logic       "logic simulation around the model"
-    flow        "routed layout of the logic"
-    ota_dc      "extracted layout"
-}
+# Where each figure of the modulator's configuration comes from. The drawn
+# cells are simulated from their extracted layouts in every bench that holds
+# them, and each drawn cell's own configuration simulates only its layout.
+set drawn "extracted OTA, array, comparator and trim DAC, schematic elsewhere"
+set sources [dict create \
+    modulator   $drawn \
+    trimsign    $drawn \
+    settling    $drawn \
+    stability   $drawn \
+    powerup     $drawn \
+    integrator  "extracted OTA and trim DAC, schematic elsewhere" \
+    trim        "extracted OTA and trim DAC, schematic elsewhere" \
+    noise       "extracted OTA and trim DAC, .noise estimate" \
+    clockgen    "extracted comparator as load, schematic elsewhere" \
+    comparator  "extracted comparator" \
+    switches    "schematic" \
+    sndr        "model, noise an estimate" \
+    logic       "logic simulation around the model" \
+    flow        "routed layout of the logic"]
 set model_figures      {calibration.residual_mv}
 set agreement_figures  {modulator.mean_error}
 set transistor_figures {calibration.step_max_mv}
@@ -130,22 +131,22 @@ proc worst {row pairs} {
 # Table rows
 # ---------------------------------------------------------------------------
 
-lassign $argv build
-if {$build eq ""} {
-    puts stderr "usage: tclsh scripts/result_tables.tcl SIGNOFF_BUILD"
+lassign $argv build previous
+if {$build eq "" || [llength $argv] > 2} {
+    puts stderr "usage: tclsh scripts/result_tables.tcl SIGNOFF_BUILD \[PREVIOUS_README\]"
     exit 1
 }
 
 set table {}
 foreach {configuration files} {
-    argetta {signoff/argetta.limits.toml signoff/argetta.toml}
-    ota     {signoff/ota.limits.toml signoff/ota.toml}
+    argetta         {signoff/argetta.limits.toml signoff/argetta.toml}
+    ota             {signoff/ota.toml}
+    capacitor_array {signoff/capacitor_array.toml}
+    comparator      {signoff/comparator.toml}
+    trim_dac        {signoff/trim_dac.toml}
 } {
     set values [read_values [file join $build $configuration spec values.csv]]
     foreach file $files {
-        if {![file exists [file join $root $file]]} {
-            continue
-        }
         foreach row [spec_rows [file join $root $file]] {
             set name  [dict get $row name]
             if {$configuration ne "argetta"} {
@@ -158,7 +159,9 @@ foreach {configuration files} {
             } elseif {[dict get $row figure] in $agreement_figures} {
                 set source "model against the transistor run"
             } elseif {[dict get $row figure] in $transistor_figures} {
-                set source "extracted OTA, schematic elsewhere"
+                set source "extracted OTA and trim DAC, schematic elsewhere"
+            } elseif {$configuration ne "argetta"} {
+                set source "extracted layout"
             } elseif {[dict exists $sources $bench]} {
                 set source [dict get $sources $bench]
             } else {
@@ -214,16 +217,49 @@ foreach entry $table {
     set unit_text [expr {$unit eq "" ? "" : " $unit"}]
     append markdown "| $name | $limit$unit_text | $typical | $worst | $status | $source |\n"
 }
+proc between_markers {text begin end table} {
+    set first [string first $begin $text]
+    set last  [string first $end $text]
+    if {$first < 0 || $last < $first} {
+        error "README.md has no markers \"[string trim $begin]\""
+    }
+    return "[string range $text 0 [expr {$first + [string length $begin] - 1}]]$table[string range $text $last end]"
+}
+
 set readme [file join $root README.md]
 set text [read_text $readme]
 set begin "<!-- results table: generated by scripts/result_tables.tcl -->\n"
 set end   "<!-- end of results table -->\n"
-set first [string first $begin $text]
-set last  [string first $end $text]
-if {$first < 0 || $last < $first} {
-    error "README.md has no results markers"
+set text [between_markers $text $begin $end $markdown]
+
+# change against an earlier version, from that version's results table
+if {$previous ne ""} {
+    set old_text [read_text $previous]
+    set first [string first $begin $old_text]
+    set last  [string first $end $old_text]
+    if {$first < 0 || $last < $first} {
+        error "$previous has no results markers"
+    }
+    set earlier {}
+    foreach line [lrange [split [string range $old_text $first $last] \n] 3 end-1] {
+        set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        if {[llength $cells] != 6} {
+            error "$previous: results line not understood: $line"
+        }
+        dict set earlier [lindex $cells 0] [lrange $cells 2 3]
+    }
+    set changes "| Row | Typical before | Typical | Worst before | Worst |\n|---|---|---|---|---|\n"
+    foreach entry $table {
+        lassign $entry name limit typical worst
+        if {[dict exists $earlier $name]} {
+            lassign [dict get $earlier $name] typical_before worst_before
+        } else {
+            lassign {"new row" "new row"} typical_before worst_before
+        }
+        append changes "| $name | $typical_before | $typical | $worst_before | $worst |\n"
+    }
+    set text [between_markers $text "<!-- change table: generated by scripts/result_tables.tcl -->\n" "<!-- end of change table -->\n" $changes]
 }
-set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]$markdown[string range $text $last end]"
 set channel [open $readme w]
 puts -nonewline $channel $text
 close $channel
