@@ -19,9 +19,11 @@ proc junctions {width} {
     set perimeter [format %.4g [expr {2*($width + 0.29)}]]
     return "ad=$area as=$area pd=$perimeter ps=$perimeter"
 }
-set unit  "sky130_fd_pr__nfet_01v8 w=$unitWidth l=$unitLength [junctions $unitWidth]"
-set steer "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 [junctions 0.42]"
-set source "sky130_fd_pr__pfet_01v8 w=$sourceWidth l=$sourceLength [junctions $sourceWidth]"
+set unit     "sky130_fd_pr__nfet_01v8 w=$unitWidth l=$unitLength [junctions $unitWidth]"
+set steer    "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 [junctions 0.42]"
+set pullDown "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 [junctions 0.42]"
+set pullUp   "sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 [junctions 0.84]"
+set source   "sky130_fd_pr__pfet_01v8 w=$sourceWidth l=$sourceLength [junctions $sourceWidth]"
 set sourceUnits 4
 
 # header
@@ -51,7 +53,8 @@ foreach bit {4 3 2 1 0} {
     }
     puts "xsp$bit TRIMP TRIM$bit  w$bit VSS $steer  \$ steering, carries at most 1.2 uA"
     puts "xsn$bit TRIMN trimb$bit w$bit VSS $steer  \$ steering"
-    puts "xi$bit TRIM$bit trimb$bit VDD VSS inv"
+    puts "xin$bit trimb$bit TRIM$bit VSS VSS $pullDown  \$ inverter, the inv cell's default n"
+    puts "xip$bit trimb$bit TRIM$bit VDD VDD $pullUp  \$ inverter, twice n for equal edges"
 }
 
 # fixed unit
@@ -75,13 +78,4 @@ foreach line {TRIMP TRIMN} {
     }
 }
 
-# wire loads
-puts ""
-puts "* Wire loads"
-puts "cw_itrim ITRIM VSS 10f  \$ wire load estimate, runs along every unit"
-puts "cw_pdiode pdiode VSS 3f  \$ wire load estimate"
-foreach bit {4 3 2 1 0} {
-    puts "cw_w$bit w$bit VSS [expr {1 + (1 << $bit)/4}]f  \$ wire load estimate"
-    puts "cw_trimb$bit trimb$bit VSS 1f  \$ wire load estimate"
-}
 puts ".ends trim_dac"
