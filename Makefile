@@ -98,18 +98,21 @@ circuits/trim_dac.spice: scripts/trim_dac.tcl
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
-layout: build/layout/ota.gds build/layout/capacitor_array.gds
+# Each drawn cell has its own script, which reads its sizes from the
+# schematics listed for it.
+DRAWN := ota capacitor_array comparator trim_dac
 
-build/layout/ota.gds: scripts/ota_layout.tcl scripts/layout_rows.tcl circuits/ota.spice circuits/cmfb.spice
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/ota.gds:             circuits/ota.spice circuits/cmfb.spice
+build/layout/capacitor_array.gds: circuits/capacitor_array.spice circuits/switch.spice
+build/layout/comparator.gds:      circuits/comparator.spice
+build/layout/trim_dac.gds:        circuits/trim_dac.spice
+
+build/layout/%.gds: scripts/%_layout.tcl scripts/layout_rows.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
-	$(MAGIC) $< < /dev/null > build/layout/ota_layout.log 2>&1 || (tail -20 build/layout/ota_layout.log; exit 1)
-	test -s $@
-
-build/layout/capacitor_array.gds: scripts/capacitor_array_layout.tcl scripts/layout_rows.tcl circuits/capacitor_array.spice circuits/switch.spice
-	mkdir -p $(dir $@)
-	rm -f $@
-	$(MAGIC) $< < /dev/null > build/layout/capacitor_array_layout.log 2>&1 || (tail -20 build/layout/capacitor_array_layout.log; exit 1)
+	$(MAGIC) $< < /dev/null > build/layout/$*_layout.log 2>&1 || (tail -20 build/layout/$*_layout.log; exit 1)
 	test -s $@
 
 # ---------------------------------------------------------------------------
@@ -120,7 +123,7 @@ build/layout/capacitor_array.gds: scripts/capacitor_array_layout.tcl scripts/lay
 PLOT_RUNS    := build/plot
 PLOT_BENCHES := sndr settling stability
 
-plot: doc/ota_layout.png doc/capacitor_array_layout.png plot-curves
+plot: $(DRAWN:%=doc/%_layout.png) plot-curves
 
 plot-curves: layout sweep-tt
 	@for bench in $(PLOT_BENCHES); do \
@@ -141,11 +144,8 @@ sndr-sweep: $(SWEEP_RUNS)
 $(SWEEP_RUNS): sweep-%: layout
 	$(SIGNOFF) sim signoff/sweep/sweep.toml sweep --corner $* --out $(PLOT_RUNS)/sweep.$*
 
-doc/ota_layout.png: build/layout/ota.gds scripts/layout_plot.py
-	$(PYTHON) scripts/layout_plot.py $< ota $@ 600
-
-doc/capacitor_array_layout.png: build/layout/capacitor_array.gds scripts/layout_plot.py
-	$(PYTHON) scripts/layout_plot.py $< capacitor_array $@ 600
+doc/%_layout.png: build/layout/%.gds scripts/layout_plot.py
+	$(PYTHON) scripts/layout_plot.py $< $* $@ 600
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
