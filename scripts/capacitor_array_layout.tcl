@@ -27,19 +27,22 @@ set shared_nets   {VSS VDD RESETB RESET P2B P2 P1B P1 VCR}
 # ---------------------------------------------------------------------------
 # From the top row, a letter for the devices its pattern matches, taken in
 # name order, and a dash for a dummy. A ring of dummies is added around.
-# Cs1 is a cross-coupled quad, each Ci1 takes one diagonal of each other
-# quad, and the N side is the P side mirrored, so that each capacitor of
-# more than one unit has its centroid on the middle of the array. The loads
-# of one unit each take the two middle places.
+# The P side takes the left half and the N side, its mirror, the right half,
+# so that no top or bottom plate track passes over the other side's units.
+# In each half the two Cs1 units sit diagonally about the middle, and the
+# load and a dummy take the middle row, so that Cs1 and Ci1 both have their
+# centroids on the middle of their own half. A load beside a Ci1 unit would
+# put a SUMP or OUTP track over the other plate net, which adds about 7 fF
+# to Ci1 alone, a ratio error of 0.13 %.
 set unit_letters {a xcsp?  b xcsn?  c xcip?  d xcin?  e xclp  f xcln}
 set unit_plan {
-    dcdc
-    cdcd
-    dabc
-    -ef-
-    cbad
-    dcdc
-    cdcd
+    ccdd
+    ccdd
+    cabd
+    e--f
+    acdb
+    ccdd
+    ccdd
 }
 
 set array_gap    1.2
@@ -95,17 +98,25 @@ proc array_unit {w l} {
 # Plan
 # ---------------------------------------------------------------------------
 # Grid of {name top bottom} from the bottom left, the ring included, with
-# checks that the plan is mirrored, each capacitor of more than one unit
-# centred and every unit of one size.
+# checks that the plan is mirrored, each side in its own half, each
+# capacitor of more than one unit centred on its half and every unit of
+# one size.
 proc mirrored {pattern} {
     regexp {^(.*)([pn])(\??)$} $pattern -> stem side tail
     return $stem[string map {p n n p} $side]$tail
+}
+
+proc pattern_side {pattern} {
+    regexp {([pn])\??$} $pattern -> side
+    return $side
 }
 
 proc unit_grid {} {
     global unit_letters unit_plan devices
     set plan [lreverse [regexp -all -inline {\S+} $unit_plan]]
     set columns [string length [lindex $plan 0]]
+    if {$columns % 2} {error "plan is $columns wide, so it has no halves"}
+    set half [expr {$columns / 2}]
     foreach {letter pattern} $unit_letters {dict set queues $letter [units_of $pattern]}
     set dummy {dummy VSS VSS}
     set ring [lrepeat [expr {$columns + 2}] $dummy]
@@ -115,7 +126,11 @@ proc unit_grid {} {
         set letters [split $line ""]
         if {[llength $letters] != $columns} {error "plan row $line is not $columns wide"}
         set row [list $dummy]
-        foreach letter $letters mirror [lreverse $letters] {
+        for {set column 0} {$column < $columns} {incr column} {
+            set letter [lindex $letters $column]
+            set mirror [lindex $letters end-$column]
+            set side [expr {$column < $half ? "p" : "n"}]
+            set centre [expr {($half - 1) / 2.0 + ($side eq "p" ? 0 : $half)}]
             if {$letter eq "-"} {
                 if {$mirror ne "-"} {error "plan row $line is not mirrored"}
                 lappend row $dummy
@@ -125,12 +140,13 @@ proc unit_grid {} {
             if {$mirror eq "-" || [dict get $unit_letters $mirror] ne [mirrored $pattern]} {
                 error "plan row $line is not mirrored"
             }
+            if {[pattern_side $pattern] ne $side} {error "plan row $line puts $letter in the other side's half"}
             set name [lindex [dict get $queues $letter] 0 0]
             dict set queues $letter [lrange [dict get $queues $letter] 1 end]
             lassign [dict get $devices $name] model nets w l
             if {"$w $l" ni $sizes} {lappend sizes "$w $l"}
             lappend row [list $name {*}$nets]
-            dict lappend x_offsets $letter [expr {[llength $row] - 1 - ($columns + 1) / 2.0}]
+            dict lappend x_offsets $letter [expr {$column - $centre}]
             dict lappend y_offsets $letter [expr {[llength $grid] - ([llength $plan] + 1) / 2.0}]
         }
         lappend grid [lappend row $dummy]
@@ -144,7 +160,7 @@ proc unit_grid {} {
         set xs [dict get $x_offsets $letter]
         set ys [dict get $y_offsets $letter]
         if {[llength $xs] > 1 && ([tcl::mathop::+ {*}$xs] != 0 || [tcl::mathop::+ {*}$ys] != 0)} {
-            error "units of $letter are not centred"
+            error "units of $letter are not centred on their half"
         }
     }
     if {[llength $sizes] != 1} {error "unit capacitors differ in size: $sizes"}
@@ -220,21 +236,31 @@ proc add_span {name row net x} {
     dict set spans $row $row_spans
 }
 
+# Units of the left half are flipped, so that the tabs of both halves face
+# their own side's spines and no track comes near the middle of the array.
 set top_spans {}
 set bottom_spans {}
 for {set row 0} {$row < [llength $grid]} {incr row} {
     set y [expr {$row * $pitch_y - $unit_y1}]
     for {set column 0} {$column < $columns} {incr column} {
         lassign [lindex $grid $row $column] name top bottom
-        set x [expr {$column * $pitch_x - $unit_x1}]
+        if {$column < $columns / 2} {
+            set x [expr {$column * $pitch_x + $unit_x2}]
+            set flip {h}
+            set sign -1
+        } else {
+            set x [expr {$column * $pitch_x - $unit_x1}]
+            set flip {}
+            set sign 1
+        }
         box values [um $x]um [um $y]um [um $x]um [um $y]um
         if {$name eq "dummy"} {
-            getcell ${mim_cell}_dummy child 0 0
+            getcell ${mim_cell}_dummy {*}$flip child 0 0
             continue
         }
-        getcell $mim_cell child 0 0
-        add_span top_spans $row $top [expr {$x + $unit_tab}]
-        if {$bottom ne "VSS"} {add_span bottom_spans $row $bottom [expr {$x + $unit_via2}]}
+        getcell $mim_cell {*}$flip child 0 0
+        add_span top_spans $row $top [expr {$x + $sign * $unit_tab}]
+        if {$bottom ne "VSS"} {add_span bottom_spans $row $bottom [expr {$x + $sign * $unit_via2}]}
     }
 }
 
@@ -286,19 +312,30 @@ proc spine_at {side net} {
 # Array tracks
 # ---------------------------------------------------------------------------
 # Top plates run on metal5 over their row and bottom plates on metal2 under
-# it, each net to its own side's spine. Nets whose spans do not overlap
-# share a track.
+# it, each net to its own side's spine and within its own side's half.
+# Nets whose spans do not overlap share a track.
 proc side_of {net} {string tolower [string index $net end]}
 
-# {net xs low high offset} for each net of a row, the first that fits in
-# each slot, slots centred on the row
-proc tracks {spans pitch} {
-    set slots {}
-    set result {}
+# {net xs low high offset} for each net of a row, slots centred on the row.
+# Each net takes the first slot that it fits, the shortest first, so that
+# the two halves take their slots alike.
+proc tracks {spans pitch width} {
+    global middle
+    set nets {}
     foreach {net xs} $spans {
         set x [lindex [spine_at [side_of $net] $net] 0]
         set low [tcl::mathfunc::min $x {*}$xs]
         set high [tcl::mathfunc::max $x {*}$xs]
+        if {[side_of $net] eq "p" ? $high + $width / 2 >= $middle : $low - $width / 2 <= $middle} {
+            error "track of $net reaches into the other side's half"
+        }
+        lappend nets [list [expr {$high - $low}] $net $xs $low $high]
+    }
+
+    set slots {}
+    set result {}
+    foreach track [lsort -real -index 0 $nets] {
+        lassign $track length net xs low high
         set slot 0
         foreach taken $slots {
             set free 1
@@ -322,7 +359,7 @@ proc tracks {spans pitch} {
 set spine_ys {}
 dict for {row spans} $top_spans {
     set y_row [expr {$row * $pitch_y + ($unit_y2 - $unit_y1) / 2.0}]
-    foreach track [tracks $spans $top_pitch] {
+    foreach track [tracks $spans $top_pitch $top_width] {
         lassign $track net xs low high offset
         set y [expr {$y_row + $offset}]
         rect metal5 [expr {$low - $top_width / 2}] [expr {$y - $top_width / 2}] [expr {$high + $top_width / 2}] [expr {$y + $top_width / 2}]
@@ -335,7 +372,7 @@ dict for {row spans} $top_spans {
 }
 dict for {row spans} $bottom_spans {
     set y_row [expr {$row * $pitch_y + ($unit_y2 - $unit_y1) / 2.0}]
-    foreach track [tracks $spans $bottom_pitch] {
+    foreach track [tracks $spans $bottom_pitch $track_width] {
         lassign $track net xs low high offset
         set y [expr {$y_row + $offset}]
         rect metal2 [expr {$low - $track_width / 2}] [expr {$y - $track_width / 2}] [expr {$high + $track_width / 2}] [expr {$y + $track_width / 2}]
