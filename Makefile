@@ -98,12 +98,18 @@ circuits/trim_dac.spice: scripts/trim_dac.tcl
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
-layout: build/layout/ota.gds
+layout: build/layout/ota.gds build/layout/comparator.gds
 
 build/layout/ota.gds: scripts/ota_layout.tcl scripts/layout_rows.tcl circuits/ota.spice circuits/cmfb.spice
 	mkdir -p $(dir $@)
 	rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/ota_layout.log 2>&1 || (tail -20 build/layout/ota_layout.log; exit 1)
+	test -s $@
+
+build/layout/comparator.gds: scripts/comparator_layout.tcl scripts/layout_rows.tcl circuits/comparator.spice
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/comparator_layout.log 2>&1 || (tail -20 build/layout/comparator_layout.log; exit 1)
 	test -s $@
 
 # ---------------------------------------------------------------------------
@@ -114,7 +120,7 @@ build/layout/ota.gds: scripts/ota_layout.tcl scripts/layout_rows.tcl circuits/ot
 PLOT_RUNS    := build/plot
 PLOT_BENCHES := sndr settling stability
 
-plot: doc/ota_layout.png plot-curves
+plot: doc/ota_layout.png doc/comparator_layout.png plot-curves
 
 plot-curves: layout sweep-tt
 	@for bench in $(PLOT_BENCHES); do \
@@ -137,6 +143,9 @@ $(SWEEP_RUNS): sweep-%: layout
 
 doc/ota_layout.png: build/layout/ota.gds scripts/layout_plot.py
 	$(PYTHON) scripts/layout_plot.py $< ota $@ 600
+
+doc/comparator_layout.png: build/layout/comparator.gds scripts/layout_plot.py
+	$(PYTHON) scripts/layout_plot.py $< comparator $@ 320
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
