@@ -144,8 +144,12 @@ sndr-sweep: $(SWEEP_RUNS)
 $(SWEEP_RUNS): sweep-%: layout
 	$(SIGNOFF) sim signoff/sweep/sweep.toml sweep --corner $* --out $(PLOT_RUNS)/sweep.$*
 
+# picture width in pixels, less for the small comparator
+PICTURE_WIDTH := 600
+doc/comparator_layout.png: PICTURE_WIDTH := 320
+
 doc/%_layout.png: build/layout/%.gds scripts/layout_plot.py
-	$(PYTHON) scripts/layout_plot.py $< $* $@ 600
+	$(PYTHON) scripts/layout_plot.py $< $* $@ $(PICTURE_WIDTH)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

@@ -561,3 +561,42 @@ near the maximum stable input moves with small changes of the model's
 parameters, and one clean-clone run left 13 mV of margin at ff_hot. OTA1
 is now checked at 0.45 V and OTA2 at 0.5 V, where both still hold with
 room (``integrator``, rows ota_swing_gain_db to mismatch_swing_ocm_mv).
+
+30. Finger widths divided as integers
+=====================================
+
+The row placer divided a device's width by its finger count in integer
+arithmetic, so the array's 7 um summing switch, first drawn in two fingers,
+came out as two 3 um fingers and LVS failed. Every OTA width divided evenly,
+which hid it. The division is now in reals, and the OTA's layout is
+unchanged (``signoff run signoff/capacitor_array.toml``).
+
+31. Short dummies with their pads too close
+===========================================
+
+A dummy next to an l = 0.15 um device has its source and drain straps on
+the same VSS track 0.44 um apart, and their via pads broke the metal1 and
+metal2 spacing (DRC, array and trim DAC switch rows). Pads closer than
+their spacing on one track are now joined.
+
+32. Summing nodes coupled across an interleaved array
+=====================================================
+
+The first capacitor array interleaved the P and N units over the whole
+array around one centre, so each side's metal5 top-plate tracks ran over the
+other side's units. The extraction gave 90 fF between SUMP and SUMN and
+12.7 fF from SUMP to XN, about 3 % of OTA1's feedback factor. Each side now
+has its own half with Cs1 and Ci1 centred on the half's centre, since a1 is
+each side's own Cs1/Ci1, and every track stays within its half. SUMP to
+SUMN fell to 2.8 fF (``signoff extract signoff/capacitor_array.toml``). A
+first half plan with the load beside a Ci1 unit put a SUMP track over the
+load's OUTP plate and moved the ratio to -0.31 %, so the load and a dummy
+now share the middle row.
+
+33. Ratio read with two plates driven
+=====================================
+
+The capacitors deck first drove SP and OUTN of one array copy together and
+read Cs1 and Ci1 from the currents into SUMP and SUMN. Coupling from OUTN
+into SUMP then counted as Cs1, about +0.25 % of the ratio in the
+interleaved array. Each copy now has exactly one driven plate.
