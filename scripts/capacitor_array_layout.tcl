@@ -357,28 +357,20 @@ proc tracks {spans pitch width} {
 }
 
 set spine_ys {}
-dict for {row spans} $top_spans {
-    set y_row [expr {$row * $pitch_y + ($unit_y2 - $unit_y1) / 2.0}]
-    foreach track [tracks $spans $top_pitch $top_width] {
-        lassign $track net xs low high offset
-        set y [expr {$y_row + $offset}]
-        rect metal5 [expr {$low - $top_width / 2}] [expr {$y - $top_width / 2}] [expr {$high + $top_width / 2}] [expr {$y + $top_width / 2}]
-        foreach x $xs {square via4 $x $y $via4_size}
-        set x [lindex [spine_at [side_of $net] $net] 0]
-        square via4 $x $y $via4_size
-        square via3 $x $y $via3_size
-        dict lappend spine_ys $net $y
-    }
-}
-dict for {row spans} $bottom_spans {
-    set y_row [expr {$row * $pitch_y + ($unit_y2 - $unit_y1) / 2.0}]
-    foreach track [tracks $spans $bottom_pitch $track_width] {
-        lassign $track net xs low high offset
-        set y [expr {$y_row + $offset}]
-        rect metal2 [expr {$low - $track_width / 2}] [expr {$y - $track_width / 2}] [expr {$high + $track_width / 2}] [expr {$y + $track_width / 2}]
-        foreach x $xs {square via2 $x $y $via2_size}
-        square via2 [lindex [spine_at [side_of $net] $net] 0] $y $via2_size
-        dict lappend spine_ys $net $y
+foreach {plate_spans pitch width layer unit_via spine_vias} [list \
+    $top_spans    $top_pitch    $top_width   metal5 via4 {via4 via3} \
+    $bottom_spans $bottom_pitch $track_width metal2 via2 {via2}] {
+    dict for {row spans} $plate_spans {
+        set y_row [expr {$row * $pitch_y + ($unit_y2 - $unit_y1) / 2.0}]
+        foreach track [tracks $spans $pitch $width] {
+            lassign $track net xs low high offset
+            set y [expr {$y_row + $offset}]
+            rect $layer [expr {$low - $width / 2}] [expr {$y - $width / 2}] [expr {$high + $width / 2}] [expr {$y + $width / 2}]
+            foreach x $xs {square $unit_via $x $y [set ${unit_via}_size]}
+            set x [lindex [spine_at [side_of $net] $net] 0]
+            foreach via $spine_vias {square $via $x $y [set ${via}_size]}
+            dict lappend spine_ys $net $y
+        }
     }
 }
 

@@ -97,16 +97,7 @@ proc mirrored_order {letters plan} {
         dict set ::pools $pattern [lrange $pool 1 end]
     }
 
-    set like [lindex $order [lsearch -not -exact $order dummy] 0]
-    for {set i 0} {$i < [llength $order]} {incr i} {
-        set unit [lindex $order $i]
-        if {$unit eq "dummy"} {
-            lset order $i [list dummy 0 [fingers_of $like] $like]
-        } else {
-            set like [lindex $unit 0]
-        }
-    }
-    return $order
+    return [with_dummies $order]
 }
 
 # Tracks of one channel from the device outwards, each a list of pieces

@@ -219,6 +219,12 @@ proc row_order {letters plan} {
         if {$queue ne {}} {error "plan $plan leaves out [llength $queue] units of $letter"}
     }
 
+    return [with_dummies $order]
+}
+
+# Each dummy is drawn like its left neighbour, or its right one at the start
+# of a row
+proc with_dummies {order} {
     set like [lindex $order [lsearch -not -exact $order dummy] 0]
     for {set i 0} {$i < [llength $order]} {incr i} {
         set unit [lindex $order $i]
