@@ -86,7 +86,7 @@ proc crossings::read_values {path corner} {
 proc crossings::read_verdicts {path} {
     set verdicts {}
     foreach line [split [read_text $path] \n] {
-        if {[regexp {^row ([A-Za-z0-9_]+), ([a-z]+) } $line -> row verdict]} {
+        if {[regexp {^row ([A-Za-z0-9_]+), ([a-z]+)[ :]} $line -> row verdict]} {
             dict set verdicts $row $verdict
         }
     }

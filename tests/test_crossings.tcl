@@ -95,6 +95,15 @@ test table-1.3 {column order of the csv is read from its header} -body {
 stability  pm_dm_deg  deg   71.3
 }
 
+test table-1.3a {a verdict on extracted netlists, with no netlist words, is read} -body {
+    set path [write_text comparator.fast.csv "row,where,value,unit,netlist\ncomparator_decide_ns,fast,3.976,ns,layout\ncomparator_sign,fast,0,,layout\n"]
+    write_text comparator.fast.log "row comparator_decide_ns, met: 3.976 ns (at most 100) at fast\nrow comparator_sign, missed: 0 (at least 1) at fast\n"
+    table_text [list $path]
+} -result {bench       row                   unit  fast
+comparator  comparator_decide_ns  ns    3.976
+comparator  comparator_sign             0*
+}
+
 test table-1.4 {figures that a run did not give are shown and counted} -body {
     crossings::table [list \
         [write_values trim fast {{trim_range_mv 24.6 mV} {step_max_mv 1.5 mV}}] \
