@@ -73,7 +73,7 @@ let step_iu = step_mean/(@iref[dc]/7)
 * printed only for a rising one.
 print step_iu
 if step_mean > 0
-  let step_max_ratio = vecmax(steps)/step_mean
+  let step_max_ratio = vecmax(abs(steps))/step_mean
   let step_min_ratio = vecmin(steps)/step_mean
   print step_max_ratio step_min_ratio
 else
