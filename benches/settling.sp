@@ -8,7 +8,7 @@ Argetta first integrator settling, real phase-2 step with the real switches
 * Cs1/Ci1 x 1.5 V = 0.3 V. A full-scale input gives only 0.24 V with
 * Ci1 = 5 pF. RESET is released on the rising CLK edge at 7 T, 25 us after
 * the 2 us ramp and past every power-up figure (the trim reference settles
-* last, within 19.1 us), and the step is the phase 2 from 7.5 T to 8 T. The
+* last, within 20.0 us), and the step is the phase 2 from 7.5 T to 8 T. The
 * run goes on 150 ns past 8 T, so that the delayed phase 2 has fallen at
 * ss_cold when the model bench takes the phase window from it.
 .include ../circuits/loop_sizes.spice

@@ -15,7 +15,7 @@ process. Full scale is the 0.6 V differential reference, so -6 dBFS is a
 
 The loop is a cascade of two delaying integrators with feedback to both
 (a1 = b1 = 0.2, a2 = 0.3125, b2 = 0.125), which keeps a2 b1/b2 = 0.5 and a
-signal gain of one with both OTAs within about 0.42 V of differential swing
+signal gain of one with both OTAs within about 0.4 V of differential swing
 up to the maximum stable input. Each integrator uses one fully
 differential cascode-current-mirror OTA with low-voltage cascode mirrors and
 an NMOS input pair. The OTA's common-mode feedback is two NMOS differential
@@ -27,9 +27,10 @@ the input offset, and the calibration logic sets its code at start-up with
 the input shorted.
 
 Every figure in this datasheet names the run that made it and whether it
-comes from the real-number model, from the schematic, or from the extracted
-layout of the OTA with its CMFB, which every transistor-level bench holding
-an OTA simulates.
+comes from the real-number model, from the schematic, or from extracted
+layouts. Four cells are drawn (section 9), the OTA with its CMFB, the first
+integrator's capacitor array with its switches, the comparator and the trim
+DAC, and every transistor-level bench simulates them extracted.
 
 2. Block diagram
 ================
@@ -190,18 +191,19 @@ stable input is -1 dBFS, a 0.535 V peak differential sine. It is the largest
 level, on a 0.5 dB grid from -6 dBFS, at which the model with each corner's
 block figures still reaches the specification's 80 dB in 4 to 500 Hz and
 neither integrator reaches its output limit. ``make sndr-sweep`` found
--1 dBFS at all four corners, with 83.5 to 84.4 dB there. At -0.5 dBFS the
-SNDR falls to 78.0 to 78.3 dB, as the second integrator's swing grows. Up
-to -1 dBFS the model's peak differential swings stay within about 0.42 V:
-0.399 V for OTA1 (at -2.5 dBFS) and 0.415 V for OTA2 in the sweep, and 0.38
-to 0.40 V and 0.35 to 0.42 V at -1 dBFS in the ``sndr`` bench of section 6.
+-1 dBFS at all four corners, with 83.9 to 84.3 dB there. At -0.5 dBFS the
+SNDR falls to 78.1 to 78.3 dB, as the second integrator's swing grows. Up
+to -1 dBFS the model's peak differential swings stay within about 0.4 V:
+0.389 V for OTA1 and 0.396 V for OTA2 in the sweep, both at -1 dBFS, and
+0.38 to 0.39 V and 0.31 to 0.40 V at -1 dBFS in the ``sndr`` bench of
+section 6.
 OTA1 is checked at 0.45 V and OTA2 at 0.5 V at every corner (section 6), and
 the ``sndr`` bench checks the model's swings at -1 dBFS against them. SNDR
 is claimed only up to the maximum stable input.
 
 An input beyond it does not latch the loop. After 1,000 cycles of a DC input
 of 1.5 times full scale, the bitstream's 64-cycle running mean returns within
-+-0.05 of zero within 110 to 140 cycles in the model at the four corners
++-0.05 of zero within 113 to 131 cycles in the model at the four corners
 (row overload_recovery_cycles, at most 200), and within 126 cycles in one
 transistor run at tt (``make overload``), where both integrators sat at
 1.76 V through the overload.
@@ -218,7 +220,7 @@ earlier bench). RESET is held high while VDD ramps. Both OTAs' output common
 modes are within 25 mV of Vcr no later than the power-up time of section 6
 (row powerup_us and ota2_powerup_us, at most 10 us after VDD reaches
 1.62 V), and RESET may then be released on a rising CLK edge. The trim
-reference settles within 0.5 mV after 18.6 to 19.1 us, which the calibration
+reference settles within 0.5 mV after 19.2 to 20.0 us, which the calibration
 allows for, because its first count begins 18 cycles (70 us) after start.
 
 5. Calibration
@@ -314,8 +316,8 @@ least margin to its limit over tt, ss_cold (ss, 1.62 V, 0 C, high R and C),
 ss_hot (ss, 1.62 V, 70 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R
 and C), or over 30 fixed-seed mismatch samples at ss_cold and ss_hot where
 the row asks for them. The source column says whether a figure comes from
-the model, from the transistor level with the OTA's extracted layout, or
-from schematics only. Stretch rows gate nothing.
+the model, from the transistor level with the drawn cells that its bench
+holds extracted, or from schematics only. Stretch rows gate nothing.
 
 .. include:: characteristics.rst
 
@@ -432,6 +434,21 @@ first, then the rows of the project's own.
        signs decide correctly
    * - ota: ota_gain_db
      - the gain row of signoff/ota.toml on the OTA alone, extracted
+   * - capacitor_array: array_ratio_error_pct
+     - Cs1/Ci1 of the extracted array against its drawn 2/10, in percent,
+       for the side further off; each capacitor is read from the current
+       into its summing node with one plate driven and the switches in
+       phase 2
+   * - comparator: comparator_decide_ns
+     - the decision time of comparator_decide_ns on the extracted comparator
+       alone; it is printed only when both later decisions have the right
+       sign, so a wrong sign fails the row
+   * - trim_dac: trim_step_max_ratio
+     - largest step of the extracted trim DAC's differential output current
+       between adjacent codes over the mean step of the 31, with the trim
+       lines held at the OTA's mirror-node voltage and ITRIM at 0.5 uA; the
+       bar of 1.2 is the 1.8 mV largest step against the 1.49 mV nominal
+       step at ss_cold
 
 7. Noise estimate
 =================
@@ -500,8 +517,8 @@ every corner. The 86 dB stretch row is not met at any corner.
 
 The curves below were made by ``make plot`` at tt on this version. The
 spectrum and the SNDR curve come from the model with its noise estimate,
-and the other three from the transistor level with the OTA's extracted
-layout.
+and the other three from the transistor level with the drawn cells
+extracted.
 
 .. figure:: spectrum.png
 
@@ -511,8 +528,8 @@ layout.
 .. figure:: sndr_level.png
 
    SNDR in 4 to 500 Hz against input level up to the maximum stable input
-   (model, ``make sndr-sweep`` at tt). It peaks at 86.7 dB at -2 dBFS and
-   is 84.1 dB at -1 dBFS, where the curve ends.
+   (model, ``make sndr-sweep`` at tt). It peaks at 86.8 dB at -2 dBFS and
+   is 83.9 dB at -1 dBFS, where the curve ends.
 
 .. figure:: trim_transfer.png
 
@@ -526,7 +543,7 @@ layout.
    First-integrator differential output for a 0.3 V phase-2 step, from an
    input of 1.5 times full scale against the opposite reference
    (``settling`` at tt). Charge through Cs1 first kicks the output about
-   0.45 V against the step, then the OTA slews and settles.
+   0.43 V against the step, then the OTA slews and settles.
 
 .. figure:: loop_gain.png
 
@@ -536,18 +553,120 @@ layout.
 9. Layout
 =========
 
-The OTA with its CMFB is drawn in Magic by scripts/ota_layout.tcl from the
-kit's device generators: a common-centroid input pair with dummies,
-interdigitated PMOS mirrors, bottom units interleaved with the CMFB's
-control diode, the CMFB's split tails and replicas in one common-centroid
-row, and the feedforward capacitors side by side, each group inside a guard
-ring. ``signoff run signoff/ota.toml`` in the ``make check`` of section 6
-found no DRC error and an LVS match, and extracted it with capacitance only
-for every bench that holds an OTA. Both integrators use this one cell. The
-cell measures 64,334 um2. The other blocks are schematics, simulated with
-junction areas and estimated wire loads, and the calibration logic was
-placed and routed by the stock flow (section 5).
+Four cells are drawn in Magic from the kit's device generators, each by its
+own script, which reads every size from the cell's schematic and places each
+matched group by a written plan. The scripts share a row placer
+(scripts/layout_rows.tcl). Each cell's configuration of kind analog found no
+DRC error and an LVS match in the ``make check`` of section 6, and extracted
+the cell with capacitance only for every bench that holds it. The cells'
+sizes, from the same run, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Script
+     - Width
+     - Height
+     - Area
+   * - OTA with CMFB, both integrators
+     - ota_layout.tcl
+     - 244.68 um
+     - 262.93 um
+     - 64,334 um2
+   * - First integrator's capacitor array
+     - capacitor_array_layout.tcl
+     - 178.92 um
+     - 166.99 um
+     - 29,878 um2
+   * - Comparator
+     - comparator_layout.tcl
+     - 34.12 um
+     - 90.76 um
+     - 3,097 um2
+   * - Trim DAC
+     - trim_dac_layout.tcl
+     - 263.79 um
+     - 125.90 um
+     - 33,211 um2
+
+The OTA has a common-centroid input pair with dummies, interdigitated PMOS
+mirrors, bottom units interleaved with the CMFB's control diode, the CMFB's
+split tails and replicas in one common-centroid row, and the feedforward
+capacitors side by side, each group inside a guard ring.
+
+The capacitor array builds Cs1 (2 units), Ci1 (10 units) and the load
+(1 unit) of each side from one 0.5 pF MIM unit. The INP side fills the left
+half of a 4 by 7 plan and the INN side its mirror image on the right, with
+Cs1 and Ci1 centred on their own half, since a1 = b1 is each side's own
+Cs1/Ci1, and a ring of dummies with both plates on VSS surrounds the plan.
+Top plates run on metal5 to the summing side and bottom plates on metal2,
+and no track of one side crosses the other half. Each side's right-plate,
+summing and reset switches sit in an NMOS and a PMOS row beside its half.
+
+The comparator's rows are mirror images about one axis, from the
+cross-coupled input quad through the SR latch, and every wire of one side
+has an exact mirror on the other, with a bulk shield between twin tracks.
+Without the shields the extracted comparator showed 1.26 mV of systematic
+offset, against 0.006 mV with them at tt.
+
+The trim DAC's 43 unit NMOS (the reference diode, the 31 binary-weighted
+units, the fixed unit and the return feed) form one point-symmetric array of
+five rows with dummies at the row ends. Bit 0 takes the centre, and every
+other group sits in pairs through it, so each bit's centroid is the array's
+centre. The steering devices, the inverters and the PMOS returns sit in rows
+beside the array, next to the trim lines' spines.
+
+The first integrator's nets, extracted from the array alone (``signoff
+extract signoff/argetta.toml capacitor_array`` on this version), are
+compared below with the wire loads that the former schematic integrator
+carried. The straps between the array and the OTA keep a wire load of 20 fF
+on each summing node and 10 fF on each output in circuits/first_integrator.spice
+until a top level is drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Former estimate
+   * - SUMP to VSS, VDD, VCR, the clocks and SUMN
+     - 69 fF (57.8 fF to VSS)
+     - 5 fF
+   * - XP to VSS, VDD, VCR and the clocks
+     - 25 fF
+     - 3 fF
+   * - SUMP to XP
+     - 25.6 fF
+     - none
+   * - SUMP to SUMN
+     - 2.8 fF
+     - none
+
+Magic's extraction also puts 24.8 fF between each MIM unit's top and bottom
+plates, the metal4 to metal3 overlap across the unit, which the MIM model's
+own capacitance already spans. Every unit carries it, so the ratio of
+Cs1 to Ci1 holds, and the extracted benches take Cs1 and Ci1 about 5 %
+above the schematic's (1.067 and 5.345 pF at tt in the capacitors bench).
+The OTA's feedforward capacitors, drawn by the kit's own generator, carry
+the same 23 to 24 fF.
+
+The other blocks are schematics, simulated with junction areas and
+estimated wire loads, and the calibration logic was placed and routed by
+the stock flow (section 5).
 
 .. figure:: ota_layout.png
 
    OTA with its CMFB (``make plot``).
+
+.. figure:: capacitor_array_layout.png
+
+   First integrator's capacitor array with its switches (``make plot``).
+
+.. figure:: comparator_layout.png
+
+   Comparator (``make plot``).
+
+.. figure:: trim_dac_layout.png
+
+   Trim DAC (``make plot``).
