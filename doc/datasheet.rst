@@ -431,7 +431,8 @@ first, then the rows of the project's own.
        switches need
    * - comparator_decide_ns, comparator_sign
      - comparator decision time after its clock for 1 mV, and 1 when both
-       signs decide correctly
+       signs decide correctly, without mismatch; the comparator's own
+       offset under mismatch is several millivolts, and the loop shapes it
    * - ota: ota_gain_db
      - the gain row of signoff/ota.toml on the OTA alone, extracted
    * - capacitor_array: array_ratio_error_pct

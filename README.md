@@ -236,6 +236,14 @@ Cs1 carries about 54 fF to AC ground and to SUMP, against 3 fF before, and
 in phase 2 that charge scales an offset at the OTA's input by about
 1 + 54 fF/Cs1.
 
+The comparator rows decide 1 mV without mismatch, as the specification
+defines them. In 30 fixed-seed mismatch samples of the extracted comparator
+at tt (`signoff sim signoff/comparator.toml comparator --samples 30` on this
+version), 28 decided 1 mV with the wrong sign, because the comparator's own
+offset is several millivolts. In the loop that offset sits behind both
+integrators and is shaped with the quantization noise, so no row of the
+specification holds the comparator to 1 mV under mismatch.
+
 The operating range is stated in the datasheet (section 4). Full scale is
 +-0.6 V differential, and the maximum stable input is -1 dBFS, the largest
 level on a 0.5 dB grid at which the model still reaches 80 dB and neither
