@@ -204,7 +204,7 @@ is claimed only up to the maximum stable input.
 An input beyond it does not latch the loop. After 1,000 cycles of a DC input
 of 1.5 times full scale, the bitstream's 64-cycle running mean returns within
 +-0.05 of zero within 113 to 131 cycles in the model at the four corners
-(row overload_recovery_cycles, at most 200), and within 126 cycles in one
+(row overload_recovery_cycles, at most 200), and within 116 cycles in one
 transistor run at tt (``make overload``), where both integrators sat at
 1.76 V through the overload.
 

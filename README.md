@@ -261,7 +261,7 @@ each line, on this version.
 | Maximum stable input | -1 dBFS at all four corners, 83.9 to 84.3 dB there, 78.1 to 78.3 dB at -0.5 dBFS | `make sndr-sweep` | model, noise an estimate |
 | Peak differential swings up to -1 dBFS, worst level and corner | OTA1 0.389 V (-1 dBFS, tt), OTA2 0.396 V (-1 dBFS, tt) | `make sndr-sweep` | model |
 | Model SNDR against input level, 4 to 500 Hz | peak 86.1 to 87.1 dB at -2 to -2.5 dBFS over the four corners, 83.6 dB at -6 dBFS at tt | `make sndr-sweep` | model, noise an estimate |
-| Recovery after 1,000 cycles at +0.9 V, transistors at tt | 126 cycles to a 64-cycle running mean within +-0.05 (at most 200), both integrators held at 1.76 V through the overload | `make overload` (59 CPU minutes) | extracted OTA, schematic elsewhere |
+| Recovery after 1,000 cycles at +0.9 V, transistors at tt | 116 cycles to a 64-cycle running mean within +-0.05 (at most 200), both integrators held at about 1.76 V through the overload | `make overload` on this version (73 minutes of one core) | extracted OTA, array, comparator and trim DAC, schematic elsewhere |
 | Output common-mode sigma, 200 samples at ss_cold | 5.34 mV, from -11.9 to 10.7 mV, at +-0.4 V; 5.93 mV, from -13.9 to 11.0 mV, at +-0.45 V | `make mismatch` on this version | extracted OTA and trim DAC, schematic elsewhere |
 | Trim reference settling within 0.5 mV, ITRIM | 19.2 to 20.0 us | powerup bench in the `make check` above, four corners | extracted OTA, array, comparator and trim DAC, schematic elsewhere |
 | Drawn cells' areas | OTA 64,334 um2, capacitor array 29,878 um2, comparator 3,097 um2, trim DAC 33,211 um2, each DRC clean with an LVS match | `signoff run` of each cell's configuration in the `make check` above | layout |
