@@ -415,42 +415,50 @@ The table below gives the CPU minutes of each bench in one clean-clone
 `.ci/run` of this version with an empty HOME, against its budget. Each
 figure is the sum over the bench's runs of the span of file times in each
 run folder, one ngspice or Icarus thread a run, with up to eight runs
-sharing eight cores. The whole run took 20.7 minutes and 121.0 CPU minutes
+sharing eight cores. The whole run took 24.5 minutes and 130.1 CPU minutes
 (user and system time of `.ci/run`), against 150 CPU minutes and 30
-minutes. On a machine with two cores the same runs need about 61 minutes,
+minutes. On a machine with two cores the same runs need about 65 minutes,
 half the CPU time, because no single run is longer than 13 minutes. The
-host's speed moved the total by up to a fifth between clean-clone runs of
-nearly the same version (123 and 150 CPU minutes).
+figures of the results tables came from an earlier clean-clone run of the
+same circuits and benches, whose values.csv files are identical to this
+run's, and which took 143.1 CPU minutes with `make overload` sharing the
+cores. The host's speed moved the total by up to a fifth between
+clean-clone runs of nearly the same earlier version (123 and 150 CPU
+minutes).
 
 | Bench | Runs | CPU minutes | Time at tt | Budget, CPU minutes |
 |---|---|---|---|---|
-| modulator | 4 | 48.1 | 727 s | 52 |
-| calibration | 60 samples | 12.2 | 11 to 17 s a sample | 14 |
-| sndr | 4 | 11.0 | 153 s | 14 |
-| trimsign | 4 | 9.8 | 146 s | 12 |
-| stability | 4 | 7.6 | 92 s | 10 |
-| integrator | 4 and 60 samples | 5.2 | 5 s | 8 |
-| powerup | 4 | 4.7 | 76 s | 6 |
-| settling | 4 | 4.8 | 72 s | 6 |
-| flow | 1, no corner | 3.0 | 177 s | 4 |
-| trim | 4 and 60 samples | 1.5 | 1 s | 2 |
-| clockgen | 4 | 1.1 | 18 s | 2 |
-| comparator, switches, noise, logic | 4, 4, 1, 1 | 0.6 | 1 to 14 s | 2 |
-| planted faults | 65 runs | 11.9 | | 14 |
-| `signoff/ota.toml`, tests and layout | | about 1 | | 2 |
-| Total | | 122.6 by the rows, 121.0 measured | | 148 |
+| modulator | 4 | 47.4 | 743 s | 52 |
+| calibration | 60 samples | 15.2 | 11 to 19 s a sample | 17 |
+| trimsign | 4 | 11.3 | 175 s | 13 |
+| sndr | 4 | 9.8 | 138 s | 11 |
+| integrator | 4 and 60 samples | 6.7 | 7 s | 8 |
+| stability | 4 | 5.6 | 70 s | 7 |
+| settling | 4 | 4.2 | 60 s | 5 |
+| powerup | 4 | 3.7 | 59 s | 5 |
+| flow | 1, no corner | 2.9 | 176 s | 4 |
+| trim | 4 and 60 samples | 1.7 | 2 s | 2 |
+| clockgen | 4 | 1.3 | 20 s | 2 |
+| comparator, switches, noise, logic | 4, 4, 1, 1 | 0.9 | 1 to 18 s | 2 |
+| planted faults | 65 runs, and 3 in the drawn cells' configurations | 17.3 | | 19 |
+| drawn cells' configurations, tests and layout | | about 2 | | 3 |
+| Total | | 130.0 by the rows, 130.1 measured | | 150 |
 
-The modulator bench is the transistor deck, about 10 minutes at tt with
-eight runs sharing the cores (440 s alone on the machine, `doc/failures.rst`
-16), after the block runs that give the model its parameters (gain against
-swing, trim table, settling step and comparator offset, about 1.5 minutes).
-The whole-loop decks step at up to 50 ns and solve with KLU and device
-bypass, at the reference tolerances. Bypass lets the integrators drift by a
-few uV to 0.2 mV a cycle, 0.05 mV referred to the input, which moves no
-figure. The sndr bench repeats the settling deck and the differential part
-of the stability deck for its model parameters, because benches share no
-results. The planted faults rerun the calibration bench's 60 samples for
-`trim_bit1_steering_swapped`.
+The modulator bench is the transistor deck, about 11 minutes at tt with
+eight runs sharing the cores, after the block runs that give the model its
+parameters (gain against swing, trim table, settling step and comparator
+offset, about 1.5 minutes). The whole-loop decks step at up to 50 ns and
+solve with KLU and device bypass, at the reference tolerances. Bypass lets
+the integrators drift by a few uV to 0.2 mV a cycle, 0.05 mV referred to
+the input, which moves no figure. The sndr bench repeats the settling deck
+and the differential part of the stability deck for its model parameters,
+because benches share no results. The planted faults rerun the calibration
+bench's 60 samples for `trim_bit1_steering_swapped`, after rebuilding the
+layouts. Against the version with only the OTA drawn (121.0 CPU minutes in
+one clean-clone run), the extracted array, comparator and trim DAC add
+about 9 CPU minutes, most of it in the calibration bench and its fault,
+whose trim table and gain sweep run the extracted trim DAC, and in the
+trim-sign bench, which also holds a copy of the extracted array for a1.
 
 ## 5. Documents
 
