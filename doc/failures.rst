@@ -600,3 +600,14 @@ The capacitors deck first drove SP and OUTN of one array copy together and
 read Cs1 and Ci1 from the currents into SUMP and SUMN. Coupling from OUTN
 into SUMP then counted as Cs1, about +0.25 % of the ratio in the
 interleaved array. Each copy now has exactly one driven plate.
+
+34. Comparator offset from one-sided wiring
+===========================================
+
+The comparator was first routed by the row placer, with every spine on the
+right, and the extracted comparator showed 9 mV of systematic offset, which
+fails the 1 mV decisions. One extra femtofarad on a drain node moves the
+threshold by about 5 mV. Its rows are now mirrored about one axis, every
+wire of one side has a mirror image on its twin net, and twin tracks are
+separated by bulk shields. The offset is now 0.006 mV at tt, and 1.26 mV
+without the shields (``signoff run signoff/comparator.toml``).
