@@ -77,9 +77,9 @@ $(CROSSING_RUNS): crossings-%: layout
 	done
 
 # ---------------------------------------------------------------------------
-# Calibration logic
+# Calibration logic and decimation filter
 # ---------------------------------------------------------------------------
-# reset test and model bench in Icarus
+# reset tests and model bench in Icarus
 logic:
 	$(SIGNOFF) sim $(CONFIG) logic
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# flow.tcl  stock flow and corner timing of the calibration logic
+# flow.tcl  stock flow and corner timing of the Argetta logic
 # ---------------------------------------------------------------------------
 
 namespace eval flow {
@@ -8,7 +8,7 @@ namespace eval flow {
 Runs in $SIGNOFF_DIR when it is set, in build/flow otherwise.}
 
     variable root    [file dirname [file dirname [file normalize [info script]]]]
-    variable design  calibration
+    variable design  argetta_logic
     variable corners {slow fast}
     variable derate  0.05
 
@@ -96,12 +96,13 @@ proc flow::antenna_nets {log_text} {
 # ---------------------------------------------------------------------------
 
 proc flow::sta_script {liberty netlist sdc spef} {
+    variable design
     variable derate
-    return [string map [list @LIBERTY@ $liberty @NETLIST@ $netlist @SDC@ $sdc @SPEF@ $spef \
+    return [string map [list @DESIGN@ $design @LIBERTY@ $liberty @NETLIST@ $netlist @SDC@ $sdc @SPEF@ $spef \
         @EARLY@ [expr {1.0 - $derate}] @LATE@ [expr {1.0 + $derate}]] {
 read_liberty @LIBERTY@
 read_verilog @NETLIST@
-link_design calibration
+link_design @DESIGN@
 read_sdc @SDC@
 set_propagated_clock [all_clocks]
 read_spef @SPEF@

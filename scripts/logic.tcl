@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# logic.tcl  reset test and model bench of the calibration logic
+# logic.tcl  reset tests and model bench of the Argetta logic
 # ---------------------------------------------------------------------------
 
 namespace eval logic {
@@ -148,11 +148,14 @@ proc logic::finish_line {line} {
     regexp {: \$finish called at [0-9]+ } $line
 }
 
-proc logic::read_reset_output {text} {
+# Every reset test prints unknown_outputs and level_errors, and the test of
+# the whole logic also the words that the filter delivered after release.
+proc logic::read_reset_output {text {extra {}}} {
+    set names [concat {unknown_outputs level_errors} $extra]
     set figures {}
     set messages {}
     foreach line [split [string trim $text] \n] {
-        if {[regexp {^(unknown_outputs|level_errors) = ([0-9]+)$} $line -> name value]} {
+        if {[regexp {^([a-z_]+) = ([0-9]+)$} $line -> name value] && $name in $names} {
             dict set figures $name $value
         } elseif {[string match "level error *" $line]} {
             lappend messages $line
@@ -160,7 +163,7 @@ proc logic::read_reset_output {text} {
             error "reset test: unexpected line \"$line\""
         }
     }
-    foreach name {unknown_outputs level_errors} {
+    foreach name $names {
         if {![dict exists $figures $name]} {
             error "reset test: no $name"
         }
@@ -221,7 +224,8 @@ proc logic::source_file {relative} {
 }
 
 proc logic::compile {output sources} {
-    exec {*}[tool iverilog] -g2012 -Wall -Wno-timescale -o $output {*}$sources 2>@1
+    variable root
+    exec {*}[tool iverilog] -g2012 -Wall -Wno-timescale -I [file join $root rtl] -o $output {*}$sources 2>@1
 }
 
 proc logic::simulate {image arguments} {
@@ -244,21 +248,33 @@ proc logic::main {arguments} {
     file mkdir $run
 
     set design [source_file rtl/calibration.sv]
+    set logic  [list $design [source_file rtl/decimator.sv] [source_file rtl/logic_top.sv]]
     set model  [source_file model/argetta_model.sv]
     set cases  [read_cases $case_path]
 
-    # reset test
+    # reset test of the calibration logic
     set reset_image [file join $run calibration_reset.vvp]
     compile $reset_image [list $design [source_file benches/calibration_reset_tb.sv]]
     set reset [read_reset_output [simulate $reset_image {}]]
-    foreach message [dict get $reset messages] {
-        puts $message
+
+    # reset test of the whole logic
+    set top_image [file join $run logic_reset.vvp]
+    compile $top_image [concat $logic [list [source_file benches/logic_reset_tb.sv]]]
+    set top_reset [read_reset_output [simulate $top_image {}] words]
+
+    set unknowns 0
+    set failures 0
+    foreach result [list $reset $top_reset] {
+        foreach message [dict get $result messages] {
+            puts $message
+        }
+        incr unknowns [dict get $result unknown_outputs]
+        incr failures [dict get $result level_errors]
     }
 
     # model bench, one simulation per case
     set case_image [file join $run calibration_case.vvp]
     compile $case_image [list $model $design [source_file benches/calibration_tb.sv]]
-    set failures [dict get $reset level_errors]
     set misses {}
     foreach case $cases {
         set name [dict get $case name]
@@ -286,7 +302,8 @@ proc logic::main {arguments} {
         }
     }
     puts "failures = $failures"
-    puts "unknown_outputs = [dict get $reset unknown_outputs]"
+    puts "unknown_outputs = $unknowns"
+    puts "reset_words = [dict get $top_reset words]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -29,7 +29,7 @@ proc write_text {name text} {
 set metrics_path [write_text metrics.json {{
 	"finish__timing__setup__ws": 2902.56,
 	"finish__timing__drv__max_slew": 3,
-	"finish__design__name": "calibration",
+	"finish__design__name": "argetta_logic",
 	"finish__timing__drv__max_cap": 0
 }
 }]
@@ -124,6 +124,15 @@ test sta-1.4 {the timing script derates by 5 % each way} -body {
          [regexp -line {^set_timing_derate -late 1.05$} $text] \
          [regexp -line {^read_spef d.spef$} $text]
 } -result {1 1 1}
+
+test sta-1.5 {the timing script links the design of the settings and constraints} -body {
+    set config [flow::read_text [file join $root flow config.mk]]
+    set sdc    [flow::read_text [file join $root flow constraint.sdc]]
+    list [regexp -line "^link_design $flow::design\$" [flow::sta_script a.lib b.v c.sdc d.spef]] \
+         [regexp -line "^export DESIGN_NAME\\s+= $flow::design\$" $config] \
+         [regexp -line "^export DESIGN_NICKNAME\\s+= $flow::design\$" $config] \
+         [regexp -line "^current_design $flow::design\$" $sdc]
+} -result {1 1 1 1}
 
 # ---------------------------------------------------------------------------
 # Summary

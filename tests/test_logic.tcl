@@ -125,6 +125,19 @@ test reset-1.5 {a count without its messages fails} -body {
     logic::read_reset_output "unknown_outputs = 0\nlevel_errors = 2\n"
 } -returnCodes error -match glob -result {*disagrees*}
 
+test reset-1.6 {the whole logic's test also counts words} -body {
+    set result [logic::read_reset_output "words = 32\nunknown_outputs = 0\nlevel_errors = 0\n" words]
+    dict get $result words
+} -result 32
+
+test reset-1.7 {a missing word count fails} -body {
+    logic::read_reset_output "unknown_outputs = 0\nlevel_errors = 0\n" words
+} -returnCodes error -match glob -result {*no words*}
+
+test reset-1.8 {a word count where none is expected fails} -body {
+    logic::read_reset_output "words = 32\nunknown_outputs = 0\nlevel_errors = 0\n"
+} -returnCodes error -match glob -result {*unexpected line*}
+
 # ---------------------------------------------------------------------------
 # Case output
 # ---------------------------------------------------------------------------
