@@ -69,6 +69,17 @@ proc flow::metric_count {metrics key path} {
     return [count_value [dict get $metrics $key] "$path: $key"]
 }
 
+proc flow::metric_number {metrics key path} {
+    if {![dict exists $metrics $key]} {
+        error "$path: no $key"
+    }
+    set value [dict get $metrics $key]
+    if {![string is double -strict $value] || [string match -nocase *inf* $value] || [string match -nocase *nan* $value]} {
+        error "$path: $key is not a number: \"$value\""
+    }
+    return $value
+}
+
 # The last count the router and the antenna checker print is the final one.
 proc flow::last_count {text pattern what} {
     set matches [regexp -all -inline -line $pattern $text]
@@ -202,6 +213,11 @@ proc flow::main {arguments} {
         incr reported [metric_count $metrics $key $metrics_path]
     }
     puts "routing DRC $drc, antenna nets $antenna, timing and design rules of the flow $reported"
+
+    # Standard cells include the tap cells and the clock tree, not the fill.
+    puts "cells = [metric_count $metrics finish__design__instance__count__stdcell $metrics_path]"
+    puts "cell_area_um2 = [metric_number $metrics finish__design__instance__area__stdcell $metrics_path]"
+    puts "die_area_um2 = [metric_number $metrics finish__design__die__area $metrics_path]"
 
     # each corner on its own, with the flow's extraction
     set violations [expr {$drc + $antenna + $reported}]

@@ -48,6 +48,13 @@ test metrics-1.3 {a slack is no count} -body {
     flow::metric_count [flow::read_metrics $metrics_path] finish__timing__setup__ws $metrics_path
 } -returnCodes error -match glob -result {*not a count*}
 
+test metrics-1.3a {areas read as numbers} -body {
+    set metrics [flow::read_metrics $metrics_path]
+    list [flow::metric_number $metrics finish__timing__setup__ws $metrics_path] \
+         [catch {flow::metric_number $metrics finish__design__name $metrics_path}] \
+         [catch {flow::metric_number $metrics finish__design__die__area $metrics_path}]
+} -result {2902.56 1 1}
+
 test metrics-1.4 {a garbled or missing file fails} -body {
     list [catch {flow::read_metrics [write_text garbled.json "\{\n  finish 3\n\}\n"]}] \
          [catch {flow::read_metrics [file join $work absent.json]}] \
