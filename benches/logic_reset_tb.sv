@@ -6,7 +6,7 @@
 module logic_reset_tb;
 
     localparam real PERIOD_NS    = 3906.25;
-    localparam int  WORD_WIDTH   = 24;
+    localparam int  WORD_WIDTH   = 22;
     localparam int  DECIMATION   = 128;
     localparam int  RUN_CYCLES   = 32 * DECIMATION;
     localparam int  OUTPUT_COUNT = 9 + WORD_WIDTH;
@@ -22,9 +22,7 @@ module logic_reset_tb;
     logic signed [WORD_WIDTH-1:0] word;
     logic                         valid;
 
-    argetta_logic #(
-        .WORD_WIDTH (WORD_WIDTH)
-    ) dut (
+    argetta_logic dut (
         .clk         (clk),
         .rst         (rst),
         .start       (start),

@@ -2,19 +2,17 @@
 // logic_top.sv  calibration logic and decimation filter of Argetta
 // ---------------------------------------------------------------------------
 
-module argetta_logic #(
-    parameter int WORD_WIDTH = 24
-) (
-    input  logic                         clk,
-    input  logic                         rst,
-    input  logic                         start,
-    input  logic                         dout,
-    output logic [4:0]                   trim,
-    output logic                         input_short,
-    output logic                         loop_reset,
-    output logic                         done,
-    output logic signed [WORD_WIDTH-1:0] word,
-    output logic                         valid
+module argetta_logic (
+    input  logic               clk,
+    input  logic               rst,
+    input  logic               start,
+    input  logic               dout,
+    output logic [4:0]         trim,
+    output logic               input_short,
+    output logic               loop_reset,
+    output logic               done,
+    output logic signed [21:0] word,
+    output logic               valid
 );
 
     // -----------------------------------------------------------------------
