@@ -57,7 +57,8 @@ The blocks and their files are listed below.
 | Clock generator | circuits/clockgen.spice | Non-overlapping and delayed phases with complementary drives |
 | Gates | circuits/gates.spice | Inverter, NAND and NOR used by the logic of the blocks that are not drawn |
 | Modulator | circuits/modulator.spice | Top level, with the DOUT pin's own buffer |
-| Calibration logic | rtl/calibration.sv | Start-up offset search on the trim code, synthesisable, stock OpenROAD flow in flow/ |
+| Calibration logic | rtl/calibration.sv | Start-up offset search on the trim code, synthesisable |
+| Logic top | rtl/logic_top.sv | Calibration logic and decimation filter on one clock and reset, through the stock OpenROAD flow in flow/ |
 | Model | model/argetta_model.sv | Real-number model of the loop, for the modulator, SNDR and calibration benches |
 
 ## 2. Results
@@ -338,8 +339,9 @@ and `make check` runs the tests and `signoff run` on each configuration in
 one corner. `make layout` builds the drawn cells' GDS in build/layout/, which
 every simulation needs. `make mismatch` runs 200 fixed-seed mismatch
 samples of OTA1 at ss_cold, and `make noise` the OTA1 noise deck at ff_hot.
-`make logic` runs the calibration logic's bench and reset test, and `make
-flow` its stock OpenROAD flow. `make sndr-sweep` runs the model's SNDR
+`make logic` runs the calibration logic's bench and the reset tests of the
+calibration logic and of the logic top, and `make flow` the top's stock
+OpenROAD flow. `make sndr-sweep` runs the model's SNDR
 against input level at the four corners (`make -j4 sndr-sweep` runs them
 alongside) and prints the maximum stable input of each. `make overload`
 runs the transistor modulator at tt through 1,000 cycles at 1.5 times full
