@@ -19,7 +19,7 @@ CROSSING_VALUES  := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSS
 SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEP_RUNS    := $(addprefix sweep-,$(SWEEP_CORNERS))
 
-.PHONY: all modulator bench noise mismatch overload crossings $(CROSSING_RUNS) logic flow netlists layout plot plot-curves sndr-sweep $(SWEEP_RUNS) test check signoff clean
+.PHONY: all modulator bench noise mismatch overload crossings $(CROSSING_RUNS) logic flow netlists layout plot plot-curves sndr-sweep $(SWEEP_RUNS) decimator-coefficients test check signoff clean
 
 # ---------------------------------------------------------------------------
 # Modulator at typical
@@ -86,6 +86,13 @@ logic:
 # stock OpenROAD flow, then timing at its slow and fast corners
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow
+
+# ---------------------------------------------------------------------------
+# Decimation filter
+# ---------------------------------------------------------------------------
+# Debian's own Python, which takes python3-numpy
+decimator-coefficients:
+	/usr/bin/python3 scripts/decimator_design.py
 
 # ---------------------------------------------------------------------------
 # Generated netlists
@@ -157,6 +164,7 @@ doc/%_layout.png: build/layout/%.gds scripts/layout_plot.py
 test:
 	$(TCLSH) tests/test_measure.tcl
 	$(TCLSH) tests/test_spectrum.tcl
+	$(TCLSH) tests/test_response.tcl
 	$(TCLSH) tests/test_crossings.tcl
 	$(TCLSH) tests/test_netlists.tcl
 	$(TCLSH) tests/test_logic.tcl

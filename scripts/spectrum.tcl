@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# spectrum.tcl  SNDR and spectrum of a modulator bitstream
+# spectrum.tcl  SNDR and spectrum of a bitstream or of filter words
 # ---------------------------------------------------------------------------
 
 namespace eval spectrum {
@@ -10,8 +10,10 @@ namespace eval spectrum {
   --spectrum OUT      write rows "frequency_hz level_dbfs" to OUT, one bin a row
   --points COUNT      with --spectrum, at most COUNT rows on log-spaced groups of bins from bin 1, each
                       row the largest bin of its group
-FILE holds one bit a line, either 1 and 0 or +1 and -1, with 1 read as +1 in both. Its length must be a
-power of two. The tone must fall on a bin (a whole number of cycles in FILE), because the side lobes of
+  --words             FILE holds decimation filter words, one signed integer a line
+  --full-scale VALUE  with --words, the word at +full scale (required)
+FILE holds one bit a line, either 1 and 0 or +1 and -1, with 1 read as +1 in both, or with --words one
+word a line. Its length must be a power of two, and --fs must then give the word rate. The tone must fall on a bin (a whole number of cycles in FILE), because the side lobes of
 the Hann window would carry a tone between bins into the noise. Relative file names are taken in
 $SIGNOFF_DIR when it is set.}
 
@@ -89,6 +91,24 @@ proc spectrum::read_bits {path} {
         error "$path: [llength $bits] samples, not a power of two"
     }
     return $bits
+}
+
+# Words as fractions of full scale
+proc spectrum::read_words {path full_scale} {
+    if {$full_scale <= 0} {
+        error "full scale $full_scale is not positive"
+    }
+    set words {}
+    foreach {line_number fields} [measure::read_lines $path] {
+        if {[llength $fields] != 1 || ![regexp {^[-+]?[0-9]+$} [lindex $fields 0]]} {
+            error "$path line $line_number: \"[join $fields]\" is not one whole number"
+        }
+        lappend words [expr {[number [lindex $fields 0] "$path line $line_number"] / double($full_scale)}]
+    }
+    if {![is_power_of_two [llength $words]]} {
+        error "$path: [llength $words] samples, not a power of two"
+    }
+    return $words
 }
 
 # ---------------------------------------------------------------------------
@@ -370,6 +390,8 @@ proc spectrum::main {arguments} {
     set output ""
     set points ""
     set path ""
+    set words 0
+    set full_scale ""
     while {[llength $arguments]} {
         set arguments [lassign $arguments argument]
         switch -- $argument {
@@ -394,6 +416,13 @@ proc spectrum::main {arguments} {
             --points {
                 set arguments [lassign $arguments points]
             }
+            --words {
+                set words 1
+            }
+            --full-scale {
+                set arguments [lassign $arguments text]
+                set full_scale [number $text "--full-scale"]
+            }
             default {
                 if {[string index $argument 0] eq "-" || $path ne ""} {
                     error "unknown or extra argument \"$argument\"\n$usage"
@@ -408,8 +437,18 @@ proc spectrum::main {arguments} {
     if {$points ne "" && $output eq ""} {
         error "--points without --spectrum\n$usage"
     }
+    if {$words && $full_scale eq ""} {
+        error "--words without --full-scale\n$usage"
+    }
+    if {!$words && $full_scale ne ""} {
+        error "--full-scale without --words\n$usage"
+    }
 
-    set samples [read_bits [resolve $path]]
+    if {$words} {
+        set samples [read_words [resolve $path] $full_scale]
+    } else {
+        set samples [read_bits [resolve $path]]
+    }
     set count [llength $samples]
     lassign [band_bins $count $rate $low $high] first last
     lassign [levels $samples] levels noise_bandwidth

@@ -459,6 +459,72 @@ test command-2.6 {bad options fail} -body {
 } -result {ok ok ok ok ok ok ok}
 
 # ---------------------------------------------------------------------------
+# Words
+# ---------------------------------------------------------------------------
+
+# 512 words at 2 kS/s have the bins of the bitstream's record. A half-scale
+# tone on bin 23 against two tones of 0.5e-3 / sqrt(2) at bins 60 and 90
+# gives 60 dB, with the words rounded at a full scale of 2^20.
+set word_count 512
+set word_rate  2000.0
+set word_scale 1048576
+
+proc write_words {name components} {
+    set text ""
+    foreach sample [tones $::word_count $components] {
+        append text [expr {round($sample * $::word_scale)}] \n
+    }
+    return [write_text $name $text]
+}
+
+set noise_amplitude [expr {0.5e-3 / sqrt(2.0)}]
+write_words words_tone.txt [list 23 0.5 60 $noise_amplitude 90 $noise_amplitude]
+write_words words_loud.txt [list 23 0.5 60 [expr {2.0 * $noise_amplitude}] 90 [expr {2.0 * $noise_amplitude}]]
+
+test words-1.1 {half-scale tone against known noise gives 60 dB at -6.02 dBFS} -body {
+    lassign [front_end [list --words --full-scale $word_scale --fs $word_rate --tone words_tone.txt] $work] status output
+    set result [figures $output]
+    list $status [near [dict get $result sndr_db] 60.0 0.05] \
+         [near [dict get $result signal_dbfs] [decibels 0.25] 0.05] [dict get $result signal_bin]
+} -result {0 ok ok 23}
+
+test words-1.2 {noise twice as large reads 6.02 dB lower} -body {
+    set result [figures [lindex [front_end [list --words --full-scale $word_scale --fs $word_rate words_loud.txt] $work] 1]]
+    near [dict get $result sndr_db] [expr {60.0 - [decibels 4.0]}] 0.05
+} -result ok
+
+test words-1.3 {full scale given at half reads the tone 6.02 dB louder} -body {
+    set result [figures [lindex [front_end [list --words --full-scale [expr {$word_scale / 2}] --fs $word_rate --tone words_tone.txt] $work] 1]]
+    near [dict get $result signal_dbfs] [expr {[decibels 0.25] + [decibels 4.0]}] 0.05
+} -result ok
+
+test words-2.1 {missing words file fails} -body {
+    front_end_fails [list --words --full-scale $word_scale --fs $word_rate words_absent.txt] $work "no such file"
+} -result ok
+
+test words-2.2 {garbled word fails} -body {
+    set text [read_text [file join $work words_tone.txt]]
+    set lines [split $text \n]
+    lset lines 2 "12.5"
+    write_text words_fraction.txt [join $lines \n]
+    lset lines 2 "12 13"
+    write_text words_pair.txt [join $lines \n]
+    list [front_end_fails [list --words --full-scale $word_scale --fs $word_rate words_fraction.txt] $work "line 3"] \
+         [front_end_fails [list --words --full-scale $word_scale --fs $word_rate words_pair.txt] $work "line 3"]
+} -result {ok ok}
+
+test words-2.3 {short, empty or unscaled words fail} -body {
+    set lines [lrange [split [read_text [file join $work words_tone.txt]] \n] 0 499]
+    write_text words_short.txt [join $lines \n]
+    write_text words_empty.txt ""
+    list [front_end_fails [list --words --full-scale $word_scale --fs $word_rate words_short.txt] $work "not a power of two"] \
+         [front_end_fails [list --words --full-scale $word_scale --fs $word_rate words_empty.txt] $work "empty file"] \
+         [front_end_fails [list --words --fs $word_rate words_tone.txt] $work "without --full-scale"] \
+         [front_end_fails [list --full-scale $word_scale words_tone.txt] $work "without --words"] \
+         [front_end_fails [list --words --full-scale 0 --fs $word_rate words_tone.txt] $work "not positive"]
+} -result {ok ok ok ok ok}
+
+# ---------------------------------------------------------------------------
 # Summary
 # ---------------------------------------------------------------------------
 
