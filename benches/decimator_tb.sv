@@ -103,7 +103,8 @@ module decimator_tb;
     endtask
 
     task automatic run_bits(input string words_path);
-        int handle, first, written;
+        int  handle, first, written;
+        real total;
         read_bits(path);
         handle = $fopen(words_path, "w");
         if (handle == 0) $fatal(1, "decimator_tb: cannot write %s", words_path);
@@ -113,14 +114,17 @@ module decimator_tb;
         // recorded pass
         first = cycle;
         written = 0;
+        total = 0.0;
         for (int index = 0; index < stream.size(); index++) begin
             drive(stream[index]);
             if (valid) begin
                 $fdisplay(handle, "%0d", word);
+                total += word;
                 written++;
             end
         end
         $fclose(handle);
+        $display("word_mean = %.6f", total / written);
         if (written != stream.size() / WORD_PERIOD) begin
             $display("decimator_tb: %0d words written, %0d expected", written, stream.size() / WORD_PERIOD);
             failures++;

@@ -29,6 +29,9 @@ SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD).}
     variable record_bin    23
     variable sweep_levels  {-80 -60 -40 -30 -20 -12}
 
+    # decimation filter word at +full scale
+    variable word_full_scale 1048576
+
     # The datasheet's maximum stable input, which the sndr bench checks at
     # every corner. The sweep finds it on a grid from -6 dBFS.
     variable stable_input_dbfs -1.0
@@ -349,7 +352,7 @@ proc model_bench::write_parameters {name parameters} {
 proc model_bench::compile {top sources} {
     variable root
     set files [lmap source $sources {file join $root $source}]
-    if {[catch {exec iverilog -g2012 -s $top -o [path $top.vvp] {*}$files 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root rtl] -s $top -o [path $top.vvp] {*}$files 2>@1} message]} {
         error "iverilog failed on $top: $message"
     }
 }
@@ -470,6 +473,57 @@ proc model_bench::record {name level parameters} {
     return [list $sndr $signal $x1_peak $x2_peak]
 }
 
+# Words of the decimation filter from a bitstream, with the mean word
+proc model_bench::words {name} {
+    lassign [simulate decimator_tb [list +bits=[path $name.bits] +words=[path $name.words]] \
+        {decimator_failures word_mean}] failures mean
+    if {$failures != 0} {
+        error "decimator_tb: $failures failures on $name.bits (see [path decimator_tb.log])"
+    }
+    return $mean
+}
+
+# The filter's words from the -6 dBFS record against its bits, and the mean
+# word at the DC input of the modulator bench. The impulse response is exact
+# arithmetic, the same at every corner, so it is taken at tt alone.
+proc model_bench::decimate {sndr parameters} {
+    variable root
+    variable dc_input
+    variable full_scale
+    variable word_full_scale
+    variable record_skip
+    compile decimator_tb {benches/decimator_tb.sv rtl/decimator.sv}
+
+    words record
+    set spectrum [file join $root scripts spectrum.tcl]
+    if {[catch {exec [info nameofexecutable] $spectrum --words --full-scale $word_full_scale --fs 2000 --tone [path record.words]} output]} {
+        error "spectrum of record.words: $output"
+    }
+    lassign [printed $output sndr_db "spectrum of record.words"] words_sndr
+    emit words_sndr_db $words_sndr
+    emit words_loss_db [expr {$sndr - $words_sndr}]
+
+    write_parameters dc.params $parameters
+    simulate loop_tb [list +model_params=[path dc.params] +cycles=16384 +skip=$record_skip \
+        +dc=$dc_input +bits=[path dc.bits]] mean
+    set ideal [expr {$word_full_scale * $dc_input / $full_scale}]
+    emit words_dc_error_pct [expr {100.0 * ([words dc] / $ideal - 1.0)}]
+
+    if {[setting SIGNOFF_CORNER] eq "tt"} {
+        lassign [simulate decimator_tb [list +impulse +response=[path response.txt]] decimator_failures] failures
+        if {$failures != 0} {
+            error "decimator_tb: $failures failures on the impulses (see [path decimator_tb.log])"
+        }
+        set script [file join $root scripts response.tcl]
+        if {[catch {exec [info nameofexecutable] $script --full-scale $word_full_scale [path response.txt]} output]} {
+            error "response of the filter: $output"
+        }
+        lassign [printed $output {ripple_db stop_db} "response of the filter"] ripple stop
+        emit filter_ripple_db $ripple
+        emit filter_stop_db $stop
+    }
+}
+
 # Whether a record counts as stable: SNDR at the specification's 80 dB and
 # neither integrator at its output limit. Past that level the SNDR falls
 # away as the second integrator's swing grows.
@@ -503,6 +557,7 @@ proc model_bench::sndr {} {
     emit signal_dbfs $signal
     emit x1_peak_v $x1_peak
     emit x2_peak_v $x2_peak
+    decimate $sndr $parameters
 
     # The datasheet's maximum stable input, and the margin of its peak swings
     # to the swings at which the integrator bench checks both OTAs
