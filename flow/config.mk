@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# config.mk  stock flow settings of the Argetta logic
+# config.mk  stock flow settings of the calibration logic
 # ---------------------------------------------------------------------------
 FLOW_DESIGN_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_ROOT    := $(patsubst %/,%,$(dir $(FLOW_DESIGN_DIR)))
@@ -8,13 +8,12 @@ SKY130_HD_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # ---------------------------------------------------------------------------
 # Design
 # ---------------------------------------------------------------------------
-export DESIGN_NAME          = argetta_logic
-export DESIGN_NICKNAME      = argetta_logic
-export PLATFORM             = sky130hd
-export VERILOG_FILES        = $(addprefix $(PROJECT_ROOT)/rtl/,calibration.sv decimator.sv logic_top.sv)
-export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
-export SDC_FILE             = $(FLOW_DESIGN_DIR)/constraint.sdc
-export SYNTH_HDL_FRONTEND   = slang
+export DESIGN_NAME        = calibration
+export DESIGN_NICKNAME    = calibration
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(PROJECT_ROOT)/rtl/calibration.sv
+export SDC_FILE           = $(FLOW_DESIGN_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
 
 # ---------------------------------------------------------------------------
 # Corners

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
-# constraint.sdc  timing of the Argetta logic at 256 kHz
+# constraint.sdc  timing of the calibration logic at 256 kHz
 # ---------------------------------------------------------------------------
-current_design argetta_logic
+current_design calibration
 
 # Clock
 create_clock -name clk -period 3906.25 [get_ports clk]
@@ -16,7 +16,5 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {dout start rst}]
 # Outputs
 # TRIM, SHORT and RESET drive switch gates and the trim DAC, which have the
 # first half period to settle before phase 2 integrates.
-# WORD and VALID are taken by the system on the next edge of the same CLK.
 set_output_delay 1000.0 -clock clk [get_ports {trim[*] input_short loop_reset done}]
-set_output_delay 1000.0 -clock clk [get_ports {word[*] valid}]
 set_load 0.02 [all_outputs]

@@ -29,7 +29,7 @@ proc write_text {name text} {
 set metrics_path [write_text metrics.json {{
 	"finish__timing__setup__ws": 2902.56,
 	"finish__timing__drv__max_slew": 3,
-	"finish__design__name": "argetta_logic",
+	"finish__design__name": "calibration",
 	"finish__timing__drv__max_cap": 0
 }
 }]
