@@ -295,6 +295,25 @@ proc logic::main {arguments} {
         }
     }
 
+    # words of the decimation filter against their bitstream, -6 dBFS
+    set loop_image [file join $run loop.vvp]
+    compile $loop_image [list $model [source_file benches/loop_tb.sv]]
+    set words_image [file join $run decimator.vvp]
+    compile $words_image [list [source_file rtl/decimator.sv] [source_file benches/decimator_tb.sv]]
+    set parameters [file join $run words.params]
+    set channel [open $parameters w]
+    puts -nonewline $channel [parameter_text [lindex $cases 0]]
+    close $channel
+    set bits [file join $run words.bits]
+    simulate $loop_image [list +model_params=$parameters +cycles=65536 +skip=1024 +amplitude=0.3 +bin=23 +bits=$bits]
+    set output [simulate $words_image [list +bits=$bits +words=[file join $run words.txt]]]
+    if {![regexp -line {^decimator_failures = 0$} $output]} {
+        error "decimator_tb failed on words.bits: $output"
+    }
+    set spectrum [source_file scripts/spectrum.tcl]
+    set bits_sndr  [printed_sndr [exec [info nameofexecutable] $spectrum --tone $bits] words.bits]
+    set words_sndr [printed_sndr [exec [info nameofexecutable] $spectrum --words --full-scale 1048576 --fs 2000 --tone [file join $run words.txt]] words.txt]
+
     if {[llength $misses]} {
         puts "expected misses, not failures:"
         foreach line $misses {
@@ -304,6 +323,16 @@ proc logic::main {arguments} {
     puts "failures = $failures"
     puts "unknown_outputs = $unknowns"
     puts "reset_words = [dict get $top_reset words]"
+    puts "bits_sndr_db = $bits_sndr"
+    puts "words_sndr_db = $words_sndr"
+    puts [format "words_loss_db = %.4f" [expr {$bits_sndr - $words_sndr}]]
+}
+
+proc logic::printed_sndr {text what} {
+    if {![regexp -line {^sndr_db = (\S+)$} $text -> value]} {
+        error "spectrum of $what printed no sndr_db"
+    }
+    return [number $value "spectrum of $what"]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -29,6 +29,8 @@ set sources [dict create \
     logic       "logic simulation around the model" \
     flow        "routed layout of the logic"]
 set model_figures      {calibration.residual_mv}
+set filter_figures     {sndr.filter_ripple_db sndr.filter_stop_db}
+set words_figures      {sndr.words_loss_db sndr.words_dc_error_pct}
 set agreement_figures  {modulator.mean_error}
 set transistor_figures {calibration.step_max_mv}
 set cornerless         {logic flow}
@@ -156,6 +158,10 @@ foreach {configuration files} {
             set unit  [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
             if {[dict get $row figure] in $model_figures} {
                 set source "model"
+            } elseif {[dict get $row figure] in $filter_figures} {
+                set source "filter RTL in Icarus"
+            } elseif {[dict get $row figure] in $words_figures} {
+                set source "model, filter RTL in Icarus"
             } elseif {[dict get $row figure] in $agreement_figures} {
                 set source "model against the transistor run"
             } elseif {[dict get $row figure] in $transistor_figures} {

@@ -238,6 +238,15 @@ Cs1 carries about 54 fF to AC ground and to SUMP, against 3 fF before, and
 in phase 2 that charge scales an offset at the OTA's input by about
 1 + 54 fF/Cs1.
 
+The decimation filter's rows (words_sndr_loss_db to filter_stop_db) come
+from the sndr bench, which feeds the model's bitstream to rtl/decimator.sv
+in Icarus at each corner. Its words reach the bitstream's SNDR within
+0.04 dB, and its response from impulses at tt has 0.013 dB of ripple to
+500 Hz and 88.3 dB of attenuation from 1.5 kHz. The filter is described in
+the datasheet (section 10). The stock flow still runs the calibration logic
+alone, because the filter would take the flow from 3 to about 24 CPU
+minutes.
+
 The comparator rows decide 1 mV without mismatch, as the specification
 defines them. In 30 fixed-seed mismatch samples of the extracted comparator
 at tt (`signoff sim signoff/comparator.toml comparator --samples 30` on this
