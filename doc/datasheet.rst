@@ -450,6 +450,9 @@ first, then the rows of the project's own.
        filter's 512 words from the same bits, both in 4 to 500 Hz with a
        Hann window; the filter first runs the record's last 4,096 bits, so
        its words see a periodic input in steady state
+   * - logic_words_loss_db
+     - the same difference in the logic bench, from the noiseless model at
+       that bench's fixed parameters, where it runs in seconds
    * - words_dc_error_pct
      - mean word for +0.3 V DC in, over 128 words, against its ideal of
        half of +full scale, in percent

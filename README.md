@@ -138,6 +138,11 @@ table (doc/characteristics.rst, generated from the same run).
 | clock_lead_ns | at least 6 ns | 12.6 | 9.92, ff_hot | met | extracted comparator as load, schematic elsewhere |
 | comparator_decide_ns | at most 100 ns | 4.32 | 6.62, ss_cold | met | extracted comparator |
 | comparator_sign | at least 1 | 1 | 1, tt | met | extracted comparator |
+| words_sndr_loss_db | at least -0.5, at most 0.5 dB | -0.0346 | -0.0403, ss_cold | met | model, filter RTL in Icarus |
+| logic_words_loss_db | at least -0.5, at most 0.5 dB | 0.0673 | 0.0673, no corner | met | logic simulation around the model |
+| words_dc_error_pct | at least -0.1, at most 0.1 % | 1.49e-05 | -0.0244, ff_hot | met | model, filter RTL in Icarus |
+| filter_ripple_db | at most 0.1 dB | 0.0126 | 0.0126, tt | met | filter RTL in Icarus |
+| filter_stop_db | at least 80 dB | 88.3 | 88.3, tt | met | filter RTL in Icarus |
 | ota: ota_gain_db | at least 60 dB | 75.6 | 71.7, ff_hot | met | extracted layout |
 | capacitor_array: array_ratio_error_pct | at least -0.5, at most 0.5 % | -0.197 | -0.222, ff_hot | met | extracted layout |
 | comparator: comparator_decide_ns | at most 100 ns | 4.32 | 6.62, ss_cold | met | extracted layout |
@@ -212,6 +217,11 @@ README (`tclsh scripts/result_tables.tcl build/signoff OLD_README`).
 | clock_lead_ns | 12.6 | 12.6 | 9.92, ff_hot | 9.92, ff_hot |
 | comparator_decide_ns | 1.55 | 4.32 | 2.51, ss_cold | 6.62, ss_cold |
 | comparator_sign | 1 | 1 | 1, tt | 1, tt |
+| words_sndr_loss_db | new row | -0.0346 | new row | -0.0403, ss_cold |
+| logic_words_loss_db | new row | 0.0673 | new row | 0.0673, no corner |
+| words_dc_error_pct | new row | 1.49e-05 | new row | -0.0244, ff_hot |
+| filter_ripple_db | new row | 0.0126 | new row | 0.0126, tt |
+| filter_stop_db | new row | 88.3 | new row | 88.3, tt |
 | ota: ota_gain_db | 75.6 | 75.6 | 71.7, ff_hot | 71.7, ff_hot |
 | capacitor_array: array_ratio_error_pct | new row | -0.197 | new row | -0.222, ff_hot |
 | comparator: comparator_decide_ns | new row | 4.32 | new row | 6.62, ss_cold |
@@ -240,7 +250,9 @@ in phase 2 that charge scales an offset at the OTA's input by about
 
 The decimation filter's rows (words_sndr_loss_db to filter_stop_db) come
 from the sndr bench, which feeds the model's bitstream to rtl/decimator.sv
-in Icarus at each corner. Its words reach the bitstream's SNDR within
+in Icarus at each corner, and logic_words_loss_db from the logic bench,
+which does the same with the noiseless model in seconds and catches the
+planted `decimator_integrator_narrow` fault. Its words reach the bitstream's SNDR within
 0.04 dB, and its response from impulses at tt has 0.013 dB of ripple to
 500 Hz and 88.3 dB of attenuation from 1.5 kHz. The filter is described in
 the datasheet (section 10). The stock flow still runs the calibration logic
@@ -349,6 +361,9 @@ and `make check` runs the tests and `signoff run` on each configuration in
 one corner. `make layout` builds the drawn cells' GDS in build/layout/, which
 every simulation needs. `make mismatch` runs 200 fixed-seed mismatch
 samples of OTA1 at ss_cold, and `make noise` the OTA1 noise deck at ff_hot.
+`make decimator-coefficients` regenerates the decimation filter's
+coefficients (rtl/decimator_coefficients.svh) with Debian's own
+/usr/bin/python3 and its python3-numpy, which `make check` does not need.
 `make logic` runs the calibration logic's bench and the reset tests of the
 calibration logic and of the logic top, and `make flow` the calibration
 logic's stock OpenROAD flow. `make sndr-sweep` runs the model's SNDR
@@ -424,39 +439,37 @@ the clock generator's gap the shortest of the range.
 ## 4. Bench run times
 
 The table below gives the CPU minutes of each bench in one clean-clone
-`.ci/run` of this version with an empty HOME, against its budget. Each
-figure is the sum over the bench's runs of the span of file times in each
-run folder, one ngspice or Icarus thread a run, with up to eight runs
-sharing eight cores. The whole run took 24.5 minutes and 130.1 CPU minutes
-(user and system time of `.ci/run`), against 150 CPU minutes and 30
-minutes. On a machine with two cores the same runs need about 65 minutes,
-half the CPU time, because no single run is longer than 13 minutes. The
-figures of the results tables came from an earlier clean-clone run of the
-same circuits and benches, whose values.csv files are identical to this
-run's, and which took 143.1 CPU minutes with `make overload` sharing the
-cores. The host's speed moved the total by up to a fifth between
+`.ci/run` of this version with an empty HOME, the run of the tables of
+section 2, against its budget. Each figure is the sum over the bench's runs
+of the span of file times in each run folder, one ngspice or Icarus thread
+a run, with up to eight runs sharing eight cores. The whole run took 24.7
+minutes and 135.6 CPU minutes (user and system time of `.ci/run`), against
+150 CPU minutes and 30 minutes. On a machine with two cores the same runs
+need about 68 minutes, half the CPU time, because no single run is longer
+than 13 minutes. The host's speed moved the total by up to a fifth between
 clean-clone runs of nearly the same earlier version (123 and 150 CPU
 minutes).
 
 | Bench | Runs | CPU minutes | Time at tt | Budget, CPU minutes |
 |---|---|---|---|---|
-| modulator | 4 | 47.4 | 743 s | 52 |
-| calibration | 60 samples | 15.2 | 11 to 19 s a sample | 17 |
-| trimsign | 4 | 11.3 | 175 s | 13 |
-| sndr | 4 | 9.8 | 138 s | 11 |
-| integrator | 4 and 60 samples | 6.7 | 7 s | 8 |
-| stability | 4 | 5.6 | 70 s | 7 |
-| settling | 4 | 4.2 | 60 s | 5 |
-| powerup | 4 | 3.7 | 59 s | 5 |
-| flow | 1, no corner | 2.9 | 176 s | 4 |
-| trim | 4 and 60 samples | 1.7 | 2 s | 2 |
-| clockgen | 4 | 1.3 | 20 s | 2 |
-| comparator, switches, noise, logic | 4, 4, 1, 1 | 0.9 | 1 to 18 s | 2 |
-| planted faults | 65 runs, and 3 in the drawn cells' configurations | 17.3 | | 19 |
+| modulator | 4 | 49.5 | 754 s | 52 |
+| calibration | 60 samples | 15.4 | 11 to 21 s a sample | 17 |
+| trimsign | 4 | 12.0 | 190 s | 13 |
+| sndr | 4 | 11.1 | 175 s | 12 |
+| integrator | 4 and 60 samples | 6.5 | 6 s | 7 |
+| stability | 4 | 4.8 | 49 s | 6 |
+| powerup | 4 | 4.0 | 61 s | 5 |
+| settling | 4 | 3.7 | 56 s | 5 |
+| flow | 1, no corner | 3.1 | 185 s | 4 |
+| trim | 4 and 60 samples | 1.9 | 2 s | 2 |
+| logic | 4, no corner | 1.5 | 26 s | 2 |
+| clockgen | 4 | 1.3 | 21 s | 2 |
+| comparator, switches, noise | 4, 4, 1 | 0.6 | 1 to 7 s | 1 |
+| planted faults | 69 runs, and 3 in the drawn cells' configurations | 18.3 | | 19 |
 | drawn cells' configurations, tests and layout | | about 2 | | 3 |
-| Total | | 130.0 by the rows, 130.1 measured | | 150 |
+| Total | | 135.7 by the rows, 135.6 measured | | 150 |
 
-The modulator bench is the transistor deck, about 11 minutes at tt with
+The modulator bench is the transistor deck, about 12 minutes at tt with
 eight runs sharing the cores, after the block runs that give the model its
 parameters (gain against swing, trim table, settling step and comparator
 offset, about 1.5 minutes). The whole-loop decks step at up to 50 ns and
@@ -464,13 +477,16 @@ solve with KLU and device bypass, at the reference tolerances. Bypass lets
 the integrators drift by a few uV to 0.2 mV a cycle, 0.05 mV referred to
 the input, which moves no figure. The sndr bench repeats the settling deck
 and the differential part of the stability deck for its model parameters,
-because benches share no results. The planted faults rerun the calibration
-bench's 60 samples for `trim_bit1_steering_swapped`, after rebuilding the
-layouts. Against the version with only the OTA drawn (121.0 CPU minutes in
-one clean-clone run), the extracted array, comparator and trim DAC add
-about 9 CPU minutes, most of it in the calibration bench and its fault,
-whose trim table and gain sweep run the extracted trim DAC, and in the
-trim-sign bench, which also holds a copy of the extracted array for a1.
+because benches share no results, and runs the decimation filter on its
+record. The planted faults rerun the calibration bench's 60 samples for
+`trim_bit1_steering_swapped`, after rebuilding the layouts. The logic bench
+runs once for each corner, because its words row names no corner, although
+every run gives the same figures. Against the version with only the OTA
+drawn (121.0 CPU minutes in one clean-clone run), the extracted array,
+comparator and trim DAC add about 9 CPU minutes, most of it in the
+calibration bench and its fault, whose trim table and gain sweep run the
+extracted trim DAC, and in the trim-sign bench, which also holds a copy of
+the extracted array for a1. The decimation filter adds about 5 more.
 
 ## 5. Documents
 
