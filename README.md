@@ -480,8 +480,8 @@ and the differential part of the stability deck for its model parameters,
 because benches share no results, and runs the decimation filter on its
 record. The planted faults rerun the calibration bench's 60 samples for
 `trim_bit1_steering_swapped`, after rebuilding the layouts. The logic bench
-runs once for each corner, because its words row names no corner, although
-every run gives the same figures. Against the version with only the OTA
+ran once for each corner in that run, because its words row named no
+corner, and now runs once. Against the version with only the OTA
 drawn (121.0 CPU minutes in one clean-clone run), the extracted array,
 comparator and trim DAC add about 9 CPU minutes, most of it in the
 calibration bench and its fault, whose trim table and gain sweep run the
