@@ -2,93 +2,11 @@
 // decimator.sv  decimation filter of the Argetta bitstream to 2 kS/s
 // ---------------------------------------------------------------------------
 
-// A sample enters on in_valid, and every second sample starts one
-// multiply-accumulate a clock over all taps. Samples arrive at least
-// TAPS + 2 clocks apart, so the sample store never shifts under a sum.
-module decimator_stage #(
-    parameter int                                          TAPS              = 3,
-    parameter int                                          INPUT_WIDTH       = 8,
-    parameter int                                          COEFFICIENT_WIDTH = 8,
-    parameter int                                          ACCUMULATOR_WIDTH = 18,
-    parameter int                                          OUTPUT_WIDTH      = 8,
-    parameter int                                          SHIFT             = 7,
-    parameter logic [TAPS*COEFFICIENT_WIDTH-1:0]           COEFFICIENTS      = '0
-) (
-    input  logic                           clk,
-    input  logic                           reset,
-    input  logic                           in_valid,
-    input  logic signed [INPUT_WIDTH-1:0]  in_sample,
-    output logic                           out_valid,
-    output logic signed [OUTPUT_WIDTH-1:0] out_sample
-);
-
-    localparam int                                    TAP_WIDTH = $clog2(TAPS);
-    localparam logic signed [ACCUMULATOR_WIDTH-1:0]   HALF      = ACCUMULATOR_WIDTH'(1) <<< (SHIFT - 1);
-
-    logic [TAPS-1:0][INPUT_WIDTH-1:0]          samples;     // newest in samples[0]
-    logic                                      odd;         // second sample of a pair
-    logic                                      busy;
-    logic                                      finish;
-    logic [TAP_WIDTH-1:0]                      tap;         // 0 to TAPS - 1
-    logic signed [ACCUMULATOR_WIDTH-1:0]       accumulator;
-
-    // tap product
-    logic signed [INPUT_WIDTH-1:0]                   operand;
-    logic signed [COEFFICIENT_WIDTH-1:0]             coefficient;
-    logic signed [INPUT_WIDTH+COEFFICIENT_WIDTH-1:0] product;
-    logic signed [ACCUMULATOR_WIDTH-1:0]             rounded;
-
-    assign operand     = samples[tap];
-    assign coefficient = COEFFICIENTS[tap*COEFFICIENT_WIDTH +: COEFFICIENT_WIDTH];
-    assign product     = operand * coefficient;
-    assign rounded     = (accumulator + HALF) >>> SHIFT;
-
-    always_ff @(posedge clk or posedge reset) begin
-        if (reset) begin
-            samples     <= '0;
-            odd         <= 1'b0;
-            busy        <= 1'b0;
-            finish      <= 1'b0;
-            tap         <= '0;
-            accumulator <= '0;
-            out_valid   <= 1'b0;
-            out_sample  <= '0;
-        end else begin
-            out_valid <= 1'b0;
-            finish    <= 1'b0;
-
-            if (in_valid) begin
-                samples <= {samples[TAPS-2:0], in_sample};
-                odd     <= ~odd;
-                if (odd) begin
-                    busy        <= 1'b1;
-                    tap         <= '0;
-                    accumulator <= '0;
-                end
-            end else if (busy) begin
-                accumulator <= accumulator + ACCUMULATOR_WIDTH'(product);
-                if (tap == TAP_WIDTH'(TAPS - 1)) begin
-                    busy   <= 1'b0;
-                    finish <= 1'b1;
-                end else begin
-                    tap <= tap + 1'b1;
-                end
-            end
-
-            if (finish) begin
-                out_sample <= OUTPUT_WIDTH'(rounded);
-                out_valid  <= 1'b1;
-            end
-        end
-    end
-
-endmodule
-
 // Output word: 22-bit two's complement, +1048576 (2^20) at +full scale (a
 // bitstream of all ones), -1048576 at all zeros. Any bitstream gives at most
 // 1.44 of full scale, so the word never wraps. Latency: a bit's largest
-// effect on the word comes 1154 input cycles later, the filter's group
-// delay of 1101.5 cycles and 52 cycles of pipeline and serial sums.
+// effect on the word comes 1143 input cycles later, the filter's group
+// delay of 1101.5 cycles and about 41 cycles of pipeline and serial sums.
 module decimator (
     input  logic               clk,
     input  logic               rst,
@@ -101,10 +19,19 @@ module decimator (
 
     localparam int RATIO_WIDTH       = $clog2(CIC_RATIO);
     localparam int CIC_WIDTH         = 1 + CIC_ORDER * RATIO_WIDTH;
-    localparam int FIR_INPUT_WIDTH   = 24;
-    localparam int CIC_DROP          = CIC_WIDTH - FIR_INPUT_WIDTH;
-    localparam int ACCUMULATOR_WIDTH = 42;
+    localparam int SAMPLE_WIDTH      = 22;
+    localparam int CIC_DROP          = CIC_WIDTH - SAMPLE_WIDTH;
+    localparam int COEFFICIENT_WIDTH = FIR_COEFFICIENT_WIDTH > HALFBAND_COEFFICIENT_WIDTH ?
+                                       FIR_COEFFICIENT_WIDTH : HALFBAND_COEFFICIENT_WIDTH;
+    localparam int ACCUMULATOR_WIDTH = 40;
     localparam int WORD_WIDTH        = 22;
+    localparam int WORD_SHIFT        = COEFFICIENT_SHIFT + SAMPLE_WIDTH - WORD_WIDTH;
+
+    // half-band taps in two polyphase branches
+    localparam int CENTRE     = (HALFBAND_TAPS - 1) / 2;
+    localparam int EVEN_TAPS  = (HALFBAND_TAPS + 1) / 2;
+    localparam int ODD_DEPTH  = (CENTRE + 1) / 2;
+    localparam int TAP_WIDTH  = $clog2(FIR_TAPS);
 
     // -----------------------------------------------------------------------
     // Reset synchroniser
@@ -130,7 +57,7 @@ module decimator (
     logic [CIC_ORDER-1:0][CIC_WIDTH-1:0] difference;
     logic [RATIO_WIDTH-1:0]              phase;         // 0 to 31
     logic                                cic_valid;
-    logic signed [FIR_INPUT_WIDTH-1:0]   cic_sample;    // +-2^22 at full scale
+    logic signed [SAMPLE_WIDTH-1:0]      cic_sample;    // +-2^20 at full scale
     logic [CIC_WIDTH-1:0]                cic_rounded;
 
     assign difference[0] = integrator[CIC_ORDER-1] - comb_delay[0];
@@ -139,7 +66,7 @@ module decimator (
         assign difference[stage] = difference[stage-1] - comb_delay[stage];
     end
 
-    // 2^25 scales to 2^23, so the rounding adds no carry out of 26 bits
+    // 2^25 scales to 2^21, so the rounding adds no carry out of 26 bits
     assign cic_rounded = difference[CIC_ORDER-1] + CIC_WIDTH'(1 << (CIC_DROP - 1));
 
     always_ff @(posedge clk or posedge reset) begin
@@ -160,59 +87,148 @@ module decimator (
                 comb_delay[0] <= integrator[CIC_ORDER-1];
                 for (int stage = 1; stage < CIC_ORDER; stage++)
                     comb_delay[stage] <= difference[stage-1];
-                cic_sample <= $signed(FIR_INPUT_WIDTH'(cic_rounded >> CIC_DROP)) - FIR_INPUT_WIDTH'(1 << 22);
+                cic_sample <= $signed(SAMPLE_WIDTH'(cic_rounded >> CIC_DROP)) - SAMPLE_WIDTH'(1 << (SAMPLE_WIDTH - 2));
                 cic_valid  <= 1'b1;
             end
         end
     end
 
     // -----------------------------------------------------------------------
-    // Droop-correcting FIR by 2
+    // FIR and half-band, one multiply-accumulate
     // -----------------------------------------------------------------------
-    // Input +-2^22 and a sum of coefficient magnitudes below 2^18 bound the
-    // accumulator below 2^40, so 42 bits. The output keeps the 2^22 scale,
-    // at most 1.29 of full scale, in 24 bits.
-    logic                               fir_valid;
-    logic signed [FIR_INPUT_WIDTH-1:0]  fir_sample;     // +-2^22 at full scale
+    // Every second CIC sample starts the FIR's 21-tap sum, and every second
+    // FIR output the half-band's 13 nonzero taps. The half-band sum ends 36
+    // clocks after the FIR sum starts, well inside the 64 clocks between FIR
+    // starts, so the two sums never meet. A new CIC sample comes 32 clocks
+    // after a FIR start, when the FIR sum is over.
+    // The sample stores have no reset, to keep them to one enable flip-flop
+    // a bit. Until a store has filled after reset, its unwritten samples
+    // read as zero, so the words are those of a store reset to zero.
+    typedef enum logic [1:0] {
+        IDLE,
+        FIR_SUM,
+        HALFBAND_SUM
+    } state_t;
 
-    decimator_stage #(
-        .TAPS              (FIR_TAPS),
-        .INPUT_WIDTH       (FIR_INPUT_WIDTH),
-        .COEFFICIENT_WIDTH (FIR_COEFFICIENT_WIDTH),
-        .ACCUMULATOR_WIDTH (ACCUMULATOR_WIDTH),
-        .OUTPUT_WIDTH      (FIR_INPUT_WIDTH),
-        .SHIFT             (COEFFICIENT_SHIFT),
-        .COEFFICIENTS      (FIR_COEFFICIENTS)
-    ) fir (
-        .clk        (clk),
-        .reset      (reset),
-        .in_valid   (cic_valid),
-        .in_sample  (cic_sample),
-        .out_valid  (fir_valid),
-        .out_sample (fir_sample)
-    );
+    logic [FIR_TAPS-1:0][SAMPLE_WIDTH-1:0]  fir_samples;   // x[n] to x[n-20]
+    logic [EVEN_TAPS-1:0][SAMPLE_WIDTH-1:0] even_samples;  // y[m], y[m-2] to y[m-22]
+    logic [ODD_DEPTH-1:0][SAMPLE_WIDTH-1:0] odd_samples;   // y[m-1] to y[m-11]
+    logic [TAP_WIDTH-1:0]                   fir_filled;    // samples since reset, to 21
+    logic [TAP_WIDTH-1:0]                   halfband_filled;
+    logic                                   fir_second;
+    logic                                   halfband_second;
+    state_t                                 state;
+    logic [TAP_WIDTH-1:0]                   tap;
+    logic                                   fir_done;
+    logic                                   halfband_done;
+    logic signed [ACCUMULATOR_WIDTH-1:0]    accumulator;
 
-    // -----------------------------------------------------------------------
-    // Half-band by 2
-    // -----------------------------------------------------------------------
-    // Input below 1.29 * 2^22 and coefficient magnitudes summing below
-    // 1.35 * 2^17 bound the accumulator below 2^40, so 42 bits. Two more
-    // bits of shift take the 2^22 scale to the word's 2^20.
-    decimator_stage #(
-        .TAPS              (HALFBAND_TAPS),
-        .INPUT_WIDTH       (FIR_INPUT_WIDTH),
-        .COEFFICIENT_WIDTH (HALFBAND_COEFFICIENT_WIDTH),
-        .ACCUMULATOR_WIDTH (ACCUMULATOR_WIDTH),
-        .OUTPUT_WIDTH      (WORD_WIDTH),
-        .SHIFT             (COEFFICIENT_SHIFT + 2),
-        .COEFFICIENTS      (HALFBAND_COEFFICIENTS)
-    ) halfband (
-        .clk        (clk),
-        .reset      (reset),
-        .in_valid   (fir_valid),
-        .in_sample  (fir_sample),
-        .out_valid  (valid),
-        .out_sample (word)
-    );
+    logic signed [SAMPLE_WIDTH-1:0]                   operand;
+    logic signed [COEFFICIENT_WIDTH-1:0]              coefficient;
+    logic signed [SAMPLE_WIDTH+COEFFICIENT_WIDTH-1:0] product;
+    logic signed [SAMPLE_WIDTH-1:0]                   fir_output;
+    logic signed [WORD_WIDTH-1:0]                     halfband_output;
+
+    always_comb begin
+        operand = '0;
+        if (state == FIR_SUM) begin
+            if (fir_filled > tap)
+                operand = fir_samples[tap];
+            coefficient = COEFFICIENT_WIDTH'($signed(FIR_COEFFICIENTS[tap*FIR_COEFFICIENT_WIDTH +: FIR_COEFFICIENT_WIDTH]));
+        end else if (tap == TAP_WIDTH'(EVEN_TAPS)) begin
+            if (halfband_filled > TAP_WIDTH'(CENTRE))
+                operand = odd_samples[ODD_DEPTH-1];
+            coefficient = COEFFICIENT_WIDTH'($signed(HALFBAND_COEFFICIENTS[CENTRE*HALFBAND_COEFFICIENT_WIDTH +: HALFBAND_COEFFICIENT_WIDTH]));
+        end else begin
+            if (halfband_filled > 2 * tap)
+                operand = even_samples[tap];
+            coefficient = COEFFICIENT_WIDTH'($signed(HALFBAND_COEFFICIENTS[2*tap*HALFBAND_COEFFICIENT_WIDTH +: HALFBAND_COEFFICIENT_WIDTH]));
+        end
+    end
+
+    assign product = operand * coefficient;
+
+    assign fir_output      = SAMPLE_WIDTH'((accumulator + (ACCUMULATOR_WIDTH'(1) <<< (COEFFICIENT_SHIFT - 1))) >>> COEFFICIENT_SHIFT);
+    assign halfband_output = WORD_WIDTH'((accumulator + (ACCUMULATOR_WIDTH'(1) <<< (WORD_SHIFT - 1))) >>> WORD_SHIFT);
+
+    // sample stores
+    always_ff @(posedge clk) begin
+        if (cic_valid)
+            fir_samples <= {fir_samples[FIR_TAPS-2:0], cic_sample};
+        if (fir_done && halfband_second)
+            even_samples <= {even_samples[EVEN_TAPS-2:0], fir_output};
+        if (fir_done && !halfband_second)
+            odd_samples <= {odd_samples[ODD_DEPTH-2:0], fir_output};
+    end
+
+    // sums and words
+    always_ff @(posedge clk or posedge reset) begin
+        if (reset) begin
+            fir_filled      <= '0;
+            halfband_filled <= '0;
+            fir_second      <= 1'b0;
+            halfband_second <= 1'b0;
+            state           <= IDLE;
+            tap             <= '0;
+            fir_done        <= 1'b0;
+            halfband_done   <= 1'b0;
+            accumulator     <= '0;
+            word            <= '0;
+            valid           <= 1'b0;
+        end else begin
+            fir_done      <= 1'b0;
+            halfband_done <= 1'b0;
+            valid         <= 1'b0;
+
+            if (cic_valid) begin
+                if (fir_filled != TAP_WIDTH'(FIR_TAPS))
+                    fir_filled <= fir_filled + 1'b1;
+                fir_second <= ~fir_second;
+                if (fir_second) begin
+                    state       <= FIR_SUM;
+                    tap         <= '0;
+                    accumulator <= '0;
+                end
+            end
+
+            case (state)
+                FIR_SUM: begin
+                    accumulator <= accumulator + ACCUMULATOR_WIDTH'(product);
+                    if (tap == TAP_WIDTH'(FIR_TAPS - 1)) begin
+                        state    <= IDLE;
+                        fir_done <= 1'b1;
+                    end else begin
+                        tap <= tap + 1'b1;
+                    end
+                end
+                HALFBAND_SUM: begin
+                    accumulator <= accumulator + ACCUMULATOR_WIDTH'(product);
+                    if (tap == TAP_WIDTH'(EVEN_TAPS)) begin
+                        state         <= IDLE;
+                        halfband_done <= 1'b1;
+                    end else begin
+                        tap <= tap + 1'b1;
+                    end
+                end
+                default: ;
+            endcase
+
+            if (fir_done) begin
+                if (halfband_filled != TAP_WIDTH'(HALFBAND_TAPS))
+                    halfband_filled <= halfband_filled + 1'b1;
+                halfband_second <= ~halfband_second;
+                if (halfband_second) begin
+                    state       <= HALFBAND_SUM;
+                    tap         <= '0;
+                    accumulator <= '0;
+                end
+            end
+
+            if (halfband_done) begin
+                word  <= halfband_output;
+                valid <= 1'b1;
+            end
+        end
+    end
 
 endmodule

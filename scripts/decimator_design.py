@@ -31,10 +31,11 @@ HALFBAND_RATE_HZ = FIR_RATE_HZ / 2
 OUTPUT_RATE_HZ   = HALFBAND_RATE_HZ / 2
 
 # word widths of the RTL, checked against the bounds below
-FIR_INPUT_WIDTH  = 24
-FIR_INPUT_SCALE  = 2 ** 22
-WORD_WIDTH       = 22
-WORD_SCALE       = 2 ** 20
+SAMPLE_WIDTH      = 22
+SAMPLE_SCALE      = 2 ** 20
+ACCUMULATOR_WIDTH = 40
+WORD_WIDTH        = 22
+WORD_SCALE        = 2 ** 20
 
 HEADER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                       "rtl", "decimator_coefficients.svh")
@@ -160,8 +161,10 @@ def main():
     fir = quantize(fir_design(halfband_design()))
     failures = []
 
-    # half-band zeros
+    # half-band zeros, and a centre tap in the branch of the odd samples
     centre = HALFBAND_TAPS // 2
+    if HALFBAND_TAPS % 4 != 3:
+        failures.append(f"{HALFBAND_TAPS} half-band taps, 4k + 3 expected for the two polyphase branches")
     for index in range(HALFBAND_TAPS):
         if index != centre and (index - centre) % 2 == 0 and halfband[index] != 0:
             failures.append(f"half-band tap {index} is {halfband[index]}, zero expected")
@@ -190,10 +193,16 @@ def main():
     # bound is the sum of absolute values of each stage's impulse response.
     fir_bound = float(np.sum(np.abs(cascade_impulse(fir, halfband, 2))))
     word_bound = float(np.sum(np.abs(cascade_impulse(fir, halfband, 3))))
-    if fir_bound * FIR_INPUT_SCALE + 1 > 2 ** (FIR_INPUT_WIDTH - 1) - 1:
-        failures.append(f"FIR output bound {fir_bound:.4f} of full scale overflows {FIR_INPUT_WIDTH} bits")
+    if fir_bound * SAMPLE_SCALE + 1 > 2 ** (SAMPLE_WIDTH - 1) - 1:
+        failures.append(f"FIR output bound {fir_bound:.4f} of full scale overflows {SAMPLE_WIDTH} bits")
     if word_bound * WORD_SCALE + 1 > 2 ** (WORD_WIDTH - 1) - 1:
         failures.append(f"word bound {word_bound:.4f} of full scale overflows {WORD_WIDTH} bits")
+
+    # Each sum is bounded by its largest input times its coefficient magnitudes.
+    for name, taps, input_bound in (("FIR", fir, 1.0), ("half-band", halfband, fir_bound)):
+        sum_bound = input_bound * SAMPLE_SCALE * float(np.sum(np.abs(taps)))
+        if sum_bound + 2 ** COEFFICIENT_SHIFT > 2 ** (ACCUMULATOR_WIDTH - 1) - 1:
+            failures.append(f"{name} sum bound {sum_bound:.4g} overflows {ACCUMULATOR_WIDTH} accumulator bits")
 
     fir_width = signed_width(int(np.max(np.abs(fir))))
     halfband_width = signed_width(int(np.max(np.abs(halfband))))
