@@ -126,7 +126,8 @@ build/layout/%.gds: scripts/%_layout.tcl scripts/layout_rows.tcl
 # Datasheet curves and pictures
 # ---------------------------------------------------------------------------
 # The curve runs are made at tt into build/plot, one folder a bench, and the
-# PNGs in doc/ are generated from them.
+# PNGs in doc/ are generated from them with Debian's own Python, which takes
+# python3-numpy and python3-matplotlib.
 PLOT_RUNS    := build/plot
 PLOT_BENCHES := sndr settling stability
 
@@ -137,7 +138,7 @@ plot-curves: layout sweep-tt
 		$(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out $(PLOT_RUNS)/$$bench || exit 1; \
 	done
 	$(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 0 --out $(PLOT_RUNS)/calibration
-	$(TCLSH) scripts/datasheet_plots.tcl $(PLOT_RUNS) doc
+	/usr/bin/python3 scripts/datasheet_plots.py $(PLOT_RUNS) doc
 
 # Model SNDR against input level and the maximum stable input at each corner,
 # kept in build/plot/sweep.CORNER. The corners may run alongside with make -j.
@@ -163,8 +164,9 @@ doc/%_layout.png: build/layout/%.gds scripts/layout_plot.py
 # ---------------------------------------------------------------------------
 test:
 	$(TCLSH) tests/test_measure.tcl
-	$(TCLSH) tests/test_spectrum.tcl
-	$(TCLSH) tests/test_response.tcl
+	/usr/bin/python3 tests/test_spectrum.py
+	/usr/bin/python3 tests/test_response.py
+	/usr/bin/python3 tests/test_plots.py
 	$(TCLSH) tests/test_crossings.tcl
 	$(TCLSH) tests/test_netlists.tcl
 	$(TCLSH) tests/test_logic.tcl

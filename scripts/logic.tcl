@@ -33,6 +33,9 @@ Runs in $SIGNOFF_DIR when it is set, in build/logic otherwise.}
 
     variable shift_names {shift4_v shift3_v shift2_v shift1_v shift0_v}
     variable capacitor_names {cs1 ci1 cs2 cd2 ci2}
+
+    # Debian's own Python, which carries numpy
+    variable python /usr/bin/python3
 }
 
 # ---------------------------------------------------------------------------
@@ -238,6 +241,7 @@ proc logic::simulate {image arguments} {
 proc logic::main {arguments} {
     variable usage
     variable root
+    variable python
 
     if {[llength $arguments] > 1} {
         error $usage
@@ -310,9 +314,12 @@ proc logic::main {arguments} {
     if {![regexp -line {^decimator_failures = 0$} $output]} {
         error "decimator_tb failed on words.bits: $output"
     }
-    set spectrum [source_file scripts/spectrum.tcl]
-    set bits_sndr  [printed_sndr [exec [info nameofexecutable] $spectrum --tone $bits] words.bits]
-    set words_sndr [printed_sndr [exec [info nameofexecutable] $spectrum --words --full-scale 1048576 --fs 2000 --tone [file join $run words.txt]] words.txt]
+    if {![file executable $python]} {
+        error "missing tool: $python"
+    }
+    set spectrum [source_file scripts/spectrum.py]
+    set bits_sndr  [printed_sndr [exec $python $spectrum --tone $bits] words.bits]
+    set words_sndr [printed_sndr [exec $python $spectrum --words --full-scale 1048576 --fs 2000 --tone [file join $run words.txt]] words.txt]
 
     if {[llength $misses]} {
         puts "expected misses, not failures:"

@@ -17,6 +17,9 @@ SIGNOFF_NETLIST, SIGNOFF_TEMP, SIGNOFF_VDD).}
     variable root [file dirname $::script_folder]
     variable period 3.90625e-6
 
+    # Debian's own Python, which carries numpy
+    variable python /usr/bin/python3
+
     # modulator deck: RESET falls at 8 T, cycles 28 to 227 are counted
     variable first_counted 28
     variable counted       200
@@ -459,18 +462,23 @@ proc model_bench::record {name level parameters} {
     variable record_cycles
     variable record_skip
     variable record_bin
-    variable root
     write_parameters $name.params $parameters
     set arguments [list +model_params=[path $name.params] +cycles=$record_cycles +skip=$record_skip \
         +amplitude=[amplitude $level] +bin=$record_bin +bits=[path $name.bits]]
     lassign [simulate loop_tb $arguments {x1_peak_v x2_peak_v}] x1_peak x2_peak
 
-    set spectrum [file join $root scripts spectrum.tcl]
-    if {[catch {exec [info nameofexecutable] $spectrum --tone --spectrum [path $name.spectrum] --points 400 [path $name.bits]} output]} {
-        error "spectrum of $name: $output"
-    }
+    set output [spectrum $name --tone --spectrum [path $name.spectrum] --points 400 [path $name.bits]]
     lassign [printed $output {sndr_db signal_dbfs} "spectrum of $name"] sndr signal
     return [list $sndr $signal $x1_peak $x2_peak]
+}
+
+proc model_bench::spectrum {name args} {
+    variable root
+    variable python
+    if {[catch {exec $python [file join $root scripts spectrum.py] {*}$args} output]} {
+        error "spectrum of $name: $output"
+    }
+    return $output
 }
 
 # Words of the decimation filter from a bitstream, with the mean word
@@ -483,23 +491,27 @@ proc model_bench::words {name} {
     return $mean
 }
 
+# SNDR of the filter's words from a bitstream, the filter compiled before
+proc model_bench::words_sndr {name} {
+    variable word_full_scale
+    words $name
+    set output [spectrum $name.words --words --full-scale $word_full_scale --fs 2000 --tone [path $name.words]]
+    return [lindex [printed $output sndr_db "spectrum of $name.words"] 0]
+}
+
 # The filter's words from the -6 dBFS record against its bits, and the mean
 # word at the DC input of the modulator bench. The impulse response is exact
 # arithmetic, the same at every corner, so it is taken at tt alone.
 proc model_bench::decimate {sndr parameters} {
     variable root
+    variable python
     variable dc_input
     variable full_scale
     variable word_full_scale
     variable record_skip
     compile decimator_tb {benches/decimator_tb.sv rtl/decimator.sv}
 
-    words record
-    set spectrum [file join $root scripts spectrum.tcl]
-    if {[catch {exec [info nameofexecutable] $spectrum --words --full-scale $word_full_scale --fs 2000 --tone [path record.words]} output]} {
-        error "spectrum of record.words: $output"
-    }
-    lassign [printed $output sndr_db "spectrum of record.words"] words_sndr
+    set words_sndr [words_sndr record]
     emit words_sndr_db $words_sndr
     emit words_loss_db [expr {$sndr - $words_sndr}]
 
@@ -514,8 +526,8 @@ proc model_bench::decimate {sndr parameters} {
         if {$failures != 0} {
             error "decimator_tb: $failures failures on the impulses (see [path decimator_tb.log])"
         }
-        set script [file join $root scripts response.tcl]
-        if {[catch {exec [info nameofexecutable] $script --full-scale $word_full_scale [path response.txt]} output]} {
+        set script [file join $root scripts response.py]
+        if {[catch {exec $python $script --full-scale $word_full_scale [path response.txt]} output]} {
             error "response of the filter: $output"
         }
         lassign [printed $output {ripple_db stop_db} "response of the filter"] ripple stop
@@ -590,7 +602,8 @@ proc model_bench::sndr {} {
 
 # SNDR against level for the datasheet, then up from -6 dBFS on the stable
 # grid until a record is not stable. The last stable level is the maximum
-# stable input at this corner. sweep.txt holds "dBFS dB" up to it, and
+# stable input at this corner. sweep.txt holds "dBFS dB dB" up to it, the
+# bitstream's SNDR and that of the filter's words from the same bits, and
 # swings.txt "dBFS V V", the peak swings of both integrators on the grid.
 proc model_bench::sweep {} {
     variable sweep_levels
@@ -598,10 +611,11 @@ proc model_bench::sweep {} {
     variable stable_top_dbfs
     set parameters [noisy_parameters]
     compile loop_tb {benches/loop_tb.sv model/argetta_model.sv}
+    compile decimator_tb {benches/decimator_tb.sv rtl/decimator.sv}
     set text ""
     foreach level $sweep_levels {
         lassign [record level$level $level $parameters] sndr
-        append text [format "%g %.2f\n" $level $sndr]
+        append text [format "%g %.2f %.2f\n" $level $sndr [words_sndr level$level]]
     }
 
     set stable_level {}
@@ -611,12 +625,11 @@ proc model_bench::sweep {} {
         set level [expr {-6.0 + $step * $stable_grid_db}]
         set result [record level$level $level $parameters]
         lassign $result sndr - x1_peak x2_peak
-        set line [format "%g %.2f\n" $level $sndr]
         if {![stable $result $parameters]} {
-            puts -nonewline "not stable: $line"
+            puts -nonewline [format "not stable: %g %.2f\n" $level $sndr]
             break
         }
-        append text $line
+        append text [format "%g %.2f %.2f\n" $level $sndr [words_sndr level$level]]
         append swings [format "%g %.4f %.4f\n" $level $x1_peak $x2_peak]
         set stable_level $level
         set best [expr {max($best, $sndr)}]
