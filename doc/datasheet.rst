@@ -533,10 +533,11 @@ every corner. The 86 dB stretch row is not met at any corner.
 8. Typical characteristics
 ==========================
 
-The curves below were made by ``make plot`` at tt on this version. The
-spectrum and the SNDR curve come from the model with its noise estimate,
-and the other three from the transistor level with the drawn cells
-extracted.
+The curves below were made by ``make plot`` at tt on this version, which
+runs each bench into build/plot and draws the PNGs with
+scripts/datasheet_plots.py. The spectrum and the SNDR curves come from the
+model with its noise estimate, and the other three from the transistor
+level with the drawn cells extracted.
 
 .. figure:: spectrum.png
 
@@ -545,9 +546,13 @@ extracted.
 
 .. figure:: sndr_level.png
 
-   SNDR in 4 to 500 Hz against input level up to the maximum stable input
-   (model, ``make sndr-sweep`` at tt). It peaks at 86.8 dB at -2 dBFS and
-   is 83.9 dB at -1 dBFS, where the curve ends.
+   SNDR in 4 to 500 Hz against input level up to the maximum stable input,
+   of the bitstream and of the decimation filter's words from the same bits
+   (model with the filter's RTL, the ``sweep`` bench of ``make plot`` at
+   tt). The bitstream's SNDR peaks at 86.8 dB at -2 dBFS and is 83.9 dB at
+   -1 dBFS, where the curve ends. The words' SNDR lies 0 to 0.07 dB above
+   the bitstream's at every level, from 9.4 dB at -80 dBFS to 86.9 dB at
+   -2 dBFS.
 
 .. figure:: trim_transfer.png
 
@@ -774,6 +779,19 @@ listed below.
    * - Attenuation, 1.5 kHz to 128 kHz
      - 88.3 dB, which the words' rounding limits (92.8 dB in the design
        script's check of the coefficients)
+
+The filter's gain is shown below, from the impulse response that the
+``sndr`` bench takes at tt, with the words rounded as the filter rounds
+them. Its highest stopband lobe, at 7.05 kHz, sets the 88.3 dB
+attenuation.
+
+.. figure:: filter_response.png
+
+   Gain from the filter's input to its word, both in full-scale units,
+   from the impulse response at 256 kHz (RTL in Icarus, ``sndr`` at tt in
+   ``make plot``). The inset shows 0 to 500 Hz against the 0.1 dB ripple
+   limit, and the dashed line in the stopband is the 80 dB attenuation
+   limit.
 
 The filter does not yet go through the stock flow in ``make check``. One
 run of the stock flow on the logic top (rtl/logic_top.sv, the calibration

@@ -10,7 +10,7 @@ import tempfile
 import numpy as np
 
 from response import gain_at, grid_gain, read_response
-from spectrum import Failure, number, read_lines, run, text
+from spectrum import Failure, number, read_lines, run, shown
 
 USAGE = "usage: /usr/bin/python3 scripts/datasheet_plots.py RUNS DOC"
 
@@ -57,7 +57,7 @@ def loop_rows(path):
     for index in range(1, len(rows)):
         previous, scale = rows[index - 1, 0], rows[index, 0]
         if scale <= previous:
-            raise Failure(f"{path}: scale not increasing at point {index} ({text(previous)} then {text(scale)})")
+            raise Failure(f"{path}: scale not increasing at point {index} ({shown(previous)} then {shown(scale)})")
     if rows[0, 0] <= 0:
         raise Failure(f"{path}: frequencies must be positive")
     return rows
@@ -73,12 +73,12 @@ def loop_gain(voltage_path, current_path):
     for frequency, other in zip(voltage[:, 0], current[:, 0]):
         if abs(frequency - other) > 1e-6 * frequency:
             raise Failure(f"{voltage_path} and {current_path} hold different frequencies "
-                          f"({text(frequency)}, {text(other)})")
+                          f"({shown(frequency)}, {shown(other)})")
     tv = voltage[:, 1] + 1j * voltage[:, 2]
     ti = current[:, 1] + 1j * current[:, 2]
     denominator = tv + ti + 2.0
     if np.any(denominator == 0):
-        raise Failure(f"{voltage_path}: Tv + Ti + 2 is zero at {text(voltage[denominator == 0, 0][0])} Hz")
+        raise Failure(f"{voltage_path}: Tv + Ti + 2 is zero at {shown(voltage[denominator == 0, 0][0])} Hz")
     return voltage[:, 0], 20.0 * np.log10(np.abs((tv * ti - 1.0) / denominator))
 
 
@@ -127,9 +127,12 @@ def sndr_level_plot(runs):
     rows = read_rows(run_file(runs, "sweep", "sweep.txt", "sweep.tt"), 3)
     canvas, axes = figure("SNDR in 4 to 500 Hz against input level, model at tt (estimate)",
                           "Input level (dBFS)", "SNDR (dB)")
-    axes.plot(rows[:, 0], rows[:, 1], color=COLOURS[0], marker="o", markersize=3, label="bitstream")
-    axes.plot(rows[:, 0], rows[:, 2], color=COLOURS[1], marker="s", markersize=3, linestyle="--",
-              label="filter words")
+
+    # The curves lie within a tenth of a dB, so the bitstream's is drawn wide
+    # beneath the words' to leave both visible.
+    axes.plot(rows[:, 0], rows[:, 1], color=COLOURS[0], linewidth=4, alpha=0.45, label="bitstream")
+    axes.plot(rows[:, 0], rows[:, 2], color=COLOURS[1], marker="o", markersize=2.5, linestyle="--",
+              linewidth=1.2, label="filter words")
     axes.set_xlim(-80, 0)
     axes.set_ylim(0, 90)
     axes.legend(loc="lower right")

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from spectrum import Failure, number, read_lines, resolve, run, take, text, transform
+from spectrum import Failure, number, read_lines, resolve, run, shown, take, transform
 
 USAGE = """usage: /usr/bin/python3 scripts/response.py [OPTION ...] --full-scale VALUE FILE
   --full-scale VALUE  sum of the response at a DC gain of 1 (the word at +full scale)
@@ -73,15 +73,15 @@ def grid_gain(values, rate):
 # points in general.
 def figures(values, full_scale, rate, pass_hz, stop_hz):
     if full_scale <= 0:
-        raise Failure(f"full scale {text(full_scale)} is not positive")
+        raise Failure(f"full scale {shown(full_scale)} is not positive")
     if rate <= 0 or pass_hz <= 0 or stop_hz <= pass_hz or stop_hz >= rate / 2.0:
-        raise Failure(f"bands 0 to {text(pass_hz)} Hz and {text(stop_hz)} to {text(rate / 2.0)} Hz "
-                      f"do not fit a rate of {text(rate)} Hz")
+        raise Failure(f"bands 0 to {shown(pass_hz)} Hz and {shown(stop_hz)} to {shown(rate / 2.0)} Hz "
+                      f"do not fit a rate of {shown(rate)} Hz")
 
     values = np.asarray(values, dtype=float)
     total = math.fsum(values)
     if total <= 0:
-        raise Failure(f"response sums to {text(total)}, a positive DC gain expected")
+        raise Failure(f"response sums to {shown(total)}, a positive DC gain expected")
 
     frequencies, magnitudes = grid_gain(values, rate)
     gains = magnitudes / total

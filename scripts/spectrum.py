@@ -56,7 +56,7 @@ def number(text, what):
 
 # Messages quote values as Tcl prints a double, so that they read as the
 # measurement scripts' own.
-def text(value):
+def shown(value):
     if isinstance(value, int):
         return str(value)
     if math.isnan(value):
@@ -162,7 +162,7 @@ def read_bits(path):
 # Words as fractions of full scale
 def read_words(path, full_scale):
     if full_scale <= 0:
-        raise Failure(f"full scale {text(full_scale)} is not positive")
+        raise Failure(f"full scale {shown(full_scale)} is not positive")
     words = []
     for line_number, fields in read_lines(path):
         if len(fields) != 1 or not re.fullmatch(r"[-+]?[0-9]+", fields[0]):
@@ -219,9 +219,9 @@ def decibels(level):
 # First and last bin whose frequency lies in LOW to HIGH, edges included
 def band_bins(count, sample_rate, low, high):
     if sample_rate <= 0:
-        raise Failure(f"sample rate {text(sample_rate)} Hz is not positive")
+        raise Failure(f"sample rate {shown(sample_rate)} Hz is not positive")
     if low < 0 or high <= low or high > sample_rate / 2.0:
-        raise Failure(f"band {text(low)} to {text(high)} Hz does not lie within 0 to {text(sample_rate / 2.0)} Hz")
+        raise Failure(f"band {shown(low)} to {shown(high)} Hz does not lie within 0 to {shown(sample_rate / 2.0)} Hz")
     spacing = float(sample_rate) / count
     first = int(math.ceil(low / spacing - EDGE_SLACK))
     last = int(math.floor(high / spacing + EDGE_SLACK))

@@ -337,9 +337,13 @@ Every row held, as listed below.
 
 The project needs ngspice, Magic, Netgen, KLayout, Icarus Verilog (iverilog
 and vvp), Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under
-`$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make, and the
+`$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Tcl 8.6, make, Debian's
+own /usr/bin/python3 with python3-numpy and python3-matplotlib, and the
 sign-off command `signoff`, which judges every row of the specification from
-the project's benches. `make plot` also needs ImageMagick (`magick`) and the
+the project's benches. The spectrum and SNDR measurement
+(scripts/spectrum.py) and the impulse-response measurement
+(scripts/response.py) run under that Python, which is always named in full,
+because another python3 may come first on PATH. `make plot` also needs the
 Python that carries the klayout module (`$PYTHON_EXE`). Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the list in `signoff/pending`, which holds every row,
@@ -362,8 +366,7 @@ one corner. `make layout` builds the drawn cells' GDS in build/layout/, which
 every simulation needs. `make mismatch` runs 200 fixed-seed mismatch
 samples of OTA1 at ss_cold, and `make noise` the OTA1 noise deck at ff_hot.
 `make decimator-coefficients` regenerates the decimation filter's
-coefficients (rtl/decimator_coefficients.svh) with Debian's own
-/usr/bin/python3 and its python3-numpy, which `make check` does not need.
+coefficients (rtl/decimator_coefficients.svh) with /usr/bin/python3.
 `make logic` runs the calibration logic's bench and the reset tests of the
 calibration logic and of the logic top, and `make flow` the calibration
 logic's stock OpenROAD flow. `make sndr-sweep` runs the model's SNDR
@@ -372,9 +375,11 @@ alongside) and prints the maximum stable input of each. `make overload`
 runs the transistor modulator at tt through 1,000 cycles at 1.5 times full
 scale and counts the cycles to recover, which takes about an hour. `make
 plot` runs the datasheet's curves at tt and redraws every PNG in doc/
-(scripts/datasheet_plots.tcl and scripts/layout_plot.py generate them). `.ci/run` installs Tcl and make, checks that the simulators, the
-layout tools, the stock flow, the kit and `signoff` are present, and calls
-`make check`.
+(scripts/datasheet_plots.py draws the curves with matplotlib and
+scripts/layout_plot.py the layouts). `.ci/run` installs Tcl, make,
+python3-numpy and python3-matplotlib, checks that /usr/bin/python3 imports
+numpy and matplotlib and that the simulators, the layout tools, the stock
+flow, the kit and `signoff` are present, and calls `make check`.
 
 The model (model/argetta_model.sv) is a real-number SystemVerilog model of
 the loop: two delaying integrators with coefficients from the loop
