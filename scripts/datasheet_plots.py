@@ -4,7 +4,6 @@
 # ---------------------------------------------------------------------------
 import math
 import os
-import sys
 import tempfile
 
 import numpy as np

@@ -3,7 +3,6 @@
 # response.py  passband ripple and stopband of an impulse response
 # ---------------------------------------------------------------------------
 import math
-import sys
 
 import numpy as np
 
