@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
-# constraint.sdc  timing of the calibration logic at 256 kHz
+# constraint.sdc  timing of the Argetta logic at 256 kHz
 # ---------------------------------------------------------------------------
-current_design calibration
+current_design argetta_logic
 
 # Clock
 create_clock -name clk -period 3906.25 [get_ports clk]
@@ -17,4 +17,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {dout start rst}]
 # TRIM, SHORT and RESET drive switch gates and the trim DAC, which have the
 # first half period to settle before phase 2 integrates.
 set_output_delay 1000.0 -clock clk [get_ports {trim[*] input_short loop_reset done}]
+
+# WORD and VALID are read by the system on the next edge of CLK.
+set_output_delay 1000.0 -clock clk [get_ports {word[*] valid}]
+
 set_load 0.02 [all_outputs]

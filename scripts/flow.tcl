@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# flow.tcl  stock flow and corner timing of the calibration logic
+# flow.tcl  stock flow and corner timing of the Argetta logic
 # ---------------------------------------------------------------------------
 
 namespace eval flow {
@@ -8,7 +8,7 @@ namespace eval flow {
 Runs in $SIGNOFF_DIR when it is set, in build/flow otherwise.}
 
     variable root    [file dirname [file dirname [file normalize [info script]]]]
-    variable design  calibration
+    variable design  argetta_logic
     variable corners {slow fast}
     variable derate  0.05
 
