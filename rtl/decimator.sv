@@ -121,6 +121,7 @@ module decimator (
     logic [TAP_WIDTH-1:0]                   tap;
     logic                                   fir_done;
     logic                                   halfband_done;
+    logic                                   last_tap;
     logic signed [ACCUMULATOR_WIDTH-1:0]    accumulator;
 
     logic signed [SAMPLE_WIDTH-1:0]                   operand;
@@ -146,7 +147,8 @@ module decimator (
         end
     end
 
-    assign product = operand * coefficient;
+    assign product  = operand * coefficient;
+    assign last_tap = tap == TAP_WIDTH'(state == FIR_SUM ? FIR_TAPS - 1 : EVEN_TAPS);
 
     assign fir_output      = SAMPLE_WIDTH'((accumulator + (ACCUMULATOR_WIDTH'(1) <<< (COEFFICIENT_SHIFT - 1))) >>> COEFFICIENT_SHIFT);
     assign halfband_output = WORD_WIDTH'((accumulator + (ACCUMULATOR_WIDTH'(1) <<< (WORD_SHIFT - 1))) >>> WORD_SHIFT);
@@ -191,27 +193,16 @@ module decimator (
                 end
             end
 
-            case (state)
-                FIR_SUM: begin
-                    accumulator <= accumulator + ACCUMULATOR_WIDTH'(product);
-                    if (tap == TAP_WIDTH'(FIR_TAPS - 1)) begin
-                        state    <= IDLE;
-                        fir_done <= 1'b1;
-                    end else begin
-                        tap <= tap + 1'b1;
-                    end
+            if (state != IDLE) begin
+                accumulator <= accumulator + ACCUMULATOR_WIDTH'(product);
+                if (last_tap) begin
+                    state         <= IDLE;
+                    fir_done      <= state == FIR_SUM;
+                    halfband_done <= state == HALFBAND_SUM;
+                end else begin
+                    tap <= tap + 1'b1;
                 end
-                HALFBAND_SUM: begin
-                    accumulator <= accumulator + ACCUMULATOR_WIDTH'(product);
-                    if (tap == TAP_WIDTH'(EVEN_TAPS)) begin
-                        state         <= IDLE;
-                        halfband_done <= 1'b1;
-                    end else begin
-                        tap <= tap + 1'b1;
-                    end
-                end
-                default: ;
-            endcase
+            end
 
             if (fir_done) begin
                 if (halfband_filled != TAP_WIDTH'(HALFBAND_TAPS))
