@@ -550,9 +550,9 @@ level with the drawn cells extracted.
    of the bitstream and of the decimation filter's words from the same bits
    (model with the filter's RTL, the ``sweep`` bench of ``make plot`` at
    tt). The bitstream's SNDR peaks at 86.8 dB at -2 dBFS and is 83.9 dB at
-   -1 dBFS, where the curve ends. The words' SNDR lies 0 to 0.07 dB above
-   the bitstream's at every level, from 9.4 dB at -80 dBFS to 86.9 dB at
-   -2 dBFS.
+   -1 dBFS, where the curve ends. The words' SNDR lies 0.01 to 0.07 dB
+   above the bitstream's at every level, from 9.4 dB at -80 dBFS to 86.9 dB
+   at -2 dBFS.
 
 .. figure:: trim_transfer.png
 
@@ -784,12 +784,12 @@ listed below.
    * - Passband ripple, 0 to 500 Hz
      - 0.013 dB
    * - Attenuation, 1.5 kHz to 128 kHz
-     - 88.3 dB, which the words' rounding limits (92.8 dB in the design
-       script's check of the coefficients)
+     - 89.9 dB, which the rounding of the samples and words limits (92.8 dB
+       in the design script's check of the coefficients)
 
 The filter's gain is shown below, from the impulse response that the
 ``sndr`` bench takes at tt, with the words rounded as the filter rounds
-them. Its highest stopband lobe, at 7.05 kHz, sets the 88.3 dB
+them. Its highest stopband lobe, at 7.06 kHz, sets the 89.9 dB
 attenuation.
 
 .. figure:: filter_response.png

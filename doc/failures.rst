@@ -611,3 +611,30 @@ threshold by about 5 mV. Its rows are now mirrored about one axis, every
 wire of one side has a mirror image on its twin net, and twin tracks are
 separated by bulk shields. The offset is now 0.006 mV at tt, and 1.26 mV
 without the shields (``signoff run signoff/comparator.toml``).
+
+35. Filter too large for the flow's share of CI
+===============================================
+
+The first decimation filter had one multiply-accumulate a stage and 24-bit
+sample stores of flip-flops with reset, 14,252 cells in a trial run of the
+stock flow on the logic top. The flow took 24 CPU minutes against 3 for the
+calibration logic alone, most of it in the detailed router's pin access,
+run twice or three times, and its repair passes. The FIR and half-band sums
+now share one multiply-accumulate, the half-band keeps only its nonzero
+taps' samples in two polyphase stores, and the stores are enable
+flip-flops without reset whose unwritten samples read as zero. Synthesis
+fell from 9,373 to 5,946 cells. The router's time still held at about 20
+CPU minutes until every cell was given one free site either side, which
+halved pin access and cut the first-pass violations by a third. The flow
+now takes about 12 CPU minutes (``signoff sim signoff/argetta.toml
+flow``).
+
+36. Rounding of 20-bit samples
+==============================
+
+A trial of the shared multiply-accumulate with 20-bit samples (full scale
+at 2^18) lost 0.25 dB of the noiseless model's 99 dB SNDR in the words and
+read 84.9 dB of stopband from the impulse response, against 88.3 dB before.
+The samples are 22 bits (full scale at 2^20), which gives -0.02 dB and
+89.9 dB (``signoff sim signoff/argetta.toml logic`` and ``sndr --corner
+tt``).
