@@ -777,8 +777,8 @@ listed below.
    * - Figure
      - Value
    * - SNDR of the words at -6 dBFS, 4 to 500 Hz
-     - 83.75 dB at tt, 82.86 to 84.02 dB over the four corners, 0.03 to
-       0.04 dB above the bitstream's
+     - 83.76 dB at tt, 82.87 to 84.01 dB over the four corners, 0.03 to
+       0.06 dB above the bitstream's
    * - Mean word for +0.3 V DC in, against half of +full scale
      - within 0.025 % at the four corners
    * - Passband ripple, 0 to 500 Hz
@@ -804,8 +804,9 @@ The filter goes through the stock flow with the calibration logic, as the
 logic top (rtl/logic_top.sv, ``make flow``), in the ``flow`` bench of the
 clean-clone ``make check`` of section 6. That run routed with no violation
 and positive slack at the slow and fast corners with the 5 % derate, in
-8,631 cells (taps and the clock tree included) with 82,807 um2 of cells on
-a die of 184,633 um2. The filter's sample stores are 858 of the logic's
-1,298 flip-flops, each an enable flip-flop without reset. The least slack is 45 ps of reset removal at the slow corner,
-from the reset synchroniser to the CIC registers, which synthesis shares
-between the two blocks because they are the same registers.
+8,714 cells (taps and the clock tree included) with 83,573 um2 of cells on
+a die of 185,714 um2. The filter's sample stores are 858 of the logic's
+1,297 flip-flops, each an enable flip-flop without reset. The least slack
+is 113 ps of reset removal at the slow corner, from the reset synchroniser
+to a CIC register. Synthesis shares the two blocks' reset synchronisers,
+which are the same registers.

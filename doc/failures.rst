@@ -623,11 +623,11 @@ run twice or three times, and its repair passes. The FIR and half-band sums
 now share one multiply-accumulate, the half-band keeps only its nonzero
 taps' samples in two polyphase stores, and the stores are enable
 flip-flops without reset whose unwritten samples read as zero. Synthesis
-fell from 9,373 to 5,946 cells. The router's time still held at about 20
+fell from 9,373 to 5,907 cells. The router's time still held at about 20
 CPU minutes until every cell was given one free site either side, which
 halved pin access and cut the first-pass violations by a third. The flow
-now takes about 12 CPU minutes (``signoff sim signoff/argetta.toml
-flow``).
+now takes 12 to 14 CPU minutes (``signoff sim signoff/argetta.toml flow``
+and the clean-clone run of the README).
 
 36. Rounding of 20-bit samples
 ==============================
