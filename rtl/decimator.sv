@@ -101,9 +101,6 @@ module decimator (
     // clocks after the FIR sum starts, well inside the 64 clocks between FIR
     // starts, so the two sums never meet. A new CIC sample comes 32 clocks
     // after a FIR start, when the FIR sum is over.
-    // The sample stores have no reset, to keep them to one enable flip-flop
-    // a bit. Until a store has filled after reset, its unwritten samples
-    // read as zero, so the words are those of a store reset to zero.
     typedef enum logic [1:0] {
         IDLE,
         FIR_SUM,
@@ -153,7 +150,9 @@ module decimator (
     assign fir_output      = SAMPLE_WIDTH'((accumulator + (ACCUMULATOR_WIDTH'(1) <<< (COEFFICIENT_SHIFT - 1))) >>> COEFFICIENT_SHIFT);
     assign halfband_output = WORD_WIDTH'((accumulator + (ACCUMULATOR_WIDTH'(1) <<< (WORD_SHIFT - 1))) >>> WORD_SHIFT);
 
-    // sample stores
+    // The sample stores have no reset, to keep them to one enable flip-flop
+    // a bit. Until a store has filled after reset, its unwritten samples
+    // read as zero, so the words are those of a store reset to zero.
     always_ff @(posedge clk) begin
         if (cic_valid)
             fir_samples <= {fir_samples[FIR_TAPS-2:0], cic_sample};
