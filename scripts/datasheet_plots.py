@@ -4,12 +4,13 @@
 # ---------------------------------------------------------------------------
 import math
 import os
+import subprocess
 import tempfile
 
 import numpy as np
 
 from response import gain_at, grid_gain, read_response
-from spectrum import Failure, number, read_lines, run, shown
+from spectrum import Failure, number, read_lines, run
 
 USAGE = "usage: /usr/bin/python3 scripts/datasheet_plots.py RUNS DOC"
 
@@ -50,35 +51,35 @@ def read_rows(path, columns):
     return np.array(rows)
 
 
-# An AC sweep of one probe, frequencies rising from above zero
-def loop_rows(path):
-    rows = read_rows(path, 3)
-    for index in range(1, len(rows)):
-        previous, scale = rows[index - 1, 0], rows[index, 0]
-        if scale <= previous:
-            raise Failure(f"{path}: scale not increasing at point {index} ({shown(previous)} then {shown(scale)})")
-    if rows[0, 0] <= 0:
-        raise Failure(f"{path}: frequencies must be positive")
-    return rows
-
-
-# Middlebrook's double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), as the
-# stability bench's measurement takes it
+# The loop gain comes from measure.tcl's Middlebrook combination, the one
+# the stability bench's phase margins are taken from.
 def loop_gain(voltage_path, current_path):
-    voltage = loop_rows(voltage_path)
-    current = loop_rows(current_path)
-    if len(voltage) != len(current):
-        raise Failure(f"{voltage_path} and {current_path} hold different sweeps")
-    for frequency, other in zip(voltage[:, 0], current[:, 0]):
-        if abs(frequency - other) > 1e-6 * frequency:
-            raise Failure(f"{voltage_path} and {current_path} hold different frequencies "
-                          f"({shown(frequency)}, {shown(other)})")
-    tv = voltage[:, 1] + 1j * voltage[:, 2]
-    ti = current[:, 1] + 1j * current[:, 2]
-    denominator = tv + ti + 2.0
-    if np.any(denominator == 0):
-        raise Failure(f"{voltage_path}: Tv + Ti + 2 is zero at {shown(voltage[denominator == 0, 0][0])} Hz")
-    return voltage[:, 0], 20.0 * np.log10(np.abs((tv * ti - 1.0) / denominator))
+    # tclsh reading stdin goes on after an error, so the script exits itself.
+    script = """if {[catch {
+    source $env(MEASURE_SCRIPT)
+    foreach row [measure::combine $env(VOLTAGE_PATH) $env(CURRENT_PATH)] {
+        lassign $row frequency real imaginary
+        puts "$frequency [expr {hypot($real, $imaginary)}]"
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}
+exit 0
+"""
+    environment = dict(os.environ, MEASURE_SCRIPT=os.path.join(os.path.dirname(os.path.abspath(__file__)), "measure.tcl"),
+                       VOLTAGE_PATH=voltage_path, CURRENT_PATH=current_path)
+    try:
+        result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, env=environment)
+    except OSError as error:
+        raise Failure(f"tclsh: {error}")
+    if result.returncode != 0:
+        raise Failure(f"loop gain of {voltage_path}: {result.stderr.strip()}")
+    rows = np.array([[number(field, f"loop gain of {voltage_path}") for field in line.split()]
+                     for line in result.stdout.splitlines()])
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != 2 or np.any(rows[:, 1] <= 0):
+        raise Failure(f"loop gain of {voltage_path}: no sweep")
+    return rows[:, 0], 20.0 * np.log10(rows[:, 1])
 
 
 def trim_rows(path):

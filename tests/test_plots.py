@@ -88,6 +88,20 @@ class Plots(ScriptCase):
                 self.assertFails([runs, self.doc], "", reason)
         self.assertEqual([name for name in os.listdir(self.doc) if name.endswith(".png")], [])
 
+    def test_plots_2_3a(self):
+        """garbled loop sweep fails through measure.tcl"""
+        runs = self.copy_runs()
+        with open(os.path.join(runs, "stability", "spec", "stability", "tt", "dm_tv_a.txt"), "w") as channel:
+            channel.write("1e3 x 0\n1e4 0.5 0\n")
+        self.assertFails([runs, self.doc], "", "loop gain of")
+
+    def test_plots_2_3b(self):
+        """loop sweeps of different lengths fail through measure.tcl"""
+        runs = self.copy_runs()
+        with open(os.path.join(runs, "stability", "spec", "stability", "tt", "dm_ti_a.txt"), "w") as channel:
+            channel.write("1e3 1 0\n1e4 0.5 0\n")
+        self.assertFails([runs, self.doc], "", "different sweeps")
+
     def test_plots_2_4(self):
         """wrong arguments fail"""
         self.assertFails([RUNS], "", "usage:")
