@@ -454,7 +454,9 @@ OpenROAD thread a run, with up to eight runs sharing eight cores. The whole
 run took 33.4 minutes and 140.2 CPU minutes (user and system time of
 `.ci/run`), against 150 CPU minutes. On a machine with two cores the same
 runs need about 72 minutes, half the CPU time, because no single run is
-longer than 15 minutes. The host's speed moved the total by up to a fifth
+longer than 15 minutes. A second clean-clone run, after the datasheet's
+loop-gain plot was moved onto measure.tcl, gave the same results tables in
+30.3 minutes and 126.7 CPU minutes. The host's speed moved the total by up to a fifth
 between clean-clone runs of nearly the same earlier version (123 and 150
 CPU minutes).
 
